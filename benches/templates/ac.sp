@@ -1,0 +1,21 @@
+fc_ota open-loop gain, DC loop closed by an LC servo
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm cm 0 @VCM@
+Vin inp cm dc 0 ac 1
+XDUT inp inn out vdd vss fc_ota
+CL out 0 5p
+
+* servo ties OUT to INN at DC and holds INN at vcm above a few nHz
+Lservo out inn 1e9
+Cservo inn cm 1e9
+
+.control
+set num_threads=1
+ac dec 50 0.1 1e9
+
+let gain = vdb(out)
+meas ac gain_db find gain at=1
+meas ac ugb_hz when gain=0 fall=1
+.endc
+.end

@@ -1,0 +1,33 @@
+fc_ota start-up, unity-gain buffer after a 10 us VDD ramp
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vss vss 0 0
+Vcm inp 0 @VCM@
+XDUT inp out out vdd vss fc_ota
+CL out 0 5p
+
+.control
+set num_threads=1
+tran 0.1u 310u 0 0.1u
+
+let vcm = @VCM@
+let ramp_end = 10e-6
+let band = 0.01 * vcm
+let error = abs(v(out) - vcm)
+let final = length(error) - 1
+
+* a run that ends outside the band has no start-up time and is void
+if error[final] > band
+  echo "Error: startup: OUT is not within 1 % of vcm at the end of the run"
+else
+  * measure only when a crossing exists, because a failed measure voids the run
+  let outside = vecmax((time ge ramp_end) * (error gt band))
+  if outside > 0
+    meas tran t_settled when error=band cross=last from=10e-6
+    let t_on_us = (t_settled - ramp_end) * 1e6
+  else
+    let t_on_us = 0
+  end
+  echo "t_on_us = $&t_on_us"
+end
+.endc
+.end

@@ -1,0 +1,4 @@
+* start-up stand-in: settles during the ramp 0.95 % above INP, inside the 1 % band
+.subckt fc_ota INP INN OUT VDD VSS
+Bout OUT VSS v = 1.0095 * v(INP) * min(v(VDD) / 0.6, 1)
+.ends fc_ota

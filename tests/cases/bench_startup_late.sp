@@ -1,0 +1,5 @@
+* start-up stand-in: OUT rises towards INP from 20 us with a 5 us time constant
+* it enters the 1 % band at 20 + 5 ln(100) = 43.026 us, 33.026 us after the ramp
+.subckt fc_ota INP INN OUT VDD VSS
+Bout OUT VSS v = time > 20e-6 ? v(INP) * (1 - exp(-(time - 20e-6) / 5e-6)) : 0
+.ends fc_ota

@@ -1,0 +1,110 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib arlen write netlist.tcl]
+set cases [file join $root tests cases]
+
+proc readText {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc sizesCase {name} {
+    arlen::sizes::read [file join $::cases $name]
+}
+
+proc instanceLines {text} {
+    lsearch -all -inline -regexp [split $text \n] {^X}
+}
+
+test netlist-committed {views/fc_ota.spice is what the writer makes of the sizes file} -body {
+    set sizes [arlen::sizes::read [file join $root design fc_ota.sizes.tcl]]
+    expr {[arlen::write::netlist $sizes] eq [readText [file join $root views fc_ota.spice]]}
+} -result 1
+
+test netlist-first-line {the netlist names its generator in its first line} -body {
+    string match "*lib/arlen/write/netlist.tcl*" [lindex [split [readText [file join $root views fc_ota.spice]] \n] 0]
+} -result 1
+
+test netlist-ports {one subcircuit with the five ports in order} -body {
+    set text [arlen::write::netlist [sizesCase sizes_n.tcl]]
+    lsearch -all -inline -regexp [split $text \n] {^\.(subckt|ends)}
+} -result {{.subckt fc_ota INP INN OUT VDD VSS} {.ends fc_ota}}
+
+test netlist-polarity-n {variant N: NMOS input pair on the tail, PMOS folding sources at VDD} -body {
+    set lines [instanceLines [arlen::write::netlist [sizesCase sizes_n.tcl]]]
+    list [lsearch -inline $lines {XM1 *}] [lsearch -inline $lines {XM3 *}] [lsearch -inline $lines {XM11 *}]
+} -result {{XM1 f1 INP tail VSS sg13_lv_nmos w=20u l=4u ng=2} {XM3 f1 vbo VDD VDD sg13_lv_pmos w=10u l=5u ng=2} {XM11 tail vbi VSS VSS sg13_lv_nmos w=4u l=2u ng=4}}
+
+test netlist-polarity-p {variant P mirrors the rails and the types} -body {
+    set lines [instanceLines [arlen::write::netlist [sizesCase sizes_p.tcl]]]
+    list [lsearch -inline $lines {XM1 *}] [lsearch -inline $lines {XM3 *}] [lsearch -inline $lines {XM11 *}] [lsearch -inline $lines {XRB1 *}]
+} -result {{XM1 f1 INP tail VDD sg13_lv_pmos w=20u l=4u ng=2} {XM3 f1 vbo VSS VSS sg13_lv_nmos w=10u l=5u ng=2} {XM11 tail vbi VDD VDD sg13_lv_pmos w=4u l=2u ng=4} {XRB1 nr VDD VSS rppd w=0.5u l=100u b=0}}
+
+test netlist-stack-20um {a 20 um length becomes two 10 um devices in series with joined gates} -body {
+    set lines [instanceLines [arlen::write::netlist [sizesCase sizes_l20.tcl]]]
+    lsearch -all -inline $lines {XM3_*}
+} -result {{XM3_s1 f1 vbo m3_n1 VDD sg13_lv_pmos w=10u l=10u ng=2} {XM3_s2 m3_n1 vbo VDD VDD sg13_lv_pmos w=10u l=10u ng=2}}
+
+test netlist-stack-limit {no transistor is longer than 10 um, and 10 um itself is not split} -body {
+    set lengths {}
+    foreach line [lsearch -all -inline [instanceLines [arlen::write::netlist [sizesCase sizes_l20.tcl]]] {* sg13_lv_*}] {
+        regexp { l=([0-9.e+-]+)u} $line - length
+        lappend lengths $length
+    }
+    list [tcl::mathfunc::max {*}$lengths] [llength [lsearch -all [instanceLines [arlen::write::netlist [sizesCase sizes_n.tcl]]] {XM8 *}]]
+} -result {10 1}
+
+test netlist-count {a count of 3 gives three instances and no m=} -body {
+    set lines [instanceLines [arlen::write::netlist [sizesCase sizes_count.tcl]]]
+    list [llength [lsearch -all $lines {XM11_*}]] [llength [lsearch -all $lines {* m=*}]]
+} -result {3 0}
+
+test netlist-kit-only {every instance is a kit device} -body {
+    set models {}
+    foreach line [instanceLines [arlen::write::netlist [sizesCase sizes_n.tcl]]] {
+        lappend models [lindex [regexp -inline {(sg13_lv_nmos|sg13_lv_pmos|rppd) } $line] 1]
+    }
+    lsort -unique $models
+} -result {rppd sg13_lv_nmos sg13_lv_pmos}
+
+test netlist-missing-key {a sizes file with a missing key fails and names it} -body {
+    sizesCase sizes_missing_key.tcl
+} -returnCodes error -match glob -result {*device M5: missing key 'ng'*}
+
+test netlist-unknown-type {an unknown device type fails and names it} -body {
+    sizesCase sizes_unknown_type.tcl
+} -returnCodes error -match glob -result {*device M2: unknown device type 'nokit_nmos'*}
+
+test netlist-garbled {a garbled value fails and names it} -body {
+    sizesCase sizes_garbled.tcl
+} -returnCodes error -match glob -result {*device M1: 'w' has the garbled value '2O'*}
+
+test netlist-not-a-dict {a file that is no dict fails} -body {
+    arlen::sizes::parse "polarity n vcm"
+} -returnCodes error -match glob -result {*not a Tcl dict*}
+
+test netlist-missing-file {a missing sizes file fails} -body {
+    arlen::sizes::read [file join $cases no_such_sizes.tcl]
+} -returnCodes error -match glob -result {*sizes file not found*}
+
+test netlist-wrong-type-for-polarity {a PMOS input pair under polarity n fails} -body {
+    arlen::write::netlist [sizesCase sizes_wrong_polarity.tcl]
+} -returnCodes error -match glob -result {*device M1 is pmos, but polarity n needs nmos*}
+
+test netlist-missing-device {a sizes file without a device of the circuit fails} -body {
+    set sizes [sizesCase sizes_n.tcl]
+    dict unset sizes devices MS1
+    arlen::write::netlist $sizes
+} -returnCodes error -match glob -result {*device MS1 is missing*}
+
+test netlist-finger-range {a finger wider than the model range fails} -body {
+    set sizes [sizesCase sizes_n.tcl]
+    dict set sizes devices M1 ng 1
+    arlen::sizes::parse $sizes
+} -returnCodes error -match glob -result {*device M1: finger width 20 um is outside*}
+
+cleanupTests
