@@ -20,7 +20,7 @@ alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 50 1 1e9
 
-* combined loop gain
+* combined loop gain, with i(vprobe) flowing from INN back to OUT
 let tv = -ac1.v(out) / ac1.v(fb)
 let ti = -(1 + i(vprobe)) / i(vprobe)
 let loop = (tv * ti - 1) / (tv + ti + 2)

@@ -1,0 +1,33 @@
+SIZES := design/fc_ota.sizes.tcl
+TCLSH ?= tclsh
+NGSPICE ?= ngspice
+KIT := $(PDK_ROOT)/ihp-sg13g2
+
+.PHONY: all netlist benches gds signoff test compare FORCE
+
+all: signoff
+
+netlist: views/fc_ota.spice
+
+views/fc_ota.spice: FORCE
+	$(TCLSH) lib/arlen/write/netlist.tcl $(SIZES) $@
+
+benches: FORCE
+	$(TCLSH) lib/arlen/write/benches.tcl $(SIZES) benches
+
+-include layout/layout.mk
+
+signoff: netlist benches gds
+	signoff run signoff/fc_ota.toml
+
+test:
+	$(TCLSH) tests/all.tcl
+	$(MAKE) signoff
+
+compare:
+	rm -rf build/run/compare
+	mkdir -p build/run/compare
+	cp $(KIT)/libs.tech/ngspice/.spiceinit build/run/compare/
+	cd build/run/compare && PDK=ihp-sg13g2 $(NGSPICE) -b ../../../design/input_type.sp | grep -E '^[a-z0-9_]+ = '
+
+FORCE:
