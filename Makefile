@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 NGSPICE ?= ngspice
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all netlist benches gds signoff test compare FORCE
+.PHONY: all netlist benches gds signoff test compare window FORCE
 
 all: signoff
 
@@ -31,3 +31,6 @@ compare:
 	cd build/run/compare && PDK=ihp-sg13g2 $(NGSPICE) -b ../../../design/input_type.sp | grep -E '^[a-z0-9_]+ = '
 
 FORCE:
+
+window: netlist
+	design/window.sh 4

@@ -14,8 +14,8 @@ devices {
     M6  {type pmos w 8    l 2   ng 1  count 1 role {folding cascode}}
     M7  {type nmos w 8    l 2   ng 1  count 1 role {mirror cascode, diode side}}
     M10 {type nmos w 8    l 2   ng 1  count 1 role {mirror cascode, output side}}
-    M8  {type nmos w 3    l 10  ng 1  count 1 role {mirror, diode side}}
-    M9  {type nmos w 3    l 10  ng 1  count 1 role {mirror, output side}}
+    M8  {type nmos w 2.4  l 8   ng 1  count 1 role {mirror, diode side}}
+    M9  {type nmos w 2.4  l 8   ng 1  count 1 role {mirror, output side}}
     MB1 {type nmos w 1    l 2   ng 1  count 1 role {beta multiplier, unit device}}
     MB2 {type nmos w 4    l 2   ng 4  count 1 role {beta multiplier, K = 4}}
     RB1 {type rppd w 0.5  l 560 segments 14 role {beta multiplier resistor}}

@@ -11,8 +11,8 @@ XM5 x1 vbc f1 VDD sg13_lv_pmos w=8u l=2u ng=1
 XM6 OUT vbc f2 VDD sg13_lv_pmos w=8u l=2u ng=1
 XM7 x1 x1 y1 VSS sg13_lv_nmos w=8u l=2u ng=1
 XM10 OUT x1 y2 VSS sg13_lv_nmos w=8u l=2u ng=1
-XM8 y1 y1 VSS VSS sg13_lv_nmos w=3u l=10u ng=1
-XM9 y2 y1 VSS VSS sg13_lv_nmos w=3u l=10u ng=1
+XM8 y1 y1 VSS VSS sg13_lv_nmos w=2.4u l=8u ng=1
+XM9 y2 y1 VSS VSS sg13_lv_nmos w=2.4u l=8u ng=1
 XMB1 vbi vbi VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XMB2 vbo vbi nr VSS sg13_lv_nmos w=4u l=2u ng=4
 XRB1_s1 nr rb1_n1 VSS rppd w=0.5u l=40u b=0

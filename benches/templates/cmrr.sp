@@ -1,0 +1,27 @@
+fc_ota common-mode rejection at 1 kHz, DC loop closed by an LC servo
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm cm 0 dc @VCM@ ac 0
+Vin inp cm dc 0 ac 1
+XDUT inp inn out vdd vss fc_ota
+CL out 0 5p
+
+* servo ties OUT to INN at DC and holds INN at vcm above a few nHz
+Lservo out inn 1e9
+Cservo inn cm 1e9
+
+.control
+set num_threads=1
+
+* differential gain
+ac lin 1 1k 1k
+
+* common-mode gain, INN following cm through the servo capacitor
+alter @vin[acmag] = 0
+alter @vcm[acmag] = 1
+ac lin 1 1k 1k
+
+let cmrr_1k_db = db(ac1.v(out)) - db(v(out))
+echo "cmrr_1k_db = $&cmrr_1k_db"
+.endc
+.end

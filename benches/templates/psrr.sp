@@ -1,0 +1,34 @@
+fc_ota supply rejection at 1 kHz, DC loop closed by an LC servo
+Vdd vdd 0 dc {vdd} ac 0
+Vss vss 0 dc 0 ac 0
+Vcm cm 0 @VCM@
+Vin inp cm dc 0 ac 1
+XDUT inp inn out vdd vss fc_ota
+CL out 0 5p
+
+* servo ties OUT to INN at DC and holds INN at vcm above a few nHz
+Lservo out inn 1e9
+Cservo inn cm 1e9
+
+.control
+set num_threads=1
+
+* differential gain
+ac lin 1 1k 1k
+
+* gain from VDD
+alter @vin[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 1k 1k
+
+* gain from VSS
+alter @vdd[acmag] = 0
+alter @vss[acmag] = 1
+ac lin 1 1k 1k
+
+let psrr_1k_db = db(ac1.v(out)) - db(ac2.v(out))
+let psrr_vss_1k_db = db(ac1.v(out)) - db(ac3.v(out))
+echo "psrr_1k_db = $&psrr_1k_db"
+echo "psrr_vss_1k_db = $&psrr_vss_1k_db"
+.endc
+.end
