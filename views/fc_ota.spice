@@ -2,7 +2,7 @@
 .subckt fc_ota INP INN OUT VDD VSS
 XM1 f1 INP tail VSS sg13_lv_nmos w=80u l=8u ng=10
 XM2 f2 INN tail VSS sg13_lv_nmos w=80u l=8u ng=10
-XM11 tail vbi VSS VSS sg13_lv_nmos w=15u l=2u ng=15
+XM11 tail vbi VSS VSS sg13_lv_nmos w=60u l=8u ng=15
 XM3_s1 f1 vbo m3_n1 VDD sg13_lv_pmos w=33u l=10u ng=11
 XM3_s2 m3_n1 vbo VDD VDD sg13_lv_pmos w=33u l=10u ng=11
 XM4_s1 f2 vbo m4_n1 VDD sg13_lv_pmos w=33u l=10u ng=11
@@ -13,8 +13,8 @@ XM7 x1 x1 y1 VSS sg13_lv_nmos w=8u l=2u ng=1
 XM10 OUT x1 y2 VSS sg13_lv_nmos w=8u l=2u ng=1
 XM8 y1 y1 VSS VSS sg13_lv_nmos w=2.4u l=8u ng=1
 XM9 y2 y1 VSS VSS sg13_lv_nmos w=2.4u l=8u ng=1
-XMB1 vbi vbi VSS VSS sg13_lv_nmos w=1u l=2u ng=1
-XMB2 vbo vbi nr VSS sg13_lv_nmos w=4u l=2u ng=4
+XMB1 vbi vbi VSS VSS sg13_lv_nmos w=4u l=8u ng=1
+XMB2 vbo vbi nr VSS sg13_lv_nmos w=16u l=8u ng=4
 XRB1_s1 nr rb1_n1 VSS rppd w=0.5u l=40u b=0
 XRB1_s2 rb1_n1 rb1_n2 VSS rppd w=0.5u l=40u b=0
 XRB1_s3 rb1_n2 rb1_n3 VSS rppd w=0.5u l=40u b=0
@@ -33,7 +33,7 @@ XMB3_s1 vbi vbo mb3_n1 VDD sg13_lv_pmos w=3u l=10u ng=1
 XMB3_s2 mb3_n1 vbo VDD VDD sg13_lv_pmos w=3u l=10u ng=1
 XMB4_s1 vbo vbo mb4_n1 VDD sg13_lv_pmos w=3u l=10u ng=1
 XMB4_s2 mb4_n1 vbo VDD VDD sg13_lv_pmos w=3u l=10u ng=1
-XMB7 vbc vbi VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMB7 vbc vbi VSS VSS sg13_lv_nmos w=2u l=8u ng=1
 XMB8_s1 vbc vbc mb8_n1 VDD sg13_lv_pmos w=0.35u l=10u ng=1
 XMB8_s2 mb8_n1 vbc VDD VDD sg13_lv_pmos w=0.35u l=10u ng=1
 XMS1 vbo ns VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
