@@ -1,0 +1,106 @@
+Design review findings
+======================
+
+The findings R1 to R10 come from the review of the design plan. The cases C1 to C3 come from a second
+reading of the plan and the specification, and each was checked here with the shortest simulation
+that would show it where a part exists to simulate. "Covered by" names the test or run that guards the
+finding today, or the part that will guard it once it is built. Parts not built yet stand in
+signoff/pending under arlen keys.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - A beta multiplier moves gm and current together. With rhigh the current at the lowest R and
+       85 C is about 3 times the current that just meets 1 MHz at the highest R and -20 C.
+     - high
+     - rppd reference (14 segments, 291 kohm). gm1 is set at the point of highest R (ss, -20 C:
+       37.1 uS) and the current checked at the lowest R and 85 C (ff: 6.58 uA). Every bias branch
+       and its worst-point current is listed in doc/hand_sizing.md.
+     - op bench at all 15 points; planted fault tests/faults/bias_mirror_doubled.patch; the sizer's
+       rhigh stop (arlen:sizer:rhigh-stop, not built)
+   * - R2
+     - One voltage sets input and output DC in every buffer bench, and with the folding sources in
+       strong inversion the common-mode window closes.
+     - high
+     - M3 and M4 at gm/ID 13.7 S/A at tt and 27 C, vcm at the centre of the window measured by
+       ``make window`` (0.39 to 0.73 V with at least 60 dB at all 15 points), vcm = 0.55 V.
+     - ``make window``; ac and stb at all 15 points; the sizer's window stop
+       (arlen:sizer:window-stop, not built)
+   * - R3
+     - The VDD source current reads negative, and a start-up time taken against the run's own final
+       value passes a dead core.
+     - high
+     - op prints -i(Vdd) in uA and prints no figure when it is not positive. t_on is the last exit
+       from the 1 % band around vcm after the ramp, 0 when OUT is already inside, and a run that
+       ends outside the band prints an error and is void.
+     - tests/benches.test stand-ins (settled early, late, never, ringing, reversed current);
+       planted fault tests/faults/startup_removed.patch
+   * - R4
+     - With the document's binned KF an iteration from a guess has two stable answers.
+     - high
+     - The closed form is solved once per bin (equation core).
+     - arlen:noise-core, arlen:I1, arlen:I2 (not built)
+   * - R5
+     - In weak inversion the closed-form L1 lands about 1.6 times below the minimum of the noise
+       curve.
+     - medium
+     - I3 run twice, the second miss listed.
+     - arlen:I3, arlen:sweep (not built)
+   * - R6
+     - A textbook thermal factor and a KF from tt 27 C alone underestimate the noise at 85 C.
+     - high
+     - The hand estimate uses gamma from the single-device runs (0.70 NMOS, 1.3 PMOS) and the
+       noise bench is judged at all 15 points (worst 66.1 nV/rtHz at ss, 85 C before extraction).
+       The per-bin fit is part of the characterisation.
+     - noise bench; arlen:char, arlen:I4 (not built)
+   * - R7
+     - The mirror pole of a long M8 is set by its fT and can fall below the unity-gain frequency.
+     - high
+     - L8 = 8 um. The pole at ss and 85 C is 4.83 MHz against 3 UGB = 3.25 MHz, so the limit for
+       this mirror is 9.8 um. A first choice of 10 um gave 3.16 MHz and was shortened.
+     - stb at all 15 points; the sizer's L8 stop (arlen:sizer:l8-limit, not built)
+   * - R8
+     - The planted "M8 length cut to the minimum" need not drop the gain below 60 dB.
+     - medium
+     - The entry aims at dc_gain as the brief states and a second one at noise_1k; a miss is listed
+       with its figure.
+     - arlen:fault:m8-cut (not built)
+   * - R9
+     - A datasheet that names its commit differs on every regeneration, and committed tables can
+       drift.
+     - medium
+     - Figures name the command that made them. CI regenerates one characterisation bin.
+     - arlen:char:regeneration, arlen:datasheet (not built)
+   * - R10
+     - The LV model is valid up to L = 10 um, and the plan drew 20 um devices.
+     - medium
+     - Lengths above 10 um are written as series stacks of equal devices of at most 10 um.
+     - tests/netlist.test (20 um case); LVS of M3, M4, MB3, MB4 and MB8 in ``signoff run``
+   * - C1
+     - ID8 = ID3 - ID1 is a small difference of two mirrors of opposite type, and binding rows run
+       without mismatch.
+     - high
+     - ID8/ID1 is 0.27 to 0.41 over the 15 points. The core and tail units were enlarged to
+       4 um by 8 um after 40 samples at tt showed a sigma of 7.4 % in the unity-gain bandwidth.
+       Project rows repeat gain, bandwidth, phase margin, noise and supply current over 40
+       fixed-seed mismatch samples at tt.
+     - rows mc_* of signoff/fc_ota.toml
+   * - C2
+     - The sizer's first remedy for excess noise (M3 and M4 towards moderate inversion) raises the
+       white noise of the folding sources.
+     - medium
+     - A sizer step is accepted only if the predicted worst-point noise falls.
+     - arlen:sizer:remedy-order (not built)
+   * - C3
+     - With the document's tables, L3 = 20 um, L8 = 1.2 um, ID3/ID1 = 1.25 and ID8/ID1 = 0.25, no
+       bin holds its own solution of Eq. (9).
+     - medium
+     - The core returns the edge of least predicted noise, marked as an edge result.
+     - arlen:noise-core:no-stationary-point (not built)
