@@ -15,20 +15,62 @@ XM8 y1 y1 VSS VSS sg13_lv_nmos w=2.4u l=8u ng=1
 XM9 y2 y1 VSS VSS sg13_lv_nmos w=2.4u l=8u ng=1
 XMB1 vbi vbi VSS VSS sg13_lv_nmos w=4u l=8u ng=1
 XMB2 vbo vbi nr VSS sg13_lv_nmos w=16u l=8u ng=4
-XRB1_s1 nr rb1_n1 VSS rppd w=0.5u l=40u b=0
-XRB1_s2 rb1_n1 rb1_n2 VSS rppd w=0.5u l=40u b=0
-XRB1_s3 rb1_n2 rb1_n3 VSS rppd w=0.5u l=40u b=0
-XRB1_s4 rb1_n3 rb1_n4 VSS rppd w=0.5u l=40u b=0
-XRB1_s5 rb1_n4 rb1_n5 VSS rppd w=0.5u l=40u b=0
-XRB1_s6 rb1_n5 rb1_n6 VSS rppd w=0.5u l=40u b=0
-XRB1_s7 rb1_n6 rb1_n7 VSS rppd w=0.5u l=40u b=0
-XRB1_s8 rb1_n7 rb1_n8 VSS rppd w=0.5u l=40u b=0
-XRB1_s9 rb1_n8 rb1_n9 VSS rppd w=0.5u l=40u b=0
-XRB1_s10 rb1_n9 rb1_n10 VSS rppd w=0.5u l=40u b=0
-XRB1_s11 rb1_n10 rb1_n11 VSS rppd w=0.5u l=40u b=0
-XRB1_s12 rb1_n11 rb1_n12 VSS rppd w=0.5u l=40u b=0
-XRB1_s13 rb1_n12 rb1_n13 VSS rppd w=0.5u l=40u b=0
-XRB1_s14 rb1_n13 VSS VSS rppd w=0.5u l=40u b=0
+XRB1_s1 nr rb1_n1 VSS rppd w=0.5u l=10u b=0
+XRB1_s2 rb1_n1 rb1_n2 VSS rppd w=0.5u l=10u b=0
+XRB1_s3 rb1_n2 rb1_n3 VSS rppd w=0.5u l=10u b=0
+XRB1_s4 rb1_n3 rb1_n4 VSS rppd w=0.5u l=10u b=0
+XRB1_s5 rb1_n4 rb1_n5 VSS rppd w=0.5u l=10u b=0
+XRB1_s6 rb1_n5 rb1_n6 VSS rppd w=0.5u l=10u b=0
+XRB1_s7 rb1_n6 rb1_n7 VSS rppd w=0.5u l=10u b=0
+XRB1_s8 rb1_n7 rb1_n8 VSS rppd w=0.5u l=10u b=0
+XRB1_s9 rb1_n8 rb1_n9 VSS rppd w=0.5u l=10u b=0
+XRB1_s10 rb1_n9 rb1_n10 VSS rppd w=0.5u l=10u b=0
+XRB1_s11 rb1_n10 rb1_n11 VSS rppd w=0.5u l=10u b=0
+XRB1_s12 rb1_n11 rb1_n12 VSS rppd w=0.5u l=10u b=0
+XRB1_s13 rb1_n12 rb1_n13 VSS rppd w=0.5u l=10u b=0
+XRB1_s14 rb1_n13 rb1_n14 VSS rppd w=0.5u l=10u b=0
+XRB1_s15 rb1_n14 rb1_n15 VSS rppd w=0.5u l=10u b=0
+XRB1_s16 rb1_n15 rb1_n16 VSS rppd w=0.5u l=10u b=0
+XRB1_s17 rb1_n16 rb1_n17 VSS rppd w=0.5u l=10u b=0
+XRB1_s18 rb1_n17 rb1_n18 VSS rppd w=0.5u l=10u b=0
+XRB1_s19 rb1_n18 rb1_n19 VSS rppd w=0.5u l=10u b=0
+XRB1_s20 rb1_n19 rb1_n20 VSS rppd w=0.5u l=10u b=0
+XRB1_s21 rb1_n20 rb1_n21 VSS rppd w=0.5u l=10u b=0
+XRB1_s22 rb1_n21 rb1_n22 VSS rppd w=0.5u l=10u b=0
+XRB1_s23 rb1_n22 rb1_n23 VSS rppd w=0.5u l=10u b=0
+XRB1_s24 rb1_n23 rb1_n24 VSS rppd w=0.5u l=10u b=0
+XRB1_s25 rb1_n24 rb1_n25 VSS rppd w=0.5u l=10u b=0
+XRB1_s26 rb1_n25 rb1_n26 VSS rppd w=0.5u l=10u b=0
+XRB1_s27 rb1_n26 rb1_n27 VSS rppd w=0.5u l=10u b=0
+XRB1_s28 rb1_n27 rb1_n28 VSS rppd w=0.5u l=10u b=0
+XRB1_s29 rb1_n28 rb1_n29 VSS rppd w=0.5u l=10u b=0
+XRB1_s30 rb1_n29 rb1_n30 VSS rppd w=0.5u l=10u b=0
+XRB1_s31 rb1_n30 rb1_n31 VSS rppd w=0.5u l=10u b=0
+XRB1_s32 rb1_n31 rb1_n32 VSS rppd w=0.5u l=10u b=0
+XRB1_s33 rb1_n32 rb1_n33 VSS rppd w=0.5u l=10u b=0
+XRB1_s34 rb1_n33 rb1_n34 VSS rppd w=0.5u l=10u b=0
+XRB1_s35 rb1_n34 rb1_n35 VSS rppd w=0.5u l=10u b=0
+XRB1_s36 rb1_n35 rb1_n36 VSS rppd w=0.5u l=10u b=0
+XRB1_s37 rb1_n36 rb1_n37 VSS rppd w=0.5u l=10u b=0
+XRB1_s38 rb1_n37 rb1_n38 VSS rppd w=0.5u l=10u b=0
+XRB1_s39 rb1_n38 rb1_n39 VSS rppd w=0.5u l=10u b=0
+XRB1_s40 rb1_n39 rb1_n40 VSS rppd w=0.5u l=10u b=0
+XRB1_s41 rb1_n40 rb1_n41 VSS rppd w=0.5u l=10u b=0
+XRB1_s42 rb1_n41 rb1_n42 VSS rppd w=0.5u l=10u b=0
+XRB1_s43 rb1_n42 rb1_n43 VSS rppd w=0.5u l=10u b=0
+XRB1_s44 rb1_n43 rb1_n44 VSS rppd w=0.5u l=10u b=0
+XRB1_s45 rb1_n44 rb1_n45 VSS rppd w=0.5u l=10u b=0
+XRB1_s46 rb1_n45 rb1_n46 VSS rppd w=0.5u l=10u b=0
+XRB1_s47 rb1_n46 rb1_n47 VSS rppd w=0.5u l=10u b=0
+XRB1_s48 rb1_n47 rb1_n48 VSS rppd w=0.5u l=10u b=0
+XRB1_s49 rb1_n48 rb1_n49 VSS rppd w=0.5u l=10u b=0
+XRB1_s50 rb1_n49 rb1_n50 VSS rppd w=0.5u l=10u b=0
+XRB1_s51 rb1_n50 rb1_n51 VSS rppd w=0.5u l=10u b=0
+XRB1_s52 rb1_n51 rb1_n52 VSS rppd w=0.5u l=10u b=0
+XRB1_s53 rb1_n52 rb1_n53 VSS rppd w=0.5u l=10u b=0
+XRB1_s54 rb1_n53 rb1_n54 VSS rppd w=0.5u l=10u b=0
+XRB1_s55 rb1_n54 rb1_n55 VSS rppd w=0.5u l=10u b=0
+XRB1_s56 rb1_n55 VSS VSS rppd w=0.5u l=10u b=0
 XMB3_s1 vbi vbo mb3_n1 VDD sg13_lv_pmos w=3u l=10u ng=1
 XMB3_s2 mb3_n1 vbo VDD VDD sg13_lv_pmos w=3u l=10u ng=1
 XMB4_s1 vbo vbo mb4_n1 VDD sg13_lv_pmos w=3u l=10u ng=1

@@ -7,12 +7,12 @@ Csensor sensor inn 10p
 XDUT inp inn out vdd vss fc_ota
 CL out 0 5p
 
-* 25.77 um square gives 1.000 pF at cap_typ, area and fringe terms together
-* bottom plate on OUT, so its substrate capacitance loads the output and not INN
+* a 25.77 um square gives 1.000 pF at cap_typ, area and fringe together
+* the bottom plate (MINUS) is placed on OUT to keep its substrate capacitance off INN
 Xfeedback inn out cap_cmim w=25.77u l=25.77u
 
-* the DC path is an inductor, because the gate current of the input pair (about 0.6 pA)
-* would pull INN far from OUT through a 1 Tohm resistor; 1e9 H is 6.3 Tohm at 1 kHz
+* the DC path is an inductor (6.3 Tohm at 1 kHz) because the gate current of the input pair,
+* about 0.6 pA at tt, would pull INN 0.6 V away from OUT through a 1 Tohm resistor
 Lservo out inn 1e9
 
 .control

@@ -7,18 +7,18 @@ proc arlen::layout::rect {layer x1 y1 x2 y2} {
 }
 
 proc arlen::layout::union {boxes} {
-    set x1 Inf; set y1 Inf; set x2 -Inf; set y2 -Inf
-    foreach b $boxes {
-        lassign $b a b2 c d
-        set x1 [expr {min($x1, $a)}]
-        set y1 [expr {min($y1, $b2)}]
-        set x2 [expr {max($x2, $c)}]
-        set y2 [expr {max($y2, $d)}]
-    }
-    if {$x1 == Inf} {
+    if {$boxes eq {}} {
         return {}
     }
-    return [list [expr {int($x1)}] [expr {int($y1)}] [expr {int($x2)}] [expr {int($y2)}]]
+    lassign [lindex $boxes 0] x1 y1 x2 y2
+    foreach box $boxes {
+        lassign $box left bottom right top
+        set x1 [expr {min($x1, $left)}]
+        set y1 [expr {min($y1, $bottom)}]
+        set x2 [expr {max($x2, $right)}]
+        set y2 [expr {max($y2, $top)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
 }
 
 proc arlen::layout::overlaps {a b} {
@@ -29,30 +29,35 @@ proc arlen::layout::overlaps {a b} {
 
 # rectangles of a generated cell by layer, read back from its .mag file
 proc arlen::layout::read_cell {cell folder} {
+    variable cache
+    if {[info exists cache($cell)]} {
+        return $cache($cell)
+    }
     writeall force $cell
-    set path [file join $folder $cell.mag]
-    set channel [open $path]
+    set channel [open [file join $folder $cell.mag]]
     set text [read $channel]
     close $channel
 
+    # a file without magscale is written in lambda
+    lassign [tech lambda] numerator denominator
+    set scale [expr {$denominator / $numerator}]
+    if {[regexp -line {^magscale (\d+) (\d+)} $text -> numerator denominator]} {
+        set scale [expr {$scale * $numerator / $denominator}]
+    }
+
     set shapes [dict create]
-    set labels [dict create]
     set layer ""
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend shapes $layer [list $x1 $y1 $x2 $y2]
-        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (\S+)} \
-                       $line -> type x1 y1 x2 y2 text]} {
-            dict lappend labels $text [list $type $x1 $y1 $x2 $y2]
+            dict lappend shapes $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
         }
     }
     dict unset shapes checkpaint
-    dict unset shapes labels
-    dict unset shapes properties
-    return [dict create shapes $shapes labels $labels]
+    set cache($cell) [dict create shapes $shapes]
+    return $cache($cell)
 }
 
 proc arlen::layout::shapes {cell layer} {
@@ -71,35 +76,31 @@ proc arlen::layout::extent {cell} {
     return [union $all]
 }
 
-# merge touching boxes of one layer into connected groups, each returned as its bounding box
+# touching boxes gathered into connected groups, each returned as its bounding box
 proc arlen::layout::clusters {boxes} {
     set groups {}
-    foreach b $boxes {
-        lassign $b x1 y1 x2 y2
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
         set grown [list [expr {$x1 - 1}] [expr {$y1 - 1}] [expr {$x2 + 1}] [expr {$y2 + 1}]]
-        set joined [list $b]
+        set joined [list $box]
         set rest {}
-        foreach g $groups {
-            set hit 0
-            foreach member $g {
+        foreach group $groups {
+            set touching 0
+            foreach member $group {
                 if {[overlaps $grown $member]} {
-                    set hit 1
+                    set touching 1
                     break
                 }
             }
-            if {$hit} {
-                lappend joined {*}$g
+            if {$touching} {
+                lappend joined {*}$group
             } else {
-                lappend rest $g
+                lappend rest $group
             }
         }
         set groups [linsert $rest end $joined]
     }
-    set result {}
-    foreach g $groups {
-        lappend result [union $g]
-    }
-    return [lsort -integer -index 0 $result]
+    return [lsort -integer -index 0 [lmap group $groups {union $group}]]
 }
 
 proc arlen::layout::shift {box dx dy} {

@@ -1,6 +1,8 @@
 namespace eval arlen::layout::kit {
-    variable name ihp-sg13g2
+    namespace export *
+    namespace ensemble create
     variable library sg13g2
+    variable cells [dict create]
 
     # magic internal unit, with the kit's magicrc grid of 5 nm
     variable unit 0.005
@@ -19,17 +21,45 @@ namespace eval arlen::layout::kit {
 
     variable metals {m1 m2 m3 m4 m5}
 
+    # below this finger width the generator's source and drain vias come within 0.18 um of the
+    # gate contact's Metal1 (M1.b)
+    variable finger_min 0.3
+
     # rule values in um
     variable contact_size 0.16
     variable diffusion_surround 0.07
     variable contact_metal_surround 0.05
     variable via_size 0.2
-    variable well_surround 0.31
 }
 
 proc arlen::layout::kit::units {um} {
     variable unit
     return [expr {int(round($um / $unit))}]
+}
+
+proc arlen::layout::kit::microns {units} {
+    variable unit
+    return [expr {$units * $unit}]
+}
+
+proc arlen::layout::kit::snap {um} {
+    variable unit
+    return [expr {round($um / $unit) * $unit}]
+}
+
+proc arlen::layout::kit::metal {level} {
+    variable metals
+    return [lindex $metals [expr {$level - 1}]]
+}
+
+proc arlen::layout::kit::contact_type {polarity} {
+    variable diffusion_contact
+    return [dict get $diffusion_contact $polarity]
+}
+
+proc arlen::layout::kit::well_type {polarity} {
+    variable well
+    return [dict get $well $polarity]
 }
 
 proc arlen::layout::kit::polarity {model} {
@@ -40,13 +70,17 @@ proc arlen::layout::kit::polarity {model} {
     return ""
 }
 
+proc arlen::layout::kit::finger_min {} {
+    variable finger_min
+    return $finger_min
+}
+
 proc arlen::layout::kit::is_resistor {model} {
     variable resistor_models
     return [expr {$model in $resistor_models}]
 }
 
 proc arlen::layout::kit::make_mos {model w l ng} {
-    variable library
     variable mos_options
     set parameters [dict merge $mos_options [list w $w l $l nf $ng m 1]]
     if {$ng > 1} {
@@ -61,11 +95,17 @@ proc arlen::layout::kit::make_resistor {model w l segments} {
     return [make_cell $model $parameters]
 }
 
+# one cell for each distinct set of parameters
 proc arlen::layout::kit::make_cell {device parameters} {
     variable library
+    variable cells
     set parameters [dict merge [${library}::${device}_defaults] $parameters]
     set parameters [${library}::${device}_check $parameters]
-    return [magic::gencell_makecell ${library}::$device {*}$parameters]
+    set key [list $device $parameters]
+    if {![dict exists $cells $key]} {
+        dict set cells $key [magic::gencell_makecell ${library}::$device {*}$parameters]
+    }
+    return [dict get $cells $key]
 }
 
 # viaN between metal N and metal N+1, a minimum cut centred on (x, y)

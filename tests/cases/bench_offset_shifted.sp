@@ -1,0 +1,4 @@
+* offset stand-in: a buffer 3 mV above its input
+.subckt fc_ota INP INN OUT VDD VSS
+Bout OUT VSS v = v(INP) + 3e-3
+.ends fc_ota
