@@ -18,7 +18,7 @@ devices {
     M9  {type nmos w 2.4  l 8   ng 1  count 1 role {mirror, output side}}
     MB1 {type nmos w 4    l 8   ng 1  count 1 role {beta multiplier, unit device}}
     MB2 {type nmos w 16   l 8   ng 4  count 1 role {beta multiplier, K = 4}}
-    RB1 {type rppd w 0.5  l 560 segments 56 role {beta multiplier resistor}}
+    RB1 {type rppd w 0.5  l 520 segments 52 role {beta multiplier resistor}}
     MB3 {type pmos w 3    l 20  ng 1  count 1 role {beta multiplier mirror}}
     MB4 {type pmos w 3    l 20  ng 1  count 1 role {beta multiplier diode, unit of M3 and M4}}
     MB7 {type nmos w 2    l 8   ng 1  count 1 role {cascode bias sink, half unit}}

@@ -38,8 +38,10 @@ signoff/pending under arlen keys.
        value passes a dead core.
      - high
      - op prints -i(Vdd) in uA and prints no figure when it is not positive. t_on is the last exit
-       from the 1 % band around vcm after the ramp, 0 when OUT is already inside, and a run that
-       ends outside the band prints an error and is void.
+       from the 1 % band around vcm after the ramp, 0 when OUT is already inside. A run that ends
+       outside the band prints the time to its end (300 us) as a lower bound, so a dead core fails
+       the row as a figure. A void run would count as an error in ``signoff run``, and the planted
+       fault must turn a passing item into a failing one.
      - tests/benches.test stand-ins (settled early, late, never, ringing, reversed current);
        planted fault tests/faults/startup_removed.patch
    * - R4

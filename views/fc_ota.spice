@@ -66,11 +66,7 @@ XRB1_s48 rb1_n47 rb1_n48 VSS rppd w=0.5u l=10u b=0
 XRB1_s49 rb1_n48 rb1_n49 VSS rppd w=0.5u l=10u b=0
 XRB1_s50 rb1_n49 rb1_n50 VSS rppd w=0.5u l=10u b=0
 XRB1_s51 rb1_n50 rb1_n51 VSS rppd w=0.5u l=10u b=0
-XRB1_s52 rb1_n51 rb1_n52 VSS rppd w=0.5u l=10u b=0
-XRB1_s53 rb1_n52 rb1_n53 VSS rppd w=0.5u l=10u b=0
-XRB1_s54 rb1_n53 rb1_n54 VSS rppd w=0.5u l=10u b=0
-XRB1_s55 rb1_n54 rb1_n55 VSS rppd w=0.5u l=10u b=0
-XRB1_s56 rb1_n55 VSS VSS rppd w=0.5u l=10u b=0
+XRB1_s52 rb1_n51 VSS VSS rppd w=0.5u l=10u b=0
 XMB3_s1 vbi vbo mb3_n1 VDD sg13_lv_pmos w=3u l=10u ng=1
 XMB3_s2 mb3_n1 vbo VDD VDD sg13_lv_pmos w=3u l=10u ng=1
 XMB4_s1 vbo vbo mb4_n1 VDD sg13_lv_pmos w=3u l=10u ng=1

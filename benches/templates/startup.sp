@@ -15,9 +15,12 @@ let band = 0.01 * vcm
 let error = abs(v(out) - vcm)
 let final = length(error) - 1
 
-* a run that ends outside the band has no start-up time and is void
+* an output still outside the band at the end of the run has not started up; the time to the end
+* of the run is printed as a lower bound, so a dead core fails the row as a figure, not as a void run
 if error[final] > band
-  echo "Error: startup: OUT is not within 1 % of vcm at the end of the run"
+  let t_on_us = (time[final] - ramp_end) * 1e6
+  echo "startup: OUT is not within 1 % of vcm at the end of the run, t_on_us is a lower bound"
+  echo "t_on_us = $&t_on_us"
 else
   * measure only when a crossing exists, because a failed measure voids the run
   let outside = vecmax((time ge ramp_end) * (error gt band))

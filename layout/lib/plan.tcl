@@ -172,19 +172,25 @@ proc arlen::layout::plan::options {item measure} {
     return $result
 }
 
-# the folding of each item in a band for a height limit: the narrowest that fits, else the lowest
-proc arlen::layout::plan::fit {options limit} {
+# of the options whose element bounded is within bound, the one with the least element key;
+# when none is within, the one with the least element bounded
+proc arlen::layout::plan::least {options bounded bound key} {
     set best {}
     foreach option $options {
-        lassign $option rows width height
-        if {$height <= $limit && ($best eq {} || $width < [lindex $best 1])} {
+        if {[lindex $option $bounded] <= $bound
+                && ($best eq {} || [lindex $option $key] < [lindex $best $key])} {
             set best $option
         }
     }
     if {$best eq {}} {
-        set best [lindex [lsort -integer -index 2 $options] 0]
+        set best [lindex [lsort -integer -index $bounded $options] 0]
     }
     return $best
+}
+
+# the folding of each item in a band for a height limit: the narrowest that fits, else the lowest
+proc arlen::layout::plan::fit {options limit} {
+    return [least $options 2 $limit 1]
 }
 
 # items of a band in columns no higher than the limit, each item at its narrowest folding that fits;
@@ -277,17 +283,7 @@ proc arlen::layout::plan::arrange {bands} {
         set widest 0
         set limits {}
         foreach choices $shapes {
-            set pick {}
-            foreach choice $choices {
-                lassign $choice limit width height
-                if {$width <= $target && ($pick eq {} || $height < [lindex $pick 2])} {
-                    set pick $choice
-                }
-            }
-            if {$pick eq {}} {
-                set pick [lindex [lsort -integer -index 1 $choices] 0]
-            }
-            lassign $pick limit width height
+            lassign [least $choices 1 $target 2] limit width height
             incr total [expr {$height + [row band_gap]}]
             set widest [expr {max($widest, $width)}]
             lappend limits $limit

@@ -6,8 +6,8 @@ plain decks and Magic through Tcl. The input-pair length comes from the flicker-
 "Designing CMOS folded-cascode operational amplifier with flicker noise minimisation" (Chan, Ng, Siek
 and Lau, Microelectronics Journal, Sections 2 and 3).
 
-The first block is `fc_ota`, a high-swing folded cascode with its bias inside the cell, sized by hand
-for now (doc/hand_sizing.md). Every view is written from one sizes file, design/fc_ota.sizes.tcl.
+The first block is `fc_ota`, a high-swing folded cascode with its bias inside the cell, sized from
+hand calculations and single-device runs until the sizer exists (doc/hand_sizing.md). Every view is written from one sizes file, design/fc_ota.sizes.tcl.
 
 | port | direction | function |
 |---|---|---|

@@ -1,7 +1,8 @@
 # fc_ota hand sizing
 
-The first fc_ota is sized by hand, so that every writer and the sign-off flow work from
-design/fc_ota.sizes.tcl before the characterisation, the equation core and the sizer exist. It is
+The first fc_ota is sized from hand calculations and single-device runs, so that every writer and
+the sign-off flow work from design/fc_ota.sizes.tcl before the characterisation, the equation core
+and the sizer exist. It is
 variant N of the high-swing folded cascode: an NMOS input pair, PMOS folding sources with PMOS
 cascodes, and an NMOS cascode mirror, biased from an rppd beta multiplier inside the block. The sizes
 below are those of the sizes file. Pre-layout figures come from
