@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 NGSPICE ?= ngspice
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all netlist benches gds signoff test compare window FORCE
+.PHONY: all netlist benches gds signoff test compare window points FORCE
 
 all: signoff
 
@@ -34,3 +34,6 @@ FORCE:
 
 window: netlist
 	design/window.sh 4
+
+points: netlist
+	design/op_points.sh 4
