@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 NGSPICE ?= ngspice
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all netlist benches gds signoff test compare window points FORCE
+.PHONY: all netlist benches gds signoff test compare window points crossings FORCE
 
 all: signoff
 
@@ -37,3 +37,6 @@ window: netlist
 
 points: netlist
 	design/op_points.sh 4
+
+crossings: netlist
+	design/crossings.sh 4

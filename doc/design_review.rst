@@ -89,11 +89,13 @@ signoff/pending under arlen keys.
      - ID8 = ID3 - ID1 is a small difference of two mirrors of opposite type, and binding rows run
        without mismatch.
      - high
-     - ID8/ID1 is 0.27 to 0.41 over the 15 points. The core and tail units were enlarged to
+     - ID8/ID1 is 0.28 to 0.41 over the 15 points. The core and tail units were enlarged to
        4 um by 8 um after 40 samples at tt showed a sigma of 7.4 % in the unity-gain bandwidth.
        Project rows repeat gain, bandwidth, phase margin, noise and supply current over 40
-       fixed-seed mismatch samples at tt.
-     - rows mc_* of signoff/fc_ota.toml
+       fixed-seed mismatch samples at tt, and 40 samples each at ss and ff at 85 C were run once
+       on the schematic (least bandwidth 1.10 MHz, least phase margin 72.4 deg). A floor for ID8
+       from the 3-sigma mirror error is a rule of the sizer.
+     - rows mc_* of signoff/fc_ota.toml; arlen:sizer:id8-floor (not built)
    * - C2
      - The sizer's first remedy for excess noise (M3 and M4 towards moderate inversion) raises the
        white noise of the folding sources.

@@ -32,6 +32,8 @@ hand calculations and single-device runs until the sizer exists (doc/hand_sizing
 | `make signoff` | `signoff run signoff/fc_ota.toml` |
 | `make compare` | the single-device noise comparison that chose the input type |
 | `make window` | open-loop gain against vcm at the 15 points |
+| `make points` | operating points and branch currents at the 15 points |
+| `make crossings` | op, ac and noise at sf and fs against both resistor extremes |
 
 ## Tools
 

@@ -124,6 +124,15 @@ PMOS, and gm from `make points` (gm1 = 44.8 uS, gm3 = 28.7 uS, gm8 = 8.24 uS).
 The noise bench reads 56.0 nV/rtHz at tt and 27 C on the schematic. The folding sources are the
 largest term after the input pair, which is why they are 20 um long.
 
+## Crossings
+
+The specification's corners pair the resistor extremes with ss and ff. `make crossings`
+(design/crossings.sh) runs the op, ac and noise benches on the schematic at sf and fs against both
+resistor extremes at -20 and 85 C. All eight points meet the binding limits: the least gain is
+72.0 dB (sf, res bcs, 85 C), the least unity-gain bandwidth 1.16 MHz (sf, res wcs, 85 C), the most
+noise at 1 kHz 63.5 nV/rtHz (sf, res wcs, 85 C) and the most supply current 6.68 uA (fs, res bcs,
+85 C).
+
 ## Figures
 
 Worst of the 15 points, before extraction (`signoff sim signoff/fc_ota.toml BENCH --schematic`) and
