@@ -28,3 +28,10 @@ devices {
     MS3 {type pmos w 4    l 0.13 ng 1 count 1 role {start-up hold, off-state leakage}}
     MSC {type pmos w 4    l 4   ng 1  count 1 role {start-up coupling capacitor}}
 }
+branches {
+    core_unit    {devices {MB1 MB3} tt_ua 0.197 worst_ua 0.284 worst {ff 85}}
+    core_k       {devices {MB2 MB4 RB1} tt_ua 0.196 worst_ua 0.283 worst {ff 85}}
+    cascode_bias {devices {MB7 MB8} tt_ua 0.093 worst_ua 0.146 worst {ff 85}}
+    start_up     {devices {MS1 MS2 MS3 MSC} tt_ua 0.001 worst_ua 0.017 worst {ff 85}}
+}
+figures {source {make points, doc/hand_sizing.md} gm1_highest_r_us 39.0 idd_lowest_r_85_ua 6.95 window_v {0.40 0.73}}

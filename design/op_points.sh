@@ -1,26 +1,17 @@
 #!/bin/bash
 # operating points of fc_ota at the 15 points, schematic netlist, buffer at vcm
 # usage: design/op_points.sh [workers]   (run from the repository root; make points)
-set -eu
 workers=${1:-2}
-root=$PWD
-kit=$PDK_ROOT/ihp-sg13g2
-out=$root/build/run/points
-vcm=$(tclsh <<< "source lib/arlen/sizes.tcl; puts [dict get [arlen::sizes::read design/fc_ota.sizes.tcl] vcm]")
-rm -rf "$out"
-mkdir -p "$out"
+source design/study.sh
+study_folder points
 
 point() {
     local corner=$1 mos=$2 res=$3 temp=$4
     local dir=$out/${corner}_$temp
     mkdir -p "$dir"
-    cp "$kit/libs.tech/ngspice/.spiceinit" "$dir/"
-    cat > "$dir/op.sp" <<DECK
-points $corner $temp C
-.lib cornerMOSlv.lib mos_$mos
-.lib cornerRES.lib res_$res
-.temp $temp
-.include $root/views/fc_ota.spice
+    {
+        deck_header "points $corner $temp C" "$mos" "$res" "$temp"
+        cat <<DECK
 vdd VDD 0 1.2
 vss VSS 0 0
 vin INP 0 $vcm
@@ -44,18 +35,15 @@ echo "figures \$&ib \$&ibc \$&ist \$&id1 \$&gm1 \$&id3 \$&gm3 \$&id8 \$&gm8 \$&c
 .endc
 .end
 DECK
-    (cd "$dir" && PDK=ihp-sg13g2 ngspice -b op.sp > run.txt 2>&1) || { echo "$corner $temp ngspice failed"; return 1; }
+    } > "$dir/deck.sp"
+    run_deck "$dir" || { echo "$corner $temp ngspice failed"; return 1; }
     local line
     line=$(grep '^figures ' "$dir/run.txt") || { echo "$corner $temp no figures"; return 1; }
     echo "$corner $temp ${line#figures }"
 }
 export -f point
-export out root kit vcm
+export out
 
 echo "point temp ib_ua ibias_casc_ua istart_ua id1_ua gm1_us id3_ua gm3_us id8_ua gm8_us cgg8_ff pole8_mhz idd_ua"
-for corner in "tt tt typ" "ss ss wcs" "ff ff bcs" "ss_rlow ss bcs" "ff_rhigh ff wcs"; do
-    for temp in -20 27 85; do
-        echo "$corner $temp"
-    done
-done | xargs -P "$workers" -L 1 bash -c 'point "$@"' _ | sort -k1,1 -k2,2n \
+fifteen | xargs -P "$workers" -L 1 bash -c 'point "$@"' _ | sort -k1,1 -k2,2n \
     | awk '{ printf "%-9s %4s", $1, $2; for (i = 3; i <= NF; i++) printf " %7.3f", $i; print "" }'

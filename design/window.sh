@@ -1,42 +1,27 @@
 #!/bin/bash
 # common-mode window: open-loop gain at 1 Hz against vcm at the 15 points, schematic netlist
 # usage: design/window.sh [workers]   (run from the repository root; make window)
-set -eu
 workers=${1:-2}
-root=$PWD
-kit=$PDK_ROOT/ihp-sg13g2
-out=$root/build/run/window
-rm -rf "$out"
-mkdir -p "$out"
+source design/study.sh
+study_folder window
 
 point() {
-    local corner=$1 mos=$2 res=$3 temp=$4 vcm=$5
-    local dir=$out/${corner}_${temp}_$vcm
+    local corner=$1 mos=$2 res=$3 temp=$4 level=$5
+    local dir=$out/${corner}_${temp}_$level
     mkdir -p "$dir"
-    cp "$kit/libs.tech/ngspice/.spiceinit" "$dir/"
-    {
-        echo "window $corner $temp C vcm $vcm"
-        echo ".lib cornerMOSlv.lib mos_$mos"
-        echo ".lib cornerRES.lib res_$res"
-        echo ".temp $temp"
-        echo ".param vdd=1.2"
-        echo ".include $root/views/fc_ota.spice"
-        tail -n +2 "$root/benches/templates/ac.sp" | sed "s/@VCM@/$vcm/g"
-    } > "$dir/ac.sp"
-    (cd "$dir" && PDK=ihp-sg13g2 ngspice -b ac.sp > run.txt 2>&1) || { echo "$corner $temp $vcm ngspice failed"; return 1; }
+    { deck_header "window $corner $temp C vcm $level" "$mos" "$res" "$temp"; template_body ac "$level"; } > "$dir/deck.sp"
+    run_deck "$dir" || { echo "$corner $temp $level ngspice failed"; return 1; }
     local gain
     gain=$(awk '$1 == "gain_db" {print $3}' "$dir/run.txt")
-    [ -n "$gain" ] || { echo "$corner $temp $vcm no gain_db"; return 1; }
-    echo "$corner $temp $vcm $gain"
+    [ -n "$gain" ] || { echo "$corner $temp $level no gain_db"; return 1; }
+    echo "$corner $temp $level $gain"
 }
 export -f point
-export out root kit
+export out
 
-for corner in "tt tt typ" "ss ss wcs" "ff ff bcs" "ss_rlow ss bcs" "ff_rhigh ff wcs"; do
-    for temp in -20 27 85; do
-        for vcm in 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75; do
-            echo "$corner $temp $vcm"
-        done
+fifteen | while read -r line; do
+    for level in 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75; do
+        echo "$line $level"
     done
 done | xargs -P "$workers" -L 1 bash -c 'point "$@"' _ > "$out/gain.txt"
 

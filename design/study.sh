@@ -1,0 +1,44 @@
+# sourced by the design studies: run folders, deck headers and the 15 points of the specification
+set -eu
+root=$PWD
+kit=$PDK_ROOT/ihp-sg13g2
+vcm=$(tclsh <<< "source lib/arlen/sizes.tcl; puts [dict get [arlen::sizes::read design/fc_ota.sizes.tcl] vcm]")
+
+study_folder() {
+    out=$root/build/run/$1
+    rm -rf "$out"
+    mkdir -p "$out"
+}
+
+# corner name, MOS section, resistor section, temperature
+fifteen() {
+    for corner in "tt tt typ" "ss ss wcs" "ff ff bcs" "ss_rlow ss bcs" "ff_rhigh ff wcs"; do
+        for temp in -20 27 85; do
+            echo "$corner $temp"
+        done
+    done
+}
+
+# title, MOS section, resistor section, temperature
+deck_header() {
+    echo "$1"
+    echo ".lib cornerMOSlv.lib mos_$2"
+    echo ".lib cornerRES.lib res_$3"
+    echo ".temp $4"
+    echo ".param vdd=1.2"
+    echo ".include $root/views/fc_ota.spice"
+}
+
+# a bench template after its title line, with vcm in place
+template_body() {
+    tail -n +2 "$root/benches/templates/$1.sp" | sed "s/@VCM@/${2:-$vcm}/g"
+}
+
+# runs deck.sp in its folder into run.txt
+run_deck() {
+    cp "$kit/libs.tech/ngspice/.spiceinit" "$1/"
+    (cd "$1" && PDK=ihp-sg13g2 ngspice -b deck.sp > run.txt 2>&1)
+}
+
+export root kit vcm
+export -f deck_header template_body run_deck
