@@ -25,5 +25,4 @@ fifteen | while read -r line; do
     done
 done | xargs -P "$workers" -L 1 bash -c 'point "$@"' _ > "$out/gain.txt"
 
-awk '{ if (!($3 in low) || $4 < low[$3]) { low[$3] = $4; at[$3] = $1 " " $2 } }
-     END { for (v in low) printf "vcm %s  least gain %.2f dB  at %s\n", v, low[v], at[v] }' "$out/gain.txt" | sort -k2 -n
+tclsh lib/arlen/study.tcl < "$out/gain.txt"

@@ -48,7 +48,7 @@ everything that failed is listed in signoff/pending with its reason.
 
 | folder | contents |
 |---|---|
-| lib/arlen | sizes file reader, circuit topology |
+| lib/arlen | sizes file reader, circuit topology, input-type comparison, study summaries |
 | lib/arlen/write | netlist and bench writers |
 | design | sizes file, input-type deck, window study |
 | views | netlist (generated) |
