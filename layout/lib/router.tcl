@@ -181,24 +181,25 @@ proc arlen::layout::router::draw_track {xs y} {
     rect m5 $x1 [expr {$y - $wire / 2}] $x2 [expr {$y + $wire / 2}]
 }
 
-proc arlen::layout::router::draw_column {column track} {
-    variable wire
-    variable pad_length
-    set x [dict get $column x]
-    set y [dict get $column y]
-    stack $x $y [dict get $column level] 4
-    set low [expr {min($y, $track) - $pad_length / 2}]
-    set high [expr {max($y, $track) + $pad_length / 2}]
-    rect m4 [expr {$x - $wire / 2}] $low [expr {$x + $wire / 2}] $high
-    kit via 4 $x $track
-}
-
-proc arlen::layout::router::draw_spine {x ys} {
+# a Metal4 wire at x over every y given, with half a pad beyond each end
+proc arlen::layout::router::riser {x ys} {
     variable wire
     variable pad_length
     set low [expr {[tcl::mathfunc::min {*}$ys] - $pad_length / 2}]
     set high [expr {[tcl::mathfunc::max {*}$ys] + $pad_length / 2}]
     rect m4 [expr {$x - $wire / 2}] $low [expr {$x + $wire / 2}] $high
+}
+
+proc arlen::layout::router::draw_column {column track} {
+    set x [dict get $column x]
+    set y [dict get $column y]
+    stack $x $y [dict get $column level] 4
+    riser $x [list $y $track]
+    kit via 4 $x $track
+}
+
+proc arlen::layout::router::draw_spine {x ys} {
+    riser $x $ys
     foreach y $ys {
         kit via 4 $x $y
     }
