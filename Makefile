@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 NGSPICE ?= ngspice
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all netlist benches gds signoff test compare window points crossings FORCE
+.PHONY: all netlist benches gds signoff test char compare window points crossings FORCE
 
 all: signoff
 
@@ -23,6 +23,10 @@ signoff: netlist benches gds
 test:
 	$(TCLSH) tests/all.tcl
 	$(MAKE) signoff
+
+char:
+	bin/arlen char
+	bin/arlen report
 
 compare:
 	rm -rf build/run/compare

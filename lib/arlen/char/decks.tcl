@@ -1,0 +1,146 @@
+namespace eval arlen::char {}
+
+proc arlen::char::model {type} {
+    variable kit
+    if {![dict exists $kit models $type]} {
+        return -code error -errorcode {ARLEN CHAR} "char: no device type '$type' (nmos or pmos)"
+    }
+    dict get $kit models $type
+}
+
+# the source and bulk sit at ground; a PMOS gets its gate and drain below ground, so every sweep
+# runs from 0 upwards in VGS or VSG
+proc arlen::char::sources {type} {
+    if {$type eq "nmos"} {
+        return {gate "vg g 0" drain "vd%s dd%s 0"}
+    }
+    return {gate "vg 0 g" drain "vd%s 0 dd%s"}
+}
+
+proc arlen::char::header {title type corner temp} {
+    variable kit
+    model $type
+    if {$corner ni [dict get $kit corners]} {
+        return -code error -errorcode {ARLEN CHAR} "char: no MOS corner '$corner'"
+    }
+    return "$title\n.lib [dict get $kit moslib] mos_$corner\n.temp $temp\n"
+}
+
+proc arlen::char::control_head {} {
+    return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+}
+
+# one deck a type, corner and temperature: every length at every drain voltage on one gate sweep
+proc arlen::char::gmid_deck {type corner temp {lengths {}}} {
+    variable gmid
+    set model [model $type]
+    set w [dict get $gmid w]
+    if {$lengths eq ""} {
+        set lengths [dict get $gmid lengths]
+    }
+    set deck [header "gm/ID sweep of $model, $corner, $temp C" $type $corner $temp]
+    set wiring [sources $type]
+    append deck "[dict get $wiring gate] 0\n"
+    set saves {}
+    set lets {}
+    set names {}
+    set vdsIndex 0
+    foreach vds [dict get $gmid vds] {
+        incr vdsIndex
+        append deck "[format [dict get $wiring drain] $vdsIndex $vdsIndex] $vds\n"
+        set lIndex 0
+        foreach l $lengths {
+            incr lIndex
+            set device m${lIndex}_$vdsIndex
+            append deck "x$device dd$vdsIndex g 0 0 $model w=${w}u l=${l}u ng=[fingers $w]\n"
+            set path @n.x$device.n$model
+            foreach op {gm ids gds vdss cgg cgsol cgdol} {
+                lappend saves "$path\[$op\]"
+                lappend lets "let ${op}_$device = $path\[$op\]"
+                lappend names ${op}_$device
+            }
+        }
+    }
+    append deck [control_head]
+    append deck "save [join $saves]\n"
+    append deck "dc vg 0 [dict get $gmid vgs_stop] [dict get $gmid vgs_step]\n"
+    append deck [join $lets \n]\n
+    append deck "wrdata sweep.txt [join $names]\n"
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+# gate sweep, then an operating point and a drain-current noise run at each gm/ID target; the
+# CCVS turns the drain current into a noiseless voltage of 1 V per A
+proc arlen::char::noise_deck {type corner temp w l} {
+    variable noise
+    set model [model $type]
+    set wiring [sources $type]
+    set deck [header "drain noise of $model, W $w um, L $l um, $corner, $temp C" $type $corner $temp]
+    append deck "[format [dict get $wiring drain] "" ""] [dict get $noise vds]\n"
+    append deck "vsense dd d 0\n"
+    append deck "[dict get $wiring gate] dc 0 ac 1\n"
+    append deck "xm d g 0 0 $model w=${w}u l=${l}u ng=[fingers $w]\n"
+    append deck "hout out 0 vsense 1\n"
+    set path @n.xm.n$model
+    append deck [control_head]
+    append deck "save all $path\[gm\] $path\[ids\]\n"
+    append deck "dc vg 0 1.2 0.002\n"
+    append deck "let gmid = $path\[gm\] / abs($path\[ids\])\n"
+    foreach target [dict get $noise targets] {
+        append deck "meas dc vgs_$target find v-sweep when gmid=$target fall=last\n"
+    }
+    set plot 1
+    foreach target [dict get $noise targets] {
+        append deck "setplot dc1\n"
+        append deck "alter vg dc = \$&vgs_$target\n"
+        append deck "op\n"
+        append deck "let gm_$target = $path\[gm\]\n"
+        append deck "let id_$target = abs($path\[ids\])\n"
+        append deck "print gm_$target id_$target\n"
+        append deck "noise v(out) vg dec 10 1 1g\n"
+        append deck "setplot noise$plot\n"
+        append deck "wrdata noise_$target.txt onoise_spectrum\n"
+        incr plot 2
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+proc arlen::char::noise_names {} {
+    variable noise
+    set names {}
+    foreach target [dict get $noise targets] {
+        lappend names vgs_$target gm_$target id_$target
+    }
+    return $names
+}
+
+# two bars of one width at one resistor corner; a volt source each, the body at ground
+proc arlen::char::resistor_deck {corner temp} {
+    variable kit
+    variable resistor
+    if {$corner ni [dict get $kit resistor_corners]} {
+        return -code error -errorcode {ARLEN CHAR} "char: no resistor corner '$corner'"
+    }
+    set model [dict get $resistor model]
+    set w [dict get $resistor w]
+    set deck "sheet resistance of $model, res_$corner, $temp C\n"
+    append deck ".lib [dict get $kit reslib] res_$corner\n.temp $temp\n"
+    set index 0
+    foreach l [dict get $resistor lengths] {
+        incr index
+        append deck "v$index a$index 0 [dict get $resistor volts]\n"
+        append deck "xr$index a$index 0 0 $model w=${w}u l=${l}u b=0\n"
+    }
+    append deck [control_head]
+    append deck "op\n"
+    set index 0
+    foreach l [dict get $resistor lengths] {
+        incr index
+        append deck "let r_$index = [dict get $resistor volts] / abs(i(v$index))\n"
+        append deck "print r_$index\n"
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}

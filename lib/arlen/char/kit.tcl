@@ -1,0 +1,78 @@
+namespace eval arlen::char {
+    variable kit {
+        name sg13g2
+        pdk ihp-sg13g2
+        models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
+        moslib cornerMOSlv.lib
+        reslib cornerRES.lib
+        corners {tt ss ff}
+        resistor_corners {typ bcs wcs}
+        temperatures {-20 27 85}
+        lmin 0.13
+        lmax 10
+        finger_max 10
+    }
+
+    # gm/ID tables
+    variable gmid {
+        w 10
+        lengths {0.13 0.187 0.268 0.385 0.553 0.794 1.14 1.64 2.35 3.38 4.85 6.97 10}
+        vds {0.2 0.4 0.6}
+        vgs_stop 1.2
+        vgs_step 0.025
+    }
+
+    # flicker bins: rows and columns of the document's Tables 1 and 2, [lower, upper) in um; the
+    # width bin below 1.5 um is the project's own extension
+    variable noise {
+        vds 0.4
+        targets {8 15 22}
+        length_bins {{0.13 2 document} {2 5 document} {5 inf document}}
+        width_bins {{0.15 1.5 extension} {1.5 4.5 document} {4.5 15 document} {15 100 document} {100 inf document}}
+        flicker_band {1 10}
+        check_frequency 100
+        check_tolerance 0.2
+        white_share 0.1
+    }
+
+    # Cox of the fit and of the equation core: 3.9 eps0 / 2.2404 nm, the oxide of sg13_lv_nmos;
+    # sg13_lv_pmos has 1.9704 nm, and one value for both keeps KF_eq / (Cox W L) exact for each
+    variable cox 1.5413e-2
+
+    # rppd test bars of the design's width; the difference of two lengths removes the heads
+    variable resistor {
+        model rppd
+        w 0.5
+        lengths {10 20}
+        volts 0.1
+    }
+}
+
+proc arlen::char::fingers {w} {
+    variable kit
+    expr {max(1, int(ceil($w / double([dict get $kit finger_max]) - 1e-9)))}
+}
+
+# closed bins are sampled at their geometric centre, open bins at twice their lower edge; the
+# check device sits between the sample and an edge of the same bin
+proc arlen::char::sample {bin} {
+    lassign $bin lower upper
+    if {$upper eq "inf"} {
+        return [format %.3g [expr {2.0 * $lower}]]
+    }
+    format %.3g [expr {sqrt($lower * $upper)}]
+}
+
+proc arlen::char::check_point {bin towards} {
+    lassign $bin lower upper
+    if {$upper eq "inf"} {
+        return [format %.3g [expr {1.4 * $lower}]]
+    }
+    set weight [expr {$towards eq "upper" ? 0.8 : 0.2}]
+    format %.3g [expr {exp((1 - $weight) * log($lower) + $weight * log($upper))}]
+}
+
+proc arlen::char::bin_name {bin} {
+    lassign $bin lower upper
+    return $lower-$upper
+}

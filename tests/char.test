@@ -1,0 +1,271 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib arlen char run.tcl]
+set noise [file join $root tests cases noise]
+set runs [file join $root build run test_char]
+
+# the regenerated bin is that of the input pair of fc_ota (L 8 um, W 80 um)
+set lbin {5 inf document}
+set wbin {15 100 document}
+set tolerance 0.01
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+proc committedRows {table filters} {
+    set result {}
+    foreach row [dict get [arlen::tables::load {*}$table] rows] {
+        set match 1
+        foreach {index value} $filters {
+            if {[lindex $row $index] ne $value} {
+                set match 0
+            }
+        }
+        if {$match} {
+            lappend result $row
+        }
+    }
+    return $result
+}
+
+proc regenerated {} {
+    global runs lbin wbin
+    if {![info exists ::regenerated]} {
+        set outputs [arlen::ngspice::run [arlen::char::bin_jobs $runs nmos tt 27 $lbin $wbin]]
+        set ::regenerated [arlen::char::bin_rows $runs $outputs nmos tt 27 $lbin $wbin]
+    }
+    return $::regenerated
+}
+
+test char-regenerate-bin {one bin at one corner, run again, matches the committed KF table within 1 %} -body {
+    set fresh [lindex [regenerated] 0]
+    set committed [committedRows {kf nmos} {0 tt 1 27 2 5-inf 3 15-100}]
+    set bad {}
+    foreach new $fresh old $committed {
+        foreach column {vgs_v id_a gm_s kf_eq_v2f gamma_eff corner_hz} {
+            set index [arlen::tables::index kf $column]
+            if {![near [lindex $new $index] [lindex $old $index] $tolerance]} {
+                lappend bad "$column [lindex $new $index] against [lindex $old $index]"
+            }
+        }
+    }
+    list [llength $fresh] [llength $committed] $bad
+} -result {3 3 {}}
+
+# second simulation: the fit of the sample device predicts another device of the same bin
+test char-second-simulation {the fitted KF predicts .noise at 100 Hz of another W/L in the bin within 20 %} -body {
+    set verdicts {}
+    foreach row [lindex [regenerated] 1] {
+        lappend verdicts [lindex $row end]
+    }
+    set verdicts
+} -result {pass pass pass}
+
+test char-within-inside {a ratio just inside the tolerance passes, from either side} -body {
+    list [arlen::char::within 1.19 1.0 0.2] [arlen::char::within 0.81 1.0 0.2] [arlen::char::within 1.0 1.19 0.2]
+} -result {1 1 1}
+
+test char-within-past {a ratio just past the tolerance fails, from either side} -body {
+    list [arlen::char::within 1.21 1.0 0.2] [arlen::char::within 0.79 1.0 0.2] [arlen::char::within 121 100 0.2]
+} -result {0 0 0}
+
+test char-within-zero {a density that is not positive fails} -body {
+    arlen::char::within 1.0 0 0.2
+} -returnCodes error -match glob -result {*not positive*}
+
+test char-regenerate-gmid {one length of one gm/ID table, run again, matches the committed table within 1 %} -body {
+    set outputs [arlen::ngspice::run [list [file join $runs gmid] [arlen::char::gmid_deck nmos tt 27 1.14]]]
+    set fresh [arlen::char::gmid_rows [file join $runs gmid] tt 27 1.14]
+    set committed {}
+    foreach row [dict get [arlen::tables::load gmid nmos tt 27] rows] {
+        if {[lindex $row 3] == 1.14} {
+            lappend committed $row
+        }
+    }
+    set bad 0
+    foreach new $fresh old $committed {
+        foreach index {4 5 6 7 8 9 10} {
+            if {![near [lindex $new $index] [lindex $old $index] $tolerance]} {
+                incr bad
+            }
+        }
+    }
+    list [expr {[llength $fresh] == [llength $committed] && [llength $fresh] > 100}] $bad
+} -result {1 0}
+
+test char-regenerate-rppd {one rppd point, run again, matches the committed table within 1 %} -body {
+    set folder [file join $runs rppd]
+    set outputs [arlen::ngspice::run [list $folder [arlen::char::resistor_deck wcs -20]]]
+    set fresh [lindex [arlen::char::resistor_rows $folder [dict get $outputs $folder] wcs -20] 0]
+    set old [lindex [committedRows rppd {0 wcs 1 -20}] 0]
+    list [near [lindex $fresh 2] [lindex $old 2] $tolerance] [near [lindex $fresh 3] [lindex $old 3] $tolerance]
+} -result {1 1}
+
+# hand calculation: in deep weak inversion gm/ID = 1 / (n UT), with n from the slope of the
+# table's own current column between two rows
+test char-slope-factor {gm/ID in weak inversion agrees with 1/(n UT) from the table's slope within 3 %} -body {
+    set rows {}
+    foreach row [dict get [arlen::tables::load gmid nmos tt 27] rows] {
+        if {[lindex $row 2] == 0.4 && [lindex $row 3] == 1.14 && ([lindex $row 4] == 0.025 || [lindex $row 4] == 0.05)} {
+            lappend rows $row
+        }
+    }
+    lassign $rows first second
+    set thermal [expr {$arlen::char::boltzmann * 300.15 / $arlen::char::charge}]
+    set slope [expr {([lindex $second 4] - [lindex $first 4]) / ($thermal * log([lindex $second 6] / [lindex $first 6]))}]
+    set table [expr {sqrt([lindex $first 5] * [lindex $second 5])}]
+    list [expr {$slope > 1.0 && $slope < 1.6}] [near $table [expr {1 / ($slope * $thermal)}] 0.03]
+} -result {1 1}
+
+# second computation of fT and of the white floor: PSP's own operating-point outputs fug and sid
+test char-model-outputs {the table's fT and the fitted gamma agree with PSP's fug and sid within 3 %} -body {
+    set ft [lindex [committedRows {gmid nmos tt 27} {2 0.4 3 1.14 4 0.3}] 0]
+    set fit [lindex [committedRows {kf nmos} {0 tt 1 27 2 5-inf 3 15-100 8 22}] 0]
+    set deck "operating point outputs\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n"
+    append deck "vd d 0 0.4\nvg g 0 0.3\nvg2 g2 0 [lindex $fit 9]\n"
+    append deck "xa d g 0 0 sg13_lv_nmos w=10u l=1.14u ng=1\n"
+    append deck "xb d g2 0 0 sg13_lv_nmos w=[lindex $fit 6]u l=[lindex $fit 5]u ng=[lindex $fit 7]\n"
+    append deck ".control\nset num_threads=1\nop\nlet fug = @n.xa.nsg13_lv_nmos\[fug\]\n"
+    append deck "let sid = @n.xb.nsg13_lv_nmos\[sid\]\nlet gm = @n.xb.nsg13_lv_nmos\[gm\]\nprint fug sid gm\n.endc\n.end\n"
+    set folder [file join $runs model]
+    set output [lindex [arlen::ngspice::run [list $folder $deck] 1] 1]
+    set values [arlen::ngspice::values $output {fug sid gm}]
+    set gamma [expr {[dict get $values sid] / (4 * $arlen::char::boltzmann * 300.15 * [dict get $values gm])}]
+    list [near [lindex $ft 10] [dict get $values fug] 0.03] [near [lindex $fit 13] $gamma 0.03]
+} -result {1 1}
+
+# hand calculation: a made-up spectrum A/f + B gives back KF = A Cox W L / gm^2 and gamma = B / (4 k T gm)
+test char-fit-hand {the fit recovers KF and gamma of a made-up 1/f plus white spectrum} -body {
+    set gm 1e-5
+    set flicker 1e-20
+    set white [expr {4 * $arlen::char::boltzmann * 300.15 * 0.7 * $gm}]
+    set frequencies {}
+    set density {}
+    for {set k 0} {$k <= 90} {incr k} {
+        set f [expr {10 ** ($k / 10.0)}]
+        lappend frequencies $f
+        lappend density [expr {$flicker / $f + $white}]
+    }
+    set fit [arlen::char::fit $frequencies $density $gm 27 10 5]
+    set kf [expr {$flicker / ($gm * $gm) * $arlen::char::cox * 10e-6 * 5e-6}]
+    list [near [dict get $fit kf] $kf 0.002] [near [dict get $fit gamma] 0.7 1e-4] [near [dict get $fit corner] [expr {$flicker / $white}] 0.002]
+} -result {1 1 1}
+
+test char-fit-no-white {a spectrum whose 1/f part never falls below the white share fails} -body {
+    set frequencies {1 10 100 1000}
+    set density {1e-20 1e-21 1e-22 1e-23}
+    arlen::char::fit $frequencies $density 1e-5 27 10 5 made-up
+} -returnCodes error -match glob -result {char: made-up: no white floor above the corner*}
+
+test char-fit-no-band {a spectrum without a point in the flicker band fails} -body {
+    arlen::char::fit {100 1000} {1e-22 1e-23} 1e-5 27 10 5 made-up
+} -returnCodes error -result {char: made-up: no point between 1 and 10 Hz}
+
+test char-spectrum-garbled {a garbled .noise output fails} -body {
+    arlen::char::spectrum [file join $noise garbled.txt]
+} -returnCodes error -match glob -result {*garbled value 'nan'}
+
+test char-spectrum-empty {an empty .noise output fails} -body {
+    arlen::char::spectrum [file join $noise empty.txt]
+} -returnCodes error -match glob -result {*holds no data}
+
+test char-spectrum-missing {a .noise output that was not written fails} -body {
+    arlen::char::spectrum [file join $noise none.txt]
+} -returnCodes error -match glob -result {*none.txt not written}
+
+test char-missing-ngspice {characterisation without ngspice fails} -setup {
+    set path $env(PATH)
+    set env(PATH) [file join $runs nothing]
+} -body {
+    arlen::char::version
+} -cleanup {
+    set env(PATH) $path
+} -returnCodes error -result {ngspice: ngspice is not on PATH}
+
+test char-wrong-type {a device type that the kit file does not name fails} -body {
+    arlen::char::noise_deck nokit tt 27 1 1
+} -returnCodes error -result {char: no device type 'nokit' (nmos or pmos)}
+
+test char-wrong-corner {a corner that the kit file does not name fails} -body {
+    arlen::char::gmid_deck nmos sf 27
+} -returnCodes error -result {char: no MOS corner 'sf'}
+
+test char-samples {closed bins are sampled at their centre, open bins at twice the lower edge, checks inside} -body {
+    set result {}
+    set outside {}
+    foreach bin [concat [dict get $arlen::char::noise length_bins] [dict get $arlen::char::noise width_bins]] {
+        lassign $bin lower upper
+        lappend result [arlen::char::sample $bin]
+        foreach point [list [arlen::char::check_point $bin upper] [arlen::char::check_point $bin lower]] {
+            if {$point < $lower || ($upper ne "inf" && $point >= $upper) || $point == [arlen::char::sample $bin]} {
+                lappend outside $point
+            }
+        }
+    }
+    list $result $outside
+} -result {{0.51 3.16 10 0.474 2.6 8.22 38.7 200} {}}
+
+source [file join $root lib arlen char report.tcl]
+
+proc readText {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# made-up KF rows: corner, temperature, bins, origin, L, W, ng, gm/ID, VGS, ID, gm, KF_eq, ...
+proc kfRow {point target kf} {
+    list {*}$point 5-inf 15-100 document 10 38.7 4 $target 0.2 1e-6 2e-5 $kf 0.7 1000
+}
+
+test report-committed {the characterisation note is what the report makes of the committed tables} -body {
+    expr {[arlen::char::report [file join $root doc templates characterisation.md] [file join $root design fc_ota.sizes.tcl]]
+        eq [readText [file join $root doc characterisation.md]]}
+} -result 1
+
+test report-first-line {the note names its generator in its first line} -body {
+    string match "<!-- generated by bin/arlen char*bin/arlen report*" [lindex [split [readText [file join $root doc characterisation.md]] \n] 0]
+} -result 1
+
+test report-favoured {a type is favoured when its KF_eq is the lower at every row, in either order} -body {
+    set low [list [kfRow {tt 27} 8 1e-24] [kfRow {ss 85} 8 2e-24]]
+    set high [list [kfRow {tt 27} 8 3e-24] [kfRow {ss 85} 8 3e-24]]
+    list [lindex [arlen::char::favoured $low $high] 0] [lindex [arlen::char::favoured $high $low] 0] \
+        [lindex [arlen::char::favoured $low $high] 1 end] [lindex [arlen::char::favoured $low $high] 2 end]
+} -result {nmos pmos 1.5 3.0}
+
+test report-favoured-split {a split between rows favours neither type} -body {
+    set nmos [list [kfRow {tt 27} 8 1e-24] [kfRow {ss 85} 8 3e-24]]
+    set pmos [list [kfRow {tt 27} 8 2e-24] [kfRow {ss 85} 8 2e-24]]
+    lindex [arlen::char::favoured $nmos $pmos] 0
+} -result neither
+
+test report-favoured-unmatched {tables of different rows fail} -body {
+    arlen::char::favoured [list [kfRow {tt 27} 8 1e-24]] [list [kfRow {ss 85} 8 2e-24]]
+} -returnCodes error -match glob -result {char: no NMOS row for*}
+
+test report-greatest-least {the greatest and least rows, with unequal values in both orders} -body {
+    set rows {{a 1} {b 3} {c 2}}
+    list [arlen::char::greatest $rows 1] [arlen::char::greatest [lreverse $rows] 1] \
+        [arlen::char::least $rows 1] [arlen::char::least [lreverse $rows] 1]
+} -result {{b 3} {b 3} {a 1} {a 1}}
+
+test report-no-rows {a pick from no rows fails} -body {
+    arlen::char::greatest {} 1
+} -returnCodes error -result {char: no rows to pick from}
+
+test report-unknown-figure {a template figure that the report does not fill fails} -setup {
+    file mkdir $runs
+    set template [file join $runs template.md]
+    set channel [open $template w]
+    puts $channel "@GENERATOR@\n@DECKS@ decks, @UNKNOWN@"
+    close $channel
+} -body {
+    arlen::char::report $template [file join $root design fc_ota.sizes.tcl]
+} -returnCodes error -match glob -result {char: *template.md: no figure for @UNKNOWN@}
+
+cleanupTests

@@ -1,0 +1,97 @@
+@GENERATOR@
+# Device characterisation
+
+ARLEN characterises sg13_lv_nmos, sg13_lv_pmos and rppd itself, and the equation core and the sizer
+read only these tables. `make char` runs `bin/arlen char`, @DECKS@ single-device ngspice decks with the kit's models
+(cornerMOSlv.lib at tt, ss and ff, cornerRES.lib at res_typ, res_bcs and res_wcs, each at -20, 27
+and 85 C) on nproc workers, one folder and one thread a deck, and writes the tables under
+char/sg13g2. `bin/arlen report` then writes this note from the tables, so every figure below comes
+from that run.
+
+| table | contents |
+|---|---|
+| gmid_TYPE_CORNER_TEMP.tsv | gm/ID sweep of one type at one corner and temperature |
+| kf_TYPE.tsv | KF_eq and gamma_eff per bin, point and gm/ID |
+| kf_check_TYPE.tsv | prediction of a second device in each bin against its own .noise run |
+| rppd.tsv | rppd sheet resistance and head resistance |
+
+## gm/ID tables
+
+Each deck holds devices of W = 10 um at the lengths @LENGTHS@ um and the drain voltages @VDS@ V,
+all on one gate sweep from 0 to 1.2 V in @VGS_STEP@ mV steps. The source and bulk are grounded. A
+PMOS row gives VSG, VSD and magnitudes, so both types read alike. The columns are gm/ID, ID/(W/L),
+gds/ID, the saturation voltage of the model (vdss), Cgg/(W L) and fT = gm / (2 pi Cgg), where Cgg
+includes both overlap capacitances. Points below threshold where leakage leaves gm or ID at or
+below zero are dropped at the start of a sweep.
+
+The look-up in lib/arlen/tables.tcl takes a type, corner, temperature, drain voltage, length and
+gm/ID. It interpolates linearly in gm/ID on the strong-inversion side of the curve's peak and in
+log L between the two nearest lengths. A length outside the grid, a gm/ID beyond the curve and a
+drain voltage that the table does not hold are refused with the figure named.
+
+## Flicker and white noise
+
+The bins are the rows and columns of the document's Tables 1 and 2, each holding sizes from its
+lower edge up to but not including its upper edge, plus a width bin below 1.5 um of the project's
+own. A closed bin is sampled at its geometric centre and an open bin at twice its lower edge. Each
+bin also has a check device between its sample and one edge.
+
+@BINS@
+
+Each device sits at |VDS| = @NOISE_VDS@ V with its gate set, from a 2 mV sweep in the same deck, to
+gm/ID of @TARGETS@ S/A. A CCVS of 1 ohm in the drain turns the drain current noise into a
+noiseless voltage for .noise from 1 Hz to 1 GHz. With Svg = Sid / gm^2,
+
+    KF_eq     = mean over 1 to 10 Hz of Svg f Cox W L
+    gamma_eff = Swhite / (4 k T gm)
+
+where Swhite is the least of Sid - A/f over the frequencies at which the 1/f part A/f is at most
+10 % of Sid, so the floor is read above the corner frequency. The fit and the equation core use
+one Cox, @COX@ F/m2 (3.9 eps0 over the 2.2404 nm oxide of sg13_lv_nmos). sg13_lv_pmos has a
+thinner oxide, but KF_eq / (Cox W L) gives back the simulated Svg for either type as long as both
+sides use the same value.
+
+### At the working bias of the input pair
+
+The input pair of fc_ota (L = @PAIR_L@ um, W = @PAIR_W@ um in the sizes file) lies in the length bin
+@PAIR_LBIN@ um and the width bin @PAIR_WBIN@ um. The greatest figure over the nine corner and
+temperature points is given with its point.
+
+@WORKING@
+
+PSP gives gamma_eff near the weak-inversion value n/2 for sg13_lv_nmos and well above 1 for
+sg13_lv_pmos. KF_eq falls as gm/ID rises, so the fit at one bias is not a constant of the device.
+
+### Input type
+
+Over every bin, point and gm/ID, KF_eq of sg13_lv_pmos divided by that of sg13_lv_nmos is at
+least @LEAST_RATIO@ and at most @GREATEST_RATIO@. The tables therefore favour @FAVOURED@ as the
+input type. This agrees with the single-device comparison in "fc_ota hand sizing", section "Input
+type". The document's Tables 1 and 2 give the PMOS device the lower coefficient, which does not
+hold for the SG13G2 models.
+
+### Second simulation
+
+For each bin, point and gm/ID, the fit of the sample device predicts the gate-referred density at
+100 Hz of the check device, KF_eq / (Cox W L f) + 4 k T gamma_eff / gm with gm from the check
+device's own run, and the prediction is compared with the check device's .noise. A ratio within
+@CHECK_TOLERANCE@ % in power is a pass.
+
+@CHECKS@
+
+## rppd
+
+Two bars of 0.5 um width, 10 and 20 um long, give the sheet resistance from their difference and
+the head resistance of both contacts from the shorter bar.
+
+@RESISTORS@
+
+The sheet resistance is highest at @RESISTOR_HIGHEST@ and lowest at @RESISTOR_LOWEST@, a ratio of
+@RESISTOR_SPREAD@.
+
+## Limits
+
+The gm/ID targets end at 22 S/A. The input pair of the hand-sized fc_ota works at higher gm/ID (see
+"fc_ota hand sizing", section "Currents and transconductance"), so the look-up refuses its working
+point. This stands in signoff/pending for the equation core and the sizer. The noise decks hold
+|VDS| at one value, and the fit carries no drain-voltage dependence.
