@@ -23,8 +23,9 @@ signoff/pending under arlen keys.
      - rppd reference (14 segments, 291 kohm). gm1 is set at the point of highest R (ss, -20 C:
        37.1 uS) and the current checked at the lowest R and 85 C (ff: 6.58 uA). Every bias branch
        and its worst-point current is listed in doc/hand_sizing.md.
-     - op bench at all 15 points; planted fault tests/faults/bias_mirror_doubled.patch; the sizer's
-       rhigh stop (arlen:sizer:rhigh-stop, not built)
+     - op bench at all 15 points; planted fault tests/faults/bias_mirror_doubled.patch; the rppd
+       table of ``make char``, one point of it run again in tests/char.test; the sizer's rhigh stop
+       (arlen:sizer:rhigh-stop, not built)
    * - R2
      - One voltage sets input and output DC in every buffer bench, and with the folding sources in
        strong inversion the common-mode window closes.
@@ -61,7 +62,8 @@ signoff/pending under arlen keys.
      - The hand estimate uses gamma from the single-device runs (0.70 NMOS, 1.3 PMOS) and the
        noise bench is judged at all 15 points (worst 66.1 nV/rtHz at ss, 85 C before extraction).
        The per-bin fit is part of the characterisation.
-     - noise bench; arlen:char, arlen:I4 (not built)
+     - noise bench; KF_eq and gamma_eff per bin at nine points (``make char``, tests/char.test);
+       arlen:I4 (not built)
    * - R7
      - The mirror pole of a long M8 is set by its fT and can fall below the unity-gain frequency.
      - high
@@ -79,12 +81,14 @@ signoff/pending under arlen keys.
        drift.
      - medium
      - Figures name the command that made them. CI regenerates one characterisation bin.
-     - arlen:char:regeneration, arlen:datasheet (not built)
+     - tests/char.test runs one KF bin, one gm/ID length and one rppd point again against the
+       committed tables; arlen:datasheet (not built)
    * - R10
      - The LV model is valid up to L = 10 um, and the plan drew 20 um devices.
      - medium
      - Lengths above 10 um are written as series stacks of equal devices of at most 10 um.
-     - tests/netlist.test (20 um case); LVS of M3, M4, MB3, MB4 and MB8 in ``signoff run``
+     - tests/netlist.test (20 um case); LVS of M3, M4, MB3, MB4 and MB8 in ``signoff run``; the
+       characterisation grid ends at 10 um
    * - C1
      - ID8 = ID3 - ID1 is a small difference of two mirrors of opposite type, and binding rows run
        without mismatch.

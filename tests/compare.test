@@ -7,6 +7,8 @@ cd $root
 
 set sample {nmos_id_ua = 1.55
 pmos_id_ua = 1.55
+nmos_vds = 0.6
+pmos_vsd = 0.6
 nmos_gm_us = 42.8
 pmos_gm_us = 32.8
 nmos_vn10_nv = 169
@@ -38,7 +40,7 @@ test compare-quieter-nmos {NMOS quieter at both frequencies} -body {
 } -result nmos
 
 test compare-quieter-pmos {the same figures in the other order pick PMOS} -body {
-    set swapped [string map {nmos_ pmos_ pmos_ nmos_} $sample]
+    set swapped [string map {nmos_vds pmos_vsd pmos_vsd nmos_vds nmos_ pmos_ pmos_ nmos_} $sample]
     arlen::compare::quieter [arlen::compare::parse $swapped]
 } -result pmos
 
@@ -52,7 +54,7 @@ test compare-tie {equal figures are no choice} -body {
 
 test compare-missing {a missing figure fails} -body {
     arlen::compare::parse [string map {"pmos_vn1k_nv = 39.0" ""} $sample]
-} -returnCodes error -match glob -result {*pmos_vn1k_nv missing*}
+} -returnCodes error -result {compare: no value for pmos_vn1k_nv}
 
 test compare-garbled {a garbled figure fails} -body {
     arlen::compare::parse [string map {"nmos_gm_us = 42.8" "nmos_gm_us = nan"} $sample]
@@ -60,6 +62,6 @@ test compare-garbled {a garbled figure fails} -body {
 
 test compare-empty {empty ngspice output fails} -body {
     arlen::compare::parse ""
-} -returnCodes error -match glob -result {*missing from the ngspice output*}
+} -returnCodes error -match glob -result {compare: no value for *}
 
 cleanupTests

@@ -1,29 +1,14 @@
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+
 namespace eval arlen::compare {
-    variable figures {nmos_id_ua pmos_id_ua nmos_gm_us pmos_gm_us
+    variable figures {nmos_id_ua pmos_id_ua nmos_vds pmos_vsd nmos_gm_us pmos_gm_us
         nmos_vn10_nv nmos_vn1k_nv nmos_vn100k_nv pmos_vn10_nv pmos_vn1k_nv pmos_vn100k_nv}
 }
 
 # ngspice output to a dict; every figure must be there exactly once as a number
 proc arlen::compare::parse {text} {
     variable figures
-    set result {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$} $line - name value]} continue
-        if {$name ni $figures} continue
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
-            error "compare: $name has the garbled value '$value'"
-        }
-        if {[dict exists $result $name]} {
-            error "compare: $name printed twice"
-        }
-        dict set result $name $value
-    }
-    foreach name $figures {
-        if {![dict exists $result $name]} {
-            error "compare: $name missing from the ngspice output"
-        }
-    }
-    return $result
+    arlen::ngspice::values $text $figures compare
 }
 
 # the type with less input noise at both 10 Hz and 1 kHz; a split or a tie is not a choice
@@ -47,18 +32,8 @@ proc arlen::compare::quieter {result} {
 }
 
 proc arlen::compare::run {deck folder} {
-    if {[auto_execok ngspice] eq ""} {
-        error "compare: ngspice is not on PATH"
-    }
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set here [pwd]
-    cd $folder
-    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b [file normalize [file join $here $deck]] 2>@1} output]
-    cd $here
-    if {$status || [regexp -line {^Error} $output]} {
-        error "compare: ngspice failed on $deck: [string range $output end-400 end]"
-    }
-    return [parse $output]
+    set channel [open $deck r]
+    set text [read $channel]
+    close $channel
+    parse [lindex [arlen::ngspice::run [list $folder $text] 1] 1]
 }

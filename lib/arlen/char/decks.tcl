@@ -30,6 +30,22 @@ proc arlen::char::control_head {} {
     return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
 }
 
+# the devices of a gm/ID deck: name, drain source index, drain voltage and length
+proc arlen::char::gmid_devices {lengths} {
+    variable gmid
+    set devices {}
+    set vdsIndex 0
+    foreach vds [dict get $gmid vds] {
+        incr vdsIndex
+        set lIndex 0
+        foreach l $lengths {
+            incr lIndex
+            lappend devices m${lIndex}_$vdsIndex $vdsIndex $vds $l
+        }
+    }
+    return $devices
+}
+
 # one deck a type, corner and temperature: every length at every drain voltage on one gate sweep
 proc arlen::char::gmid_deck {type corner temp {lengths {}}} {
     variable gmid
@@ -41,24 +57,21 @@ proc arlen::char::gmid_deck {type corner temp {lengths {}}} {
     set deck [header "gm/ID sweep of $model, $corner, $temp C" $type $corner $temp]
     set wiring [sources $type]
     append deck "[dict get $wiring gate] 0\n"
-    set saves {}
-    set lets {}
-    set names {}
     set vdsIndex 0
     foreach vds [dict get $gmid vds] {
         incr vdsIndex
         append deck "[format [dict get $wiring drain] $vdsIndex $vdsIndex] $vds\n"
-        set lIndex 0
-        foreach l $lengths {
-            incr lIndex
-            set device m${lIndex}_$vdsIndex
-            append deck "x$device dd$vdsIndex g 0 0 $model w=${w}u l=${l}u ng=[fingers $w]\n"
-            set path @n.x$device.n$model
-            foreach op {gm ids gds vdss cgg cgsol cgdol} {
-                lappend saves "$path\[$op\]"
-                lappend lets "let ${op}_$device = $path\[$op\]"
-                lappend names ${op}_$device
-            }
+    }
+    set saves {}
+    set lets {}
+    set names {}
+    foreach {device vdsIndex vds l} [gmid_devices $lengths] {
+        append deck "x$device dd$vdsIndex g 0 0 $model w=${w}u l=${l}u ng=[fingers $w]\n"
+        set path @n.x$device.n$model
+        foreach op [dict get $gmid outputs] {
+            lappend saves "$path\[$op\]"
+            lappend lets "let ${op}_$device = $path\[$op\]"
+            lappend names ${op}_$device
         }
     }
     append deck [control_head]

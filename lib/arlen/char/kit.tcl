@@ -20,10 +20,11 @@ namespace eval arlen::char {
         vds {0.2 0.4 0.6}
         vgs_stop 1.2
         vgs_step 0.025
+        outputs {gm ids gds vdss cgg cgsol cgdol}
     }
 
-    # flicker bins: rows and columns of the document's Tables 1 and 2, [lower, upper) in um; the
-    # width bin below 1.5 um is the project's own extension
+    # flicker bins in um, rows and columns of the document's Tables 1 and 2, each [lower, upper).
+    # The width bin below 1.5 um is the project's own extension
     variable noise {
         vds 0.4
         targets {8 15 22}
@@ -35,8 +36,8 @@ namespace eval arlen::char {
         white_share 0.1
     }
 
-    # Cox of the fit and of the equation core: 3.9 eps0 / 2.2404 nm, the oxide of sg13_lv_nmos;
-    # sg13_lv_pmos has 1.9704 nm, and one value for both keeps KF_eq / (Cox W L) exact for each
+    # one Cox for the fit and the equation core, 3.9 eps0 over the 2.2404 nm oxide of sg13_lv_nmos.
+    # sg13_lv_pmos has 1.9704 nm, but KF_eq / (Cox W L) stays exact for both types with one value
     variable cox 1.5413e-2
 
     # rppd test bars of the design's width; the difference of two lengths removes the heads

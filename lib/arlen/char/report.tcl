@@ -26,31 +26,28 @@ proc arlen::char::kf_rows {type filters} {
     return $result
 }
 
-# the row of greatest value in one column; ties keep the first
-proc arlen::char::greatest {rows index} {
+# the row of greatest or least value in one column; ties keep the first
+proc arlen::char::pick {rows index sense} {
     if {[llength $rows] == 0} {
         fail "char: no rows to pick from"
     }
     set best [lindex $rows 0]
     foreach row $rows {
-        if {[lindex $row $index] > [lindex $best $index]} {
+        set value [lindex $row $index]
+        if {($sense eq "greatest" && $value > [lindex $best $index])
+                || ($sense eq "least" && $value < [lindex $best $index])} {
             set best $row
         }
     }
     return $best
 }
 
+proc arlen::char::greatest {rows index} {
+    pick $rows $index greatest
+}
+
 proc arlen::char::least {rows index} {
-    if {[llength $rows] == 0} {
-        fail "char: no rows to pick from"
-    }
-    set best [lindex $rows 0]
-    foreach row $rows {
-        if {[lindex $row $index] < [lindex $best $index]} {
-            set best $row
-        }
-    }
-    return $best
+    pick $rows $index least
 }
 
 proc arlen::char::point_name {row} {

@@ -34,48 +34,36 @@ proc arlen::char::gmid_rows {folder corner temp {lengths {}}} {
         set lengths [dict get $gmid lengths]
     }
     set w [dict get $gmid w]
+    set devices [gmid_devices $lengths]
     set names {}
-    set vdsIndex 0
-    foreach vds [dict get $gmid vds] {
-        incr vdsIndex
-        set lIndex 0
-        foreach l $lengths {
-            incr lIndex
-            foreach op {gm ids gds vdss cgg cgsol cgdol} {
-                lappend names ${op}_m${lIndex}_$vdsIndex
-            }
+    foreach {device vdsIndex vds l} $devices {
+        foreach op [dict get $gmid outputs] {
+            lappend names ${op}_$device
         }
     }
     set path [file join $folder sweep.txt]
     set data [arlen::ngspice::columns $path [linsert $names 0 v-sweep]]
     set sweep [dict get $data v-sweep]
     set rows {}
-    set vdsIndex 0
-    foreach vds [dict get $gmid vds] {
-        incr vdsIndex
-        set lIndex 0
-        foreach l $lengths {
-            incr lIndex
-            set device m${lIndex}_$vdsIndex
-            set on 0
-            foreach vgs $sweep gm [dict get $data gm_$device] ids [dict get $data ids_$device] \
-                    gds [dict get $data gds_$device] vdss [dict get $data vdss_$device] \
-                    cgg [dict get $data cgg_$device] cgsol [dict get $data cgsol_$device] \
-                    cgdol [dict get $data cgdol_$device] {
-                set id [expr {abs($ids)}]
-                if {$id <= 0 || $gm <= 0} {
-                    if {$on} {
-                        fail "char: $path: no current or gm at L $l um, VDS $vds V, VGS $vgs V"
-                    }
-                    continue
+    foreach {device vdsIndex vds l} $devices {
+        set on 0
+        foreach vgs $sweep gm [dict get $data gm_$device] ids [dict get $data ids_$device] \
+                gds [dict get $data gds_$device] vdss [dict get $data vdss_$device] \
+                cgg [dict get $data cgg_$device] cgsol [dict get $data cgsol_$device] \
+                cgdol [dict get $data cgdol_$device] {
+            set id [expr {abs($ids)}]
+            if {$id <= 0 || $gm <= 0} {
+                if {$on} {
+                    fail "char: $path: no current or gm at L $l um, VDS $vds V, VGS $vgs V"
                 }
-                set on 1
-                set gate [expr {$cgg + $cgsol + $cgdol}]
-                lappend rows [list $corner $temp $vds $l [number $vgs] [number [expr {$gm / $id}]] \
-                    [number [expr {$id * $l / $w}]] [number [expr {abs($gds) / $id}]] \
-                    [number [expr {abs($vdss)}]] [number [expr {$gate / ($w * $l) * 1e15}]] \
-                    [number [expr {$gm / (2 * acos(-1) * $gate)}]]]
+                continue
             }
+            set on 1
+            set gate [expr {$cgg + $cgsol + $cgdol}]
+            lappend rows [list $corner $temp $vds $l [number $vgs] [number [expr {$gm / $id}]] \
+                [number [expr {$id * $l / $w}]] [number [expr {abs($gds) / $id}]] \
+                [number [expr {abs($vdss)}]] [number [expr {$gate / ($w * $l) * 1e15}]] \
+                [number [expr {$gm / (2 * acos(-1) * $gate)}]]]
         }
     }
     return $rows
