@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib arlen char run.tcl]
+source [file join $root lib arlen char report.tcl]
 set noise [file join $root tests cases noise]
 set runs [file join $root build run test_char]
 
@@ -64,6 +65,34 @@ test char-second-simulation {the fitted KF predicts .noise at 100 Hz of another 
     set verdicts
 } -result {pass pass pass}
 
+# the same at the bins and points where the committed check tables hold their least and
+# greatest ratio, run again here
+test char-second-simulation-extremes {the second simulation passes again at the extreme ratios of both types} -body {
+    set verdicts {}
+    set r [arlen::tables::index kf_check ratio]
+    foreach type {nmos pmos} {
+        set rows [dict get [arlen::tables::load kf_check $type] rows]
+        foreach row [list [arlen::char::pick $rows $r least] [arlen::char::pick $rows $r greatest]] {
+            lassign $row corner temp lengthName widthName
+            set lbin {}
+            set wbin {}
+            foreach bin [dict get $arlen::char::noise length_bins] {
+                if {[arlen::char::bin_name $bin] eq $lengthName} {set lbin $bin}
+            }
+            foreach bin [dict get $arlen::char::noise width_bins] {
+                if {[arlen::char::bin_name $bin] eq $widthName} {set wbin $bin}
+            }
+            set outputs [arlen::ngspice::run [arlen::char::bin_jobs $runs $type $corner $temp $lbin $wbin]]
+            foreach check [lindex [arlen::char::bin_rows $runs $outputs $type $corner $temp $lbin $wbin] 1] {
+                if {[lindex $check 6] == [lindex $row 6]} {
+                    lappend verdicts [lindex $check end]
+                }
+            }
+        }
+    }
+    set verdicts
+} -result {pass pass pass pass}
+
 test char-within-inside {a ratio just inside the tolerance passes, from either side} -body {
     list [arlen::char::within 1.19 1.0 0.2] [arlen::char::within 0.81 1.0 0.2] [arlen::char::within 1.0 1.19 0.2]
 } -result {1 1 1}
@@ -120,22 +149,59 @@ test char-slope-factor {gm/ID in weak inversion agrees with 1/(n UT) from the ta
     list [expr {$slope > 1.0 && $slope < 1.6}] [near $table [expr {1 / ($slope * $thermal)}] 0.03]
 } -result {1 1}
 
-# second computation of fT and of the white floor: PSP's own operating-point outputs fug and sid
-test char-model-outputs {the table's fT and the fitted gamma agree with PSP's fug and sid within 3 %} -body {
+proc gmidRow {type corner temp vds l vgs} {
+    lindex [committedRows [list gmid $type $corner $temp] [list 2 $vds 3 $l 4 $vgs]] 0
+}
+
+# hand calculations on the committed gm/ID table: gds/ID against the slope between two drain
+# voltages, the saturation voltage against 2 / (gm/ID) near gm/ID 8, and Cgg/(W L) in the linear
+# region at long L against Cox
+test char-table-hand {gds/ID, VDS at saturation and Cgg/(W L) agree with hand values} -body {
+    set low [gmidRow nmos tt 27 0.4 1.14 0.3]
+    set high [gmidRow nmos tt 27 0.6 1.14 0.3]
+    set slope [expr {([lindex $high 6] - [lindex $low 6]) / 0.2 / sqrt([lindex $high 6] * [lindex $low 6])}]
+    set column [expr {sqrt([lindex $high 7] * [lindex $low 7])}]
+    set strong [gmidRow nmos tt 27 0.4 10 0.375]
+    set linear [gmidRow nmos tt 27 0.2 10 1.2]
+    list [near $column $slope 0.15] [near [lindex $strong 8] [expr {2 / [lindex $strong 5]}] 0.25] \
+        [near [lindex $linear 9] [expr {$arlen::char::cox * 1e3}] 0.25]
+} -result {1 1 1}
+
+# hand calculation: rsh of the kit's res_typ over the width the model adds twice (weff and xw),
+# and a head of rzspec / W at each end
+test char-rppd-hand {the rppd sheet and head resistance at res_typ, 27 C agree with the kit's parameters} -body {
+    set channel [open [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerRES.lib] r]
+    set text [read $channel]
+    close $channel
+    regexp {rsh_rppd\s*=\s*([0-9.]+)} [string range $text [string first ".LIB res_typ\n" $text] end] - sheet
+    set row [lindex [committedRows rppd {0 typ 1 27}] 0]
+    list [near [lindex $row 2] [expr {$sheet * 0.5 / (0.5 + 0.006 + 0.006)}] 0.01] [near [lindex $row 3] [expr {2 * 35e-6 / 0.5e-6}] 0.01]
+} -result {1 1}
+
+# second computation of fT, the white floor and KF_eq from PSP's own operating-point outputs fug,
+# sid and sfl (the 1/f density at 1 Hz), and of ID/(W/L) from a device of twice the width
+test char-model-outputs {fT, gamma, KF_eq and ID/(W/L) agree with PSP's own outputs and a wider device within 3 %} -body {
     set ft [lindex [committedRows {gmid nmos tt 27} {2 0.4 3 1.14 4 0.3}] 0]
     set fit [lindex [committedRows {kf nmos} {0 tt 1 27 2 5-inf 3 15-100 8 22}] 0]
     set deck "operating point outputs\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n"
     append deck "vd d 0 0.4\nvg g 0 0.3\nvg2 g2 0 [lindex $fit 9]\n"
     append deck "xa d g 0 0 sg13_lv_nmos w=10u l=1.14u ng=1\n"
     append deck "xb d g2 0 0 sg13_lv_nmos w=[lindex $fit 6]u l=[lindex $fit 5]u ng=[lindex $fit 7]\n"
+    append deck "xc d g 0 0 sg13_lv_nmos w=20u l=2.35u ng=2\n"
     append deck ".control\nset num_threads=1\nop\nlet fug = @n.xa.nsg13_lv_nmos\[fug\]\n"
-    append deck "let sid = @n.xb.nsg13_lv_nmos\[sid\]\nlet gm = @n.xb.nsg13_lv_nmos\[gm\]\nprint fug sid gm\n.endc\n.end\n"
+    append deck "let sid = @n.xb.nsg13_lv_nmos\[sid\]\nlet sfl = @n.xb.nsg13_lv_nmos\[sfl\]\n"
+    append deck "let gm = @n.xb.nsg13_lv_nmos\[gm\]\nlet id = @n.xc.nsg13_lv_nmos\[ids\]\n"
+    append deck "print fug sid sfl gm id\n.endc\n.end\n"
     set folder [file join $runs model]
     set output [lindex [arlen::ngspice::run [list $folder $deck] 1] 1]
-    set values [arlen::ngspice::values $output {fug sid gm}]
-    set gamma [expr {[dict get $values sid] / (4 * $arlen::char::boltzmann * 300.15 * [dict get $values gm])}]
-    list [near [lindex $ft 10] [dict get $values fug] 0.03] [near [lindex $fit 13] $gamma 0.03]
-} -result {1 1}
+    set values [arlen::ngspice::values $output {fug sid sfl gm id}]
+    set gm [dict get $values gm]
+    set gamma [expr {[dict get $values sid] / (4 * $arlen::char::boltzmann * 300.15 * $gm)}]
+    set kf [expr {[dict get $values sfl] / ($gm * $gm) * $arlen::char::cox * [lindex $fit 6] * 1e-6 * [lindex $fit 5] * 1e-6}]
+    set current [lindex [gmidRow nmos tt 27 0.4 2.35 0.3] 6]
+    list [near [lindex $ft 10] [dict get $values fug] 0.03] [near [lindex $fit 13] $gamma 0.03] \
+        [near [lindex $fit 12] $kf 0.03] [near [expr {$current * 20 / 2.35}] [dict get $values id] 0.03]
+} -result {1 1 1 1}
 
 # hand calculation: a made-up spectrum A/f + B gives back KF = A Cox W L / gm^2 and gamma = B / (4 k T gm)
 test char-fit-hand {the fit recovers KF and gamma of a made-up 1/f plus white spectrum} -body {
@@ -208,7 +274,6 @@ test char-samples {closed bins are sampled at their centre, open bins at twice t
     list $result $outside
 } -result {{0.51 3.16 10 0.474 2.6 8.22 38.7 200} {}}
 
-source [file join $root lib arlen char report.tcl]
 
 proc readText {path} {
     set channel [open $path r]

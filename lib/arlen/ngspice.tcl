@@ -71,8 +71,11 @@ proc arlen::ngspice::run {jobs {count {}}} {
         while {$pending < $count && [llength $queue] > 0} {
             set queue [lassign $queue folder]
             cd $folder
-            set channel [open [list | env PDK=$kit ngspice -b deck.sp 2>@1] r]
+            set status [catch {open [list | env PDK=$kit ngspice -b deck.sp 2>@1] r} channel]
             cd $here
+            if {$status} {
+                fail "ngspice: [file join $folder deck.sp] did not start: $channel"
+            }
             fconfigure $channel -blocking 0
             fileevent $channel readable [list arlen::ngspice::collect $channel $folder]
             dict set outputs $folder ""

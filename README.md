@@ -23,8 +23,8 @@ hand calculations and single-device runs until the sizer exists (doc/hand_sizing
     make test     # the tcltest suite, then the whole build and `signoff run signoff/fc_ota.toml`
 
 `make test` is the project's test command, and .ci/run calls it. Other targets run parts on their own.
-CI uses the committed tables and runs one bin, one gm/ID length and one rppd point again against
-them; the full `make char` runs outside CI.
+CI uses the committed tables and runs one KF bin, one gm/ID length and one rppd point again, which
+must agree with the committed rows within 1 %. The full `make char` runs outside CI.
 
 | target | result |
 |---|---|
