@@ -160,6 +160,12 @@ test tables-cox {the committed KF tables state one Cox, the one of the fit} -set
 } -result {1.5413e-2 1.5413e-2 1}
 
 test tables-cox-missing {a KF table without Cox fails} -setup {
+    useTables [file join $root tests cases tables_nocox]
+} -body {
+    arlen::tables::cox nmos
+} -returnCodes error -result {tables: the nmos KF table states no Cox}
+
+test tables-cox-garbled-table {a KF table with a missing column fails before its Cox is read} -setup {
     useTables $cases
 } -body {
     arlen::tables::cox pmos

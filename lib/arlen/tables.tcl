@@ -201,9 +201,9 @@ proc arlen::tables::kf {type corner temp l w target} {
     set lengthBins {}
     set widthBins {}
     foreach row [dict get $table rows] {
-        lassign $row rowCorner rowTemp lengthBin widthBin
-        if {$lengthBin ni $lengthBins} {lappend lengthBins $lengthBin}
-        if {$widthBin ni $widthBins} {lappend widthBins $widthBin}
+        lassign $row - - rowL rowW
+        if {$rowL ni $lengthBins} {lappend lengthBins $rowL}
+        if {$rowW ni $widthBins} {lappend widthBins $rowW}
     }
     set lengthBin [bin $lengthBins $l "L"]
     set widthBin [bin $widthBins $w "W"]
