@@ -74,6 +74,47 @@ test tables-gmid-no-table {a corner without a table is refused} -setup {
     arlen::tables::gmid nmos sf 27 0.4 2 22
 } -returnCodes error -match glob -result {tables: no gm/ID table for nmos sf 27 C*not found*}
 
+test tables-density-grid {a current density at a grid length returns its own row, between rows the blend is in log density} -setup {
+    useTables $cases
+} -body {
+    set row [arlen::tables::density nmos tt 27 0.4 1 1e-7]
+    set between [arlen::tables::density nmos tt 27 0.4 1 [expr {sqrt(1e-7 * 1e-6)}]]
+    list [near [dict get $row gmid_s_per_a] 25] [near [dict get $between vgs_v] 0.25] \
+        [near [dict get $between gmid_s_per_a] [expr {sqrt(25 * 15)}]]
+} -result {1 1 1}
+
+test tables-density-lengths {between two lengths the density look-up blends in log L, in either order of the rows} -setup {
+    useTables $cases
+} -body {
+    lmap corner {tt ss} {
+        near [dict get [arlen::tables::density nmos $corner 27 0.4 2 1e-6] gmid_s_per_a] [expr {sqrt(15 * 12)}]
+    }
+} -result {1 1}
+
+test tables-density-limits {a density just below the gm/ID maximum, on the leakage side or just above the sweep is refused} -setup {
+    useTables $cases
+} -body {
+    lmap density {0.99e-8 1e-9 1.01e-5} {
+        list [catch {arlen::tables::density nmos tt 27 0.4 1 $density} message] \
+            [string match "*outside the table at L 1 um*(1e-08 to 1e-05 A, from the gm/ID maximum up)" $message]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
+test tables-density-garbled {a density that is text, zero or negative is refused} -setup {
+    useTables $cases
+} -body {
+    lmap density {abc 0 -1e-6} {
+        catch {arlen::tables::density nmos tt 27 0.4 1 $density} message
+        set message
+    }
+} -result {{tables: ID/(W/L) 'abc' is not a positive number} {tables: ID/(W/L) '0' is not a positive number} {tables: ID/(W/L) '-1e-6' is not a positive number}}
+
+test tables-kf-bins {the KF table's bins in its own order} -setup {
+    useTables $cases
+} -body {
+    arlen::tables::kf_bins nmos
+} -result {lengths {0.13-2 2-5 5-inf} widths {0.15-1.5 1.5-4.5}}
+
 test tables-bin-edge-length {a length on a bin edge goes to the upper bin} -setup {
     useTables $cases
 } -body {

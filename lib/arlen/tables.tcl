@@ -128,9 +128,43 @@ proc arlen::tables::on_curve {rows target where} {
     fail "gm/ID $target S/A outside the table at $where ([format %.4g $low] to [format %.4g $high] S/A)"
 }
 
-# gm/ID look-up: a dict of the table's columns at one gm/ID and length, interpolated in gm/ID
-# and in log L between the two nearest lengths; VDS must be one of the table's
-proc arlen::tables::gmid {type corner temp vds l target} {
+# the columns at one current density ID/(W/L) on the strong-inversion side of the gm/ID maximum;
+# the density rises with VGS there, so it is interpolated in log density
+proc arlen::tables::on_density {rows target where} {
+    variable columns
+    set g [index gmid gmid_s_per_a]
+    set d [index gmid id_wl_a]
+    set peak 0
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        if {[lindex $rows $i $g] > [lindex $rows $peak $g]} {
+            set peak $i
+        }
+    }
+    set low [lindex $rows $peak $d]
+    set high [lindex $rows end $d]
+    if {$target > 0} {
+        for {set i $peak} {$i < [llength $rows] - 1} {incr i} {
+            set a [lindex $rows $i $d]
+            set b [lindex $rows $i+1 $d]
+            if {$a <= $target && $target <= $b && $a < $b && $a > 0} {
+                set weight [expr {(log($target) - log($a)) / (log($b) - log($a))}]
+                set result {}
+                foreach name [lrange [dict get $columns gmid] 4 end] column [lrange [lindex $rows $i] 4 end] \
+                        other [lrange [lindex $rows $i+1] 4 end] {
+                    dict set result $name [blend $name $column $other $weight]
+                }
+                dict set result id_wl_a $target
+                return $result
+            }
+        }
+    }
+    fail "ID/(W/L) $target A outside the table at $where ([format %.4g $low] to [format %.4g $high] A, from the gm/ID maximum up)"
+}
+
+# one point of a gm/ID table: the columns at a gm/ID (gmid) or a current density ID/(W/L) (density),
+# interpolated on the curve of each of the two nearest lengths and then in log L; VDS must be one
+# of the table's
+proc arlen::tables::point {type corner temp vds l how target} {
     if {[catch {load gmid $type $corner [tag $temp]} table]} {
         fail "no gm/ID table for $type $corner $temp C ($table)"
     }
@@ -169,19 +203,33 @@ proc arlen::tables::gmid {type corner temp vds l target} {
             set above $length
         }
     }
+    set picker [dict get {gmid on_curve density on_density} $how]
     set where "$type $corner $temp C, VDS $vds V"
     set vgs [index gmid vgs_v]
-    set low [on_curve [lsort -real -index $vgs [dict get $byLength $below]] $target "L $below um, $where"]
+    set low [$picker [lsort -real -index $vgs [dict get $byLength $below]] $target "L $below um, $where"]
     if {$above == $below} {
         return $low
     }
-    set high [on_curve [lsort -real -index $vgs [dict get $byLength $above]] $target "L $above um, $where"]
+    set high [$picker [lsort -real -index $vgs [dict get $byLength $above]] $target "L $above um, $where"]
     set weight [expr {(log($l) - log($below)) / (log($above) - log($below))}]
     set result {}
     dict for {name value} $low {
         dict set result $name [blend $name $value [dict get $high $name] $weight]
     }
     return $result
+}
+
+# gm/ID look-up: a dict of the table's columns at one gm/ID and length
+proc arlen::tables::gmid {type corner temp vds l target} {
+    point $type $corner $temp $vds $l gmid $target
+}
+
+# current-density look-up: the columns where ID/(W/L) is density (A) at length l
+proc arlen::tables::density {type corner temp vds l density} {
+    if {![string is double -strict $density] || !($density > 0)} {
+        fail "ID/(W/L) '$density' is not a positive number"
+    }
+    point $type $corner $temp $vds $l density $density
 }
 
 # bins of the KF table's own rows: [lower, upper), so a value on an edge belongs to the upper bin
@@ -195,18 +243,24 @@ proc arlen::tables::bin {names value what} {
     fail "$what $value um is outside every bin ([join $names {, }])"
 }
 
-proc arlen::tables::kf {type corner temp l w target} {
-    set table [load kf $type]
-    set rows {}
+# the length and width bins of a KF table, in the table's order
+proc arlen::tables::kf_bins {type} {
     set lengthBins {}
     set widthBins {}
-    foreach row [dict get $table rows] {
+    foreach row [dict get [load kf $type] rows] {
         lassign $row - - rowL rowW
         if {$rowL ni $lengthBins} {lappend lengthBins $rowL}
         if {$rowW ni $widthBins} {lappend widthBins $rowW}
     }
-    set lengthBin [bin $lengthBins $l "L"]
-    set widthBin [bin $widthBins $w "W"]
+    dict create lengths $lengthBins widths $widthBins
+}
+
+proc arlen::tables::kf {type corner temp l w target} {
+    set table [load kf $type]
+    set rows {}
+    set bins [kf_bins $type]
+    set lengthBin [bin [dict get $bins lengths] $l "L"]
+    set widthBin [bin [dict get $bins widths] $w "W"]
     foreach row [dict get $table rows] {
         lassign $row rowCorner rowTemp rowL rowW
         if {$rowCorner eq $corner && $rowTemp == $temp && $rowL eq $lengthBin && $rowW eq $widthBin} {
