@@ -1,5 +1,5 @@
-# runs every tests/*.test in its own tclsh; a failing test named in
-# tests/misses is a listed miss and does not fail the run
+# runs every tests/*.test, or the named ones with an optional -match, in its own tclsh; a failing
+# test named in tests/misses is a listed miss and does not fail the run
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
@@ -13,15 +13,20 @@ proc misses {path} {
     foreach line [split [read $channel] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        dict set result [lindex $line 0] [lrange $line 1 end]
+        dict set result [lindex $line 0] [join [lrange $line 1 end]]
     }
     close $channel
     return $result
 }
 
 set listed [misses [file join $here misses]]
+set options {}
+if {[set at [lsearch -exact $argv -match]] >= 0} {
+    set options [lrange $argv $at $at+1]
+    set argv [lreplace $argv $at $at+1]
+}
 set files [lsort [glob -nocomplain -directory $here *.test]]
-if {[llength $argv] > 0} {
+if {[llength $argv] > 0 || [llength $options] > 0} {
     set files [lmap name $argv {file join $here $name.test}]
 }
 set passed 0
@@ -30,7 +35,7 @@ set skipped 0
 set failures {}
 set seenMisses {}
 foreach file $files {
-    set status [catch {exec [info nameofexecutable] $file 2>@1} output]
+    set status [catch {exec [info nameofexecutable] $file {*}$options 2>@1} output]
     puts $output
     set failedHere {}
     foreach {- name} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
@@ -57,7 +62,7 @@ foreach file $files {
     }
 }
 dict for {name reason} $listed {
-    if {[llength $argv] > 0} break
+    if {[llength $argv] > 0 || [llength $options] > 0} break
     if {$name ni $seenMisses} {
         incr failed
         lappend failures "$name is listed in tests/misses but did not fail; remove it from the list"
