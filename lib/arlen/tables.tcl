@@ -98,10 +98,9 @@ proc arlen::tables::blend {name low high weight} {
     expr {$low + $weight * ($high - $low)}
 }
 
-# the columns at one gm/ID on the strong-inversion side of the curve's maximum; the rows of one
-# length and drain voltage, ordered by VGS
-proc arlen::tables::on_curve {rows target where} {
-    variable columns
+# the strong-inversion side of one length and drain voltage: its rows, ordered by VGS, from the
+# gm/ID maximum up; below it leakage bends the curve back
+proc arlen::tables::strong_side {rows} {
     set g [index gmid gmid_s_per_a]
     set peak 0
     for {set i 1} {$i < [llength $rows]} {incr i} {
@@ -109,56 +108,49 @@ proc arlen::tables::on_curve {rows target where} {
             set peak $i
         }
     }
-    set high [lindex $rows $peak $g]
-    set low [lindex $rows end $g]
-    for {set i $peak} {$i < [llength $rows] - 1} {incr i} {
-        set a [lindex $rows $i $g]
-        set b [lindex $rows $i+1 $g]
-        if {$a >= $target && $target >= $b && $a > $b} {
-            set weight [expr {($a - $target) / double($a - $b)}]
-            set result {}
-            foreach name [lrange [dict get $columns gmid] 4 end] column [lrange [lindex $rows $i] 4 end] \
-                    other [lrange [lindex $rows $i+1] 4 end] {
-                dict set result $name [blend $name $column $other $weight]
-            }
-            dict set result gmid_s_per_a $target
-            return $result
-        }
-    }
-    fail "gm/ID $target S/A outside the table at $where ([format %.4g $low] to [format %.4g $high] S/A)"
+    lrange $rows $peak end
 }
 
-# the columns at one current density ID/(W/L) on the strong-inversion side of the gm/ID maximum;
-# the density rises with VGS there, so it is interpolated in log density
-proc arlen::tables::on_density {rows target where} {
+# every column between two rows, with the named one set to its exact target
+proc arlen::tables::between {first second weight name target} {
     variable columns
+    set result {}
+    foreach column [lrange [dict get $columns gmid] 4 end] low [lrange $first 4 end] high [lrange $second 4 end] {
+        dict set result $column [blend $column $low $high $weight]
+    }
+    dict set result $name $target
+    return $result
+}
+
+# the columns at one gm/ID; gm/ID falls along the strong side
+proc arlen::tables::on_curve {rows target where} {
     set g [index gmid gmid_s_per_a]
+    set side [strong_side $rows]
+    for {set i 0} {$i < [llength $side] - 1} {incr i} {
+        set a [lindex $side $i $g]
+        set b [lindex $side $i+1 $g]
+        if {$a >= $target && $target >= $b && $a > $b} {
+            return [between [lindex $side $i] [lindex $side $i+1] [expr {($a - $target) / double($a - $b)}] \
+                gmid_s_per_a $target]
+        }
+    }
+    fail "gm/ID $target S/A outside the table at $where ([format %.4g [lindex $side end $g]] to [format %.4g [lindex $side 0 $g]] S/A)"
+}
+
+# the columns at one current density ID/(W/L); it rises along the strong side and is
+# interpolated in log density
+proc arlen::tables::on_density {rows target where} {
     set d [index gmid id_wl_a]
-    set peak 0
-    for {set i 1} {$i < [llength $rows]} {incr i} {
-        if {[lindex $rows $i $g] > [lindex $rows $peak $g]} {
-            set peak $i
+    set side [strong_side $rows]
+    for {set i 0} {$i < [llength $side] - 1} {incr i} {
+        set a [lindex $side $i $d]
+        set b [lindex $side $i+1 $d]
+        if {$a <= $target && $target <= $b && $a < $b && $a > 0} {
+            return [between [lindex $side $i] [lindex $side $i+1] \
+                [expr {(log($target) - log($a)) / (log($b) - log($a))}] id_wl_a $target]
         }
     }
-    set low [lindex $rows $peak $d]
-    set high [lindex $rows end $d]
-    if {$target > 0} {
-        for {set i $peak} {$i < [llength $rows] - 1} {incr i} {
-            set a [lindex $rows $i $d]
-            set b [lindex $rows $i+1 $d]
-            if {$a <= $target && $target <= $b && $a < $b && $a > 0} {
-                set weight [expr {(log($target) - log($a)) / (log($b) - log($a))}]
-                set result {}
-                foreach name [lrange [dict get $columns gmid] 4 end] column [lrange [lindex $rows $i] 4 end] \
-                        other [lrange [lindex $rows $i+1] 4 end] {
-                    dict set result $name [blend $name $column $other $weight]
-                }
-                dict set result id_wl_a $target
-                return $result
-            }
-        }
-    }
-    fail "ID/(W/L) $target A outside the table at $where ([format %.4g $low] to [format %.4g $high] A, from the gm/ID maximum up)"
+    fail "ID/(W/L) $target A outside the table at $where ([format %.4g [lindex $side 0 $d]] to [format %.4g [lindex $side end $d]] A, from the gm/ID maximum up)"
 }
 
 # one point of a gm/ID table: the columns at a gm/ID (gmid) or a current density ID/(W/L) (density),
