@@ -157,6 +157,23 @@ test noise-start {a bin whose middle lies outside the model's tables starts its 
     list [dict get $result result] [near [dict get $result l1] 3 1e-3]
 } -result {stationary 1}
 
+# a model whose closed form moves by 1 um on each of its first calls and then stays
+proc counted {calls what bin l} {
+    incr ::count
+    if {$what eq "length"} {
+        return [expr {2.0 + min($::count, $calls)}]
+    }
+    expr {abs($l - 2.0 - $calls)}
+}
+
+test noise-passes-limit {a bin that settles on the tenth pass is kept, one that needs an eleventh is noted and fails} -body {
+    set ::count 0
+    set ten [arlen::noise::stationary {1-inf} {1 inf} [list counted 10]]
+    set ::count 0
+    set eleven [catch {arlen::noise::stationary {1-inf} {1 inf} [list counted 11]} message]
+    list [dict get $ten result] [dict get $ten winner passes] $eleven [string match "*kind unsettled*passes 10*" $message]
+} -result {stationary 10 1 1}
+
 test noise-gap {bins that leave a gap fail} -body {
     arlen::noise::stationary {0-2 3-inf} {0 inf} [list stub {}]
 } -returnCodes error -match glob -result {*gap or overlap at 2 um*}
@@ -186,6 +203,18 @@ test noise-polarity-tie {equal figures are a tie, broken by the smaller gate are
         list [dict get $result choice] [dict get $result tie] [string match "tie*" [dict get $result rule]]
     }
 } -result {{nmos 1 1} {pmos 1 1} {nmos 1 1}}
+
+test noise-polarity-tie-limit {figures 0.5e-6 apart are a tie, 2e-6 apart are not} -body {
+    lmap v2 {1.0000005e-12 1.000002e-12} {
+        set figures [dict create nmos [dict create v2 $v2 l1 4 w1 10] pmos {v2 1e-12 l1 2 w1 10}]
+        set result [arlen::noise::polarity [list stubSolver $figures] {nmos {} pmos {}}]
+        list [dict get $result choice] [dict get $result tie]
+    }
+} -result {{pmos 1} {pmos 0}}
+
+test noise-curve-least {the least point of a curve, in either order} -body {
+    list [arlen::noise::least {1 5 2 3 3 4}] [arlen::noise::least {3 4 2 3 1 5}] [catch {arlen::noise::least {}} message] $message
+} -result {{2 3} {2 3} 1 {noise: no curve to search}}
 
 test noise-polarity-document {C3 on the document's tables: both variants at their own optimum, the PMOS input quieter} -body {
     set result [arlen::noise::polarity [list arlen::noise::document_optimum fc $chan] [dict create nmos $caseC3 pmos $caseC3]]
