@@ -3,7 +3,6 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib arlen noise.tcl]
-set cases [file join $root tests cases noise_core]
 set chan [source [file join $root tests fixtures chan2001_kf_tables.tcl]]
 
 # the document's setting: Cox 9.7e-4 F/m2 (9.7e-16 F/um2), mu_n/mu_p = 3; W and f only scale v2
@@ -236,13 +235,16 @@ test noise-zero-length {a zero L1 fails} -body {
 
 test noise-zero-kf {a zero KF fails, given or in a table} -body {
     set given [catch {arlen::noise::l1_2s {kf1 0 kf3 1e-24 mu31 3 l3 20}} first]
-    set table [source [file join $cases kf_zero.tcl]]
+    set table $chan
+    dict set table pmos lengths 2-5 {7.84e-25 7.84e-25 7.84e-25 0}
     set read [catch {arlen::noise::document_optimum 2s $table $twoStage} second]
     list $given $first $read $second
 } -result {1 {noise: kf1 is 0, must be above zero} 1 {noise: pmos KF at L 2-5 um, W 100-inf um is 0, must be above zero}}
 
 test noise-missing-row {a table without a row fails} -body {
-    set table [source [file join $cases kf_missing_row.tcl]]
+    set table $chan
+    dict unset table nmos lengths 2-5
+    dict unset table pmos lengths 2-5
     list [catch {arlen::noise::document_optimum 2s $table $twoStage} pmos] $pmos \
         [catch {arlen::noise::document_optimum 2s $table [dict replace $twoStage input nmos l3 3]} nmos] $nmos
 } -result {1 {noise: bins leave a gap or overlap at 2 um (5-inf)} 1 {noise: no pmos KF row for L 3 um}}
