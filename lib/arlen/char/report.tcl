@@ -2,13 +2,7 @@ namespace eval arlen::char {}
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] sizes.tcl]
 
-proc arlen::char::markdown {header rows} {
-    set lines [list "| [join $header { | }] |" "|[string repeat {---|} [llength $header]]"]
-    foreach row $rows {
-        lappend lines "| [join $row { | }] |"
-    }
-    join $lines \n
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] markdown.tcl]
 
 proc arlen::char::kf_rows {type filters} {
     set result {}
@@ -144,7 +138,7 @@ proc arlen::char::bins_table {} {
     foreach bin [dict get $noise width_bins] {
         lappend rows [list width [bin_name $bin] [sample $bin] [check_point $bin lower] [lindex $bin 2]]
     }
-    markdown {dimension {bin (um)} {sample (um)} {check device (um)} origin} $rows
+    arlen::markdown {dimension {bin (um)} {sample (um)} {check device (um)} origin} $rows
 }
 
 proc arlen::char::resistor_table {} {
@@ -154,7 +148,7 @@ proc arlen::char::resistor_table {} {
     }
     set low [least [dict get [arlen::tables::load rppd] rows] 2]
     set high [greatest [dict get [arlen::tables::load rppd] rows] 2]
-    list [markdown {corner {temperature (C)} {sheet resistance (ohm/sq)} {both heads (ohm)}} $rows] \
+    list [arlen::markdown {corner {temperature (C)} {sheet resistance (ohm/sq)} {both heads (ohm)}} $rows] \
         [format %.3f [expr {[lindex $high 2] / [lindex $low 2]}]] "res_[lindex $high 0] [lindex $high 1] C" \
         "res_[lindex $low 0] [lindex $low 1] C"
 }
@@ -182,9 +176,6 @@ proc arlen::char::report {template sizes} {
     set pairW [dict get $pair w]
     set lengthBin [arlen::tables::bin [bins length] $pairL L]
     set widthBin [arlen::tables::bin [bins width] $pairW W]
-    set channel [open $template r]
-    set text [read $channel]
-    close $channel
     lassign [favoured [dict get [arlen::tables::load kf nmos] rows] [dict get [arlen::tables::load kf pmos] rows]] \
         type low high
     lassign [resistor_table] resistors spread highest lowest
@@ -203,19 +194,18 @@ proc arlen::char::report {template sizes} {
         @PAIR_W@ $pairW \
         @PAIR_LBIN@ $lengthBin \
         @PAIR_WBIN@ $widthBin \
-        @WORKING@ [markdown [lreplace $working 0 0 device] [working $lengthBin $widthBin]] \
+        @WORKING@ [arlen::markdown [lreplace $working 0 0 device] [working $lengthBin $widthBin]] \
         @FAVOURED@ [dict get {nmos sg13_lv_nmos pmos sg13_lv_pmos neither {neither type}} $type] \
         @LEAST_RATIO@ [ratio_name $low] \
         @GREATEST_RATIO@ [ratio_name $high] \
-        @CHECKS@ [markdown {device rows misses {least ratio} {greatest ratio}} [check_summary]] \
+        @CHECKS@ [arlen::markdown {device rows misses {least ratio} {greatest ratio}} [check_summary]] \
         @CHECK_TOLERANCE@ [expr {round([dict get $noise check_tolerance] * 100)}] \
         @RESISTORS@ $resistors \
         @RESISTOR_SPREAD@ $spread \
         @RESISTOR_HIGHEST@ $highest \
         @RESISTOR_LOWEST@ $lowest]
-    set text [string map $map $text]
-    if {[regexp {@[A-Z_]+@} $text name]} {
-        fail "char: $template: no figure for $name"
+    if {[catch {arlen::fill $template $map} text]} {
+        fail "char: $text"
     }
     return $text
 }
