@@ -315,6 +315,18 @@ test noise-kit-outside-fit {a pair whose gm/ID leaves the KF fits at every lengt
     arlen::noise::optimum [dict replace $kit w1 80 id1 2e-6 id3 2.5e-6 id8 0.5e-6]
 } -returnCodes error -match glob -result {*no stationary point and no edge minimum*outside the fitted range 8 to 22 S/A*}
 
+test noise-kit-cox {KF tables that state different Cox for the two types fail} -setup {
+    set saved $arlen::tables::cache
+    set path [arlen::tables::path kf pmos]
+    set table [arlen::tables::load kf pmos]
+    dict set table notes cox_f_per_m2 1.6e-2
+    dict set arlen::tables::cache $path $table
+} -body {
+    arlen::noise::optimum $kit
+} -cleanup {
+    set arlen::tables::cache $saved
+} -returnCodes error -result {noise: the nmos and pmos KF tables state different Cox (1.5413e-2 and 1.6e-2 F/m2)}
+
 test noise-kit-temperature {a temperature given as text fails} -body {
     arlen::noise::optimum [dict replace $kit temp hot]
 } -returnCodes error -result {noise: temp is 'hot', not a number}

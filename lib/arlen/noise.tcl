@@ -133,7 +133,7 @@ proc arlen::noise::ask {model args} {
 }
 
 # where the passes of a bin begin: the first of its middle, lower edge and top at which the model
-# can be evaluated; the mobility passes contract, so any such start gives the same answer
+# can be evaluated, so that a bin is not lost because its middle lies outside the KF fits
 proc arlen::noise::start {model bin lower upper} {
     variable step
     if {$upper < Inf} {
@@ -383,8 +383,18 @@ proc arlen::noise::segments {l} {
     expr {int(ceil($l / $arlen::topology::maxLength - 1e-9))}
 }
 
+# one Cox for both types, as the KF fits used it; Eq. (8) mixes their KF and mobilities
+proc arlen::noise::cox {} {
+    set nmos [arlen::tables::cox nmos]
+    set pmos [arlen::tables::cox pmos]
+    if {$nmos != $pmos} {
+        fail "the nmos and pmos KF tables state different Cox ($nmos and $pmos F/m2)"
+    }
+    return $nmos
+}
+
 proc arlen::noise::mobility {type gmid density} {
-    expr {$gmid * $gmid * $density / (2 * [arlen::tables::cox $type])}
+    expr {$gmid * $gmid * $density / (2 * [cox])}
 }
 
 # a device held at its gm/ID; a length above the model range is a series stack as in the netlist,
@@ -414,7 +424,7 @@ proc arlen::noise::kit_folded {params m3 m8 bin l} {
     dict create kf1 [dict get $fit kf] kf3 [dict get $m3 kf] kf8 [dict get $m8 kf] \
         mu31 [expr {[dict get $m3 mu] / [dict get $m1 mu]}] mu81 [expr {[dict get $m8 mu] / [dict get $m1 mu]}] \
         id31 [expr {$id3 / $id1}] id81 [expr {$id8 / $id1}] l3 $l3 l8 $l8 \
-        cox [arlen::tables::cox $input] w1 $w1 f $f gmid1 [dict get $m1 gmid]
+        cox [cox] w1 $w1 f $f gmid1 [dict get $m1 gmid]
 }
 
 proc arlen::noise::kit_model {params m3 m8 what bin l} {
@@ -448,7 +458,7 @@ proc arlen::noise::optimum {params} {
 proc arlen::noise::density {device temp f} {
     variable boltzmann
     positive $device {kf gamma gm w l}
-    set cox [arlen::tables::cox [dict get $device type]]
+    set cox [cox]
     dict create \
         flicker [expr {[dict get $device kf] / ($cox * [dict get $device w] * [dict get $device l] * 1e-12 * $f)}] \
         thermal [expr {4 * $boltzmann * ($temp + 273.15) * [dict get $device gamma] / [dict get $device gm]}]
