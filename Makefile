@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 NGSPICE ?= ngspice
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all netlist benches gds signoff test char compare window points crossings FORCE
+.PHONY: all netlist benches gds signoff test char core compare window points crossings FORCE
 
 all: signoff
 
@@ -27,6 +27,9 @@ test:
 char:
 	bin/arlen char
 	bin/arlen report
+
+core:
+	bin/arlen core
 
 compare:
 	rm -rf build/run/compare

@@ -1,0 +1,140 @@
+@GENERATOR@
+# Equation core
+
+The equation core in lib/arlen/noise.tcl gives the input-pair length L1 of least flicker noise for
+a fixed pair width W1. It follows Eq. (6) to (9) of "Designing CMOS folded-cascode operational
+amplifier with flicker noise minimisation" and runs either on the document's own KF tables or on the
+SG13G2 tables of the characterisation. `bin/arlen core` (also `make core`) writes this note from
+doc/templates/equation_core.md, and every figure below was computed by the core when that command
+ran.
+
+## Closed form
+
+The pair M1 sees the flicker noise of the folding sources M3, which are of the other type, and of
+the mirror M8, which is of the same type. Referred to the input and counted for both halves, the
+noise density at the frequency f is
+
+    v2(L1) = 2 KF1 / (Cox W1 f) * (1 / L1 + S L1)
+
+    S = KF3 mu3 / (KF1 mu1 L3^2)                                              two-stage
+    S = (KF3 mu3 ID3 / (mu1 ID1 L3^2) + KF8 mu8 ID8 / (mu1 ID1 L8^2)) / KF1   folded cascode
+
+and dv2/dL1 = 0 gives L1 = 1 / sqrt(S). Lengths and widths are in um, KF in V2 F, Cox in F/m2 and
+v2 in V2/Hz. With ID8 = 0 the folded-cascode form drops the M8 term.
+
+KF steps from one length bin to the next, so the closed form is solved once per bin with that bin's
+KF1. A stationary point counts only inside its own bin [lower, upper), and the upper end of the last
+bin counts where it closes the range of the model. The stationary point of least predicted noise
+wins. The other stationary points and every minimum at a bin edge are listed with the result. An
+edge is chosen only when no bin holds its own solution, and the result is then marked edge instead
+of stationary.
+
+| kind | meaning |
+|---|---|
+| stationary | closed-form L1 inside its own bin |
+| edge | minimum of v2 at a bin edge (side below, above or both) or at an end of the range (side end) |
+| outside-bin | closed-form L1 outside its own bin, not a candidate |
+| outside-range | closed-form L1 outside the lengths that the model covers |
+| unsettled | the passes of the general form did not converge |
+| unevaluated | the tables refused a point of the bin, with their reason |
+
+Side below is the limit of the lower bin's noise as L1 approaches the edge. A device exactly at the
+edge already belongs to the upper bin, so a result on that side must be read as a length just under
+the edge.
+
+## The document's tables
+
+The KF values are those of the document's Table 1 (NMOS) and Table 2 (PMOS). Its rows below @MERGED@ um
+hold one value in both tables and form one bin here.
+
+@KF_TABLES@
+
+The cases below are those of the document, plus the long-M8 case of the relation to the two-stage
+optimum. All of them use mu_n/mu_p = @MUN_MUP@, Cox = @COX@ F/m2 and f = @FREQUENCY@ Hz. The
+widths only select the KF column, and the two-stage case has no M8.
+
+@CASES@
+
+### Two-stage optimum
+
+The two-stage optimum is L1 = @2S_L1@ um in the bin @2S_BIN@ um, at v2 = @2S_V2@ V2/Hz. The
+document reports @2S_REPORTED@ um.
+
+@2S_CANDIDATES@
+
+@2S_EDGES@
+
+### Folded cascode
+
+The folded-cascode design point of the document is solved without the M8 term and with M8 at
+L8 = @FC_L8@ um and W8 = @FC_W8@ um. The document reports @FC_REPORTED@ um, which is nearer the result
+@FC_CLOSER@. L8 = @FC_L8@ um is a reading of the equation-aided column of the document's
+Table 4, whose text copy drops digits.
+
+@FC_TABLE@
+
+### Relation to the two-stage optimum
+
+With ID3 = 2 ID1, ID8 = ID1, KF1 = KF8 and a long M8, the slope of Eq. (9) is twice that of the
+two-stage form, and L1_FC = L1_2S / sqrt(2) = @INVERSE_ROOT@ L1_2S within one bin. The long-M8 case
+stands for this with L8 = @RELATION_L8@ um, where the M8 term is @RELATION_SHARE@ of the M3 term.
+
+@RELATION_TABLE@
+
+@RELATION_WINNERS@
+
+The document's text calls the folded-cascode length sqrt(2) times larger than the two-stage one.
+This contradicts its Eq. (8) to (12), and the project lists the literal reading as a miss
+(noise-I2-literal in tests/misses).
+
+### No stationary point (case C3)
+
+@C3_SENTENCE@
+
+@C3_CANDIDATES@
+
+The polarity proc evaluates case C3 with either input type at its own optimum and chooses
+@POLARITY_CHOICE@ by its rule "@POLARITY_RULE@".
+
+@POLARITY@
+
+## SG13G2 tables
+
+On the characterised tables the core uses the general form of Eq. (8). KF1, KF3 and KF8 come from the
+KF tables at the gm/ID of each device, and each mobility is the effective value
+mu = gm^2 / (2 Cox (W/L) ID) = (gm/ID)^2 ID/(W/L) / (2 Cox) from the gm/ID tables. M3 and M8 are held
+at their gm/ID and current, and their widths follow. M1 has a fixed W1 and ID1, so its gm/ID
+follows from ID1 L1 / W1 and changes with L1. The closed form is therefore solved again with the
+values at the new L1 until L1 moves by less than @SETTLE@ of itself, in at most @PASSES@ passes. The
+passes of a bin start at its middle (the lower edge for the open last bin), or at another point of
+the bin where the tables refuse that one. A length above @SEGMENT@ um is a series stack as in the
+netlist and is looked up at its segment length.
+
+The example runs at @KIT_CORNER@, @KIT_TEMP@ C and f = @KIT_F@ Hz with Cox = @KIT_COX@ F/m2.
+
+@KIT_DEVICES@
+
+The core returns the @KIT_RESULT@ result L1 = @KIT_L1@ um in the bin @KIT_BIN@ um@KIT_PASSES@.
+There M1 works at gm/ID = @KIT_GMID1@ S/A with KF1 = @KIT_KF1@ V2 F, and mu3/mu1 = @KIT_MU31@ and
+mu8/mu1 = @KIT_MU81@.
+
+@KIT_CANDIDATES@
+
+The predicted density at that L1 adds the flicker and thermal terms of each device, referred to the
+input by 2 (gm / gm1)^2.
+
+@KIT_TERMS@
+
+The predicted curve is evaluated from @KIT_FROM@ to @KIT_TO@ um on a geometric grid of @KIT_STEP@ %
+steps (@KIT_POINTS@ points), and its least point is compared with the closed form.
+
+@KIT_COMPARE@
+
+@KIT_WHY@
+
+## Limits
+
+The KF and gamma_eff fits cover gm/ID from @FIT_LOW@ to @FIT_HIGH@ S/A only. The core notes a
+length at which M1 leaves them as unevaluated, as in the rows above, and fails where no length of
+the pair lies inside the fits. A weakly inverted input pair therefore cannot be sized on these
+tables yet. This is an open item (arlen:char:weak-inversion in signoff/pending).
