@@ -48,14 +48,19 @@ signoff/pending under arlen keys.
    * - R4
      - With the document's binned KF an iteration from a guess has two stable answers.
      - high
-     - The closed form is solved once per bin (equation core).
-     - arlen:noise-core, arlen:I1, arlen:I2 (not built)
+     - The closed form is solved once per bin, a solution counts only inside its own bin
+       [lower, upper), the least predicted noise wins and the other stationary points and edge
+       minima come back as notes (lib/arlen/noise.tcl). I2 uses fixed KF values.
+     - tests/noise.test: noise-I1, noise-I2, noise-least-first and noise-least-second (two
+       stationary points in both orders), noise-bin-lower-edge; planted fault
+       tests/faults/mu_inverted.patch; the literal I2 case is a listed miss (arlen:I2:literal)
    * - R5
      - In weak inversion the closed-form L1 lands about 1.6 times below the minimum of the noise
        curve.
      - medium
-     - I3 run twice, the second miss listed.
-     - arlen:I3, arlen:sweep (not built)
+     - I3 run twice, the second miss listed. The core gives both figures, the closed-form L1 with
+       effective mobilities solved in at most ten passes and the minimum of the predicted curve.
+     - tests/noise.test (noise-kit-fixed-point, noise-kit-grid); arlen:I3, arlen:sweep (not built)
    * - R6
      - A textbook thermal factor and a KF from tt 27 C alone underestimate the noise at 85 C.
      - high
@@ -110,5 +115,7 @@ signoff/pending under arlen keys.
      - With the document's tables, L3 = 20 um, L8 = 1.2 um, ID3/ID1 = 1.25 and ID8/ID1 = 0.25, no
        bin holds its own solution of Eq. (9).
      - medium
-     - The core returns the edge of least predicted noise, marked as an edge result.
-     - arlen:noise-core:no-stationary-point (not built)
+     - The case holds for an NMOS input, where every bin's solution lies outside it. The core
+       returns the edge of least predicted noise (2.0 um in noise-C3) marked as an edge result. With a PMOS input
+       the 0 to 2 um and 2 to 5 um bins hold their own solutions.
+     - tests/noise.test: noise-C3, noise-edges-both-orders, noise-polarity-document
