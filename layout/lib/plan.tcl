@@ -270,8 +270,9 @@ proc arlen::layout::plan::arrange {bands} {
         }
         set choices {}
         for {set limit $floor} {$limit <= max($floor, $content_max)} {incr limit $limit_step} {
-            lassign [shape [columns $band $limit]] width height
-            lappend choices [list $limit $width [row height $band $height]]
+            set trial [dict merge $band [dict create columns [columns $band $limit]]]
+            lassign [shape [dict get $trial columns]] width height
+            lappend choices [list $limit $width [row height $trial $height]]
             lappend widths $width
         }
         lappend shapes $choices

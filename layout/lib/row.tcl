@@ -53,16 +53,18 @@ proc arlen::layout::row::area {band} {
     return $total
 }
 
+# nets that reach the band's tracks: the terminals of every piece of the band's columns and the
+# body, so the nodes inside a resistor serpentine take no track
 proc arlen::layout::row::nets {band} {
     set nets [list [dict get $band body]]
-    dict for {group items} [dict get $band groups] {
-        foreach item $items {
+    foreach column [dict get $band columns] {
+        foreach item [dict get $column items] {
             if {[dict get $item kind] eq "mos"} {
                 lappend nets {*}[lrange [dict get $item nets] 0 2]
-            } else {
-                foreach part [dict get $item parts] {
-                    lappend nets {*}[lrange $part 1 2]
-                }
+                continue
+            }
+            foreach piece [plan pieces $item [dict get $item rows]] {
+                lappend nets {*}[dict get $piece nets]
             }
         }
     }
