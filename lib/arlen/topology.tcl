@@ -28,6 +28,18 @@ namespace eval arlen::topology {
         MS3 {kind o row bias   pins {ns far far}}
         MSC {kind o row bias   pins {far ns far}}
     }
+
+    # low-voltage cascode mirror: M8 and M9 take their gates from M7's drain, M7 and M10 take
+    # vbn from MB5 into the diode MB6, with RB2 under MB6 where the sizes hold it
+    variable lowVoltage {
+        M7  {kind i row bottom pins {x1 vbn y1}}
+        M10 {kind i row bottom pins {OUT vbn y2}}
+        M8  {kind i row bottom pins {y1 x1 near}}
+        M9  {kind i row bottom pins {y2 x1 near}}
+        MB5 {kind o row bias   pins {vbn vbo far}}
+        MB6 {kind i row bias   pins {vbn vbn near}}
+    }
+    variable mirrors {self low_voltage}
 }
 
 proc arlen::topology::fail {message} {
@@ -45,10 +57,40 @@ proc arlen::topology::body {type} {
     return [expr {$type eq "pmos" ? "VDD" : "VSS"}]
 }
 
+proc arlen::topology::mirror {sizes} {
+    variable mirrors
+    set form self
+    if {[dict exists $sizes mirror]} {
+        set form [dict get $sizes mirror]
+    }
+    if {$form ni $mirrors} {
+        fail "mirror '$form' is neither [join $mirrors { nor }]"
+    }
+    return $form
+}
+
+# the circuit of the sizes' mirror form
+proc arlen::topology::circuit {sizes} {
+    variable circuit
+    variable lowVoltage
+    set result $circuit
+    if {[mirror $sizes] eq "self"} {
+        return $result
+    }
+    dict for {name entry} $lowVoltage {
+        dict set result $name $entry
+    }
+    if {[dict exists [dict get $sizes devices] RB2]} {
+        dict set result MB6 pins {vbn vbn nbn}
+        dict set result RB2 {kind r row bias pins {nbn near}}
+    }
+    return $result
+}
+
 # instances of the kit's devices, in netlist order
 proc arlen::topology::instances {sizes} {
-    variable circuit
     variable models
+    set circuit [circuit $sizes]
     set map [rails [dict get $sizes polarity]]
     set devices [dict get $sizes devices]
     foreach name [dict keys $devices] {
