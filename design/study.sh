@@ -26,7 +26,7 @@ deck_header() {
     echo ".lib cornerRES.lib res_$3"
     echo ".temp $4"
     echo ".param vdd=1.2"
-    echo ".include $root/views/fc_ota.spice"
+    echo ".include ${netlist:-$root/views/fc_ota.spice}"
 }
 
 # a bench template after its title line, with vcm in place

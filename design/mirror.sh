@@ -1,0 +1,60 @@
+#!/bin/bash
+# cascode mirror window: saturation margins of M7 to M10 at the 15 points, buffer at vcm, schematic netlist
+# usage: design/mirror.sh [workers] [sizes files]   (run from the repository root; make mirror)
+workers=${1:-2}
+shift
+designs=("$@")
+[ ${#designs[@]} -gt 0 ] || designs=(design/fc_ota.sizes.tcl)
+source design/study.sh
+study_folder mirror
+
+point() {
+    local design=$1 corner=$2 mos=$3 res=$4 temp=$5
+    local dir=$out/$design/${corner}_$temp
+    local netlist=$out/$design/fc_ota.spice
+    local vcm form
+    vcm=$(cat "$out/$design/vcm.txt")
+    form=$(cat "$out/$design/form.txt")
+    mkdir -p "$dir"
+    {
+        deck_header "mirror $design $corner $temp C" "$mos" "$res" "$temp"
+        cat <<DECK
+vdd VDD 0 1.2
+vss VSS 0 0
+vin INP 0 $vcm
+XDUT INP OUT OUT VDD VSS fc_ota
+.control
+set num_threads=1
+op
+let vgs8=@n.xdut.xm8.nsg13_lv_nmos[vgs]
+let vds8=@n.xdut.xm8.nsg13_lv_nmos[vds]
+let vdss8=@n.xdut.xm8.nsg13_lv_nmos[vdss]
+let vds7=@n.xdut.xm7.nsg13_lv_nmos[vds]
+let vdss7=@n.xdut.xm7.nsg13_lv_nmos[vdss]
+let vds9=@n.xdut.xm9.nsg13_lv_nmos[vds]
+let vdss9=@n.xdut.xm9.nsg13_lv_nmos[vdss]
+let vds10=@n.xdut.xm10.nsg13_lv_nmos[vds]
+let vdss10=@n.xdut.xm10.nsg13_lv_nmos[vdss]
+echo "figures \$&vgs8 \$&vds8 \$&vdss8 \$&vds7 \$&vdss7 \$&vds9 \$&vdss9 \$&vds10 \$&vdss10"
+.endc
+.end
+DECK
+    } > "$dir/deck.sp"
+    run_deck "$dir" || { echo "$design $corner $temp ngspice failed"; return 1; }
+    local line
+    line=$(grep '^figures ' "$dir/run.txt") || { echo "$design $corner $temp no figures"; return 1; }
+    echo "$design $form $corner $temp ${line#figures }"
+}
+export -f point
+export out
+
+for sizes in "${designs[@]}"; do
+    design=$(basename "$sizes" .sizes.tcl)
+    mkdir -p "$out/$design"
+    tclsh lib/arlen/write/netlist.tcl "$sizes" "$out/$design/fc_ota.spice" || exit 1
+    tclsh <<< "source lib/arlen/sizes.tcl; puts [dict get [arlen::sizes::read $sizes] vcm]" > "$out/$design/vcm.txt" || exit 1
+    tclsh <<< "source lib/arlen/sizes.tcl; source lib/arlen/topology.tcl; puts [arlen::topology::mirror [arlen::sizes::read $sizes]]" > "$out/$design/form.txt" || exit 1
+    fifteen | sed "s/^/$design /"
+done | xargs -P "$workers" -L 1 bash -c 'point "$@"' _ > "$out/margins.txt"
+
+tclsh lib/arlen/study.tcl mirror < "$out/margins.txt"
