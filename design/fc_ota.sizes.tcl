@@ -8,10 +8,10 @@ devices {
     M1  {type nmos w 80   l 8   ng 10 count 1 role {input pair A}}
     M2  {type nmos w 80   l 8   ng 10 count 1 role {input pair B}}
     M11 {type nmos w 60   l 8   ng 15 count 1 role {tail source, 15 units of MB1}}
-    M3  {type pmos w 33   l 20  ng 11 count 1 role {folding source, 11 units of MB4}}
-    M4  {type pmos w 33   l 20  ng 11 count 1 role {folding source, 11 units of MB4}}
-    M5  {type pmos w 8    l 2   ng 1  count 1 role {folding cascode}}
-    M6  {type pmos w 8    l 2   ng 1  count 1 role {folding cascode}}
+    M3  {type pmos w 99   l 20  ng 11 count 1 role {folding source, 11 units of MB4}}
+    M4  {type pmos w 99   l 20  ng 11 count 1 role {folding source, 11 units of MB4}}
+    M5  {type pmos w 32   l 2   ng 4  count 1 role {folding cascode}}
+    M6  {type pmos w 32   l 2   ng 4  count 1 role {folding cascode}}
     M7  {type nmos w 8    l 2   ng 1  count 1 role {mirror cascode, diode side}}
     M10 {type nmos w 8    l 2   ng 1  count 1 role {mirror cascode, output side}}
     M8  {type nmos w 2.4  l 8   ng 1  count 1 role {mirror, diode side}}
@@ -19,19 +19,19 @@ devices {
     MB1 {type nmos w 4    l 8   ng 1  count 1 role {beta multiplier, unit device}}
     MB2 {type nmos w 16   l 8   ng 4  count 1 role {beta multiplier, K = 4}}
     RB1 {type rppd w 0.5  l 520 segments 52 role {beta multiplier resistor}}
-    MB3 {type pmos w 3    l 20  ng 1  count 1 role {beta multiplier mirror}}
-    MB4 {type pmos w 3    l 20  ng 1  count 1 role {beta multiplier diode, unit of M3 and M4}}
+    MB3 {type pmos w 9    l 20  ng 1  count 1 role {beta multiplier mirror}}
+    MB4 {type pmos w 9    l 20  ng 1  count 1 role {beta multiplier diode, unit of M3 and M4}}
     MB7 {type nmos w 2    l 8   ng 1  count 1 role {cascode bias sink, half unit}}
-    MB8 {type pmos w 0.35 l 20  ng 1  count 1 role {cascode bias diode}}
+    MB8 {type pmos w 0.3  l 5   ng 1  count 1 role {cascode bias diode, moderate inversion, VSD3 = VSG(MB8) - VSG5}}
     MS1 {type nmos w 1    l 0.5 ng 1  count 1 role {start-up injector}}
     MS2 {type nmos w 1    l 2   ng 1  count 1 role {start-up release}}
     MS3 {type pmos w 4    l 0.13 ng 1 count 1 role {start-up hold, off-state leakage}}
     MSC {type pmos w 4    l 4   ng 1  count 1 role {start-up coupling capacitor}}
 }
 branches {
-    core_unit    {devices {MB1 MB3} tt_ua 0.197 worst_ua 0.284 worst {ff 85}}
-    core_k       {devices {MB2 MB4 RB1} tt_ua 0.196 worst_ua 0.283 worst {ff 85}}
-    cascode_bias {devices {MB7 MB8} tt_ua 0.093 worst_ua 0.146 worst {ff 85}}
+    core_unit    {devices {MB1 MB3} tt_ua 0.200 worst_ua 0.290 worst {ff 85}}
+    core_k       {devices {MB2 MB4 RB1} tt_ua 0.201 worst_ua 0.284 worst {ff 85}}
+    cascode_bias {devices {MB7 MB8} tt_ua 0.100 worst_ua 0.158 worst {ff 85}}
     start_up     {devices {MS1 MS2 MS3 MSC} tt_ua 0.001 worst_ua 0.017 worst {ff 85}}
 }
-figures {source {make points, doc/hand_sizing.md} gm1_highest_r_us 39.0 idd_lowest_r_85_ua 6.95 window_v {0.40 0.73}}
+figures {source {make points, make window} gm1_highest_r_us 39.7 idd_lowest_r_85_ua 7.08 window_v {0.40 0.86}}

@@ -20,6 +20,7 @@ XDUT INP OUT OUT VDD VSS fc_ota
 set num_threads=1
 op
 let ib=@n.xdut.xmb1.nsg13_lv_nmos[ids]*1e6
+let ibk=@n.xdut.xmb2.nsg13_lv_nmos[ids]*1e6
 let ibc=@n.xdut.xmb7.nsg13_lv_nmos[ids]*1e6
 let ist=@n.xdut.xms2.nsg13_lv_nmos[ids]*1e6
 let id1=@n.xdut.xm1.nsg13_lv_nmos[ids]*1e6
@@ -30,8 +31,10 @@ let id8=@n.xdut.xm8.nsg13_lv_nmos[ids]*1e6
 let gm8=@n.xdut.xm8.nsg13_lv_nmos[gm]*1e6
 let cgg8=@n.xdut.xm8.nsg13_lv_nmos[cgg]*1e15
 let pole8=gm8/(2*pi*2*cgg8)*1e3
+let vsd3=(1.2-v(xdut.f1))*1e3
+let vsdsat3=@n.xdut.xm3_s1.nsg13_lv_pmos[vdss]*1e3
 let idd=-i(vdd)*1e6
-echo "figures \$&ib \$&ibc \$&ist \$&id1 \$&gm1 \$&id3 \$&gm3 \$&id8 \$&gm8 \$&cgg8 \$&pole8 \$&idd"
+echo "figures \$&ib \$&ibk \$&ibc \$&ist \$&id1 \$&gm1 \$&id3 \$&gm3 \$&id8 \$&gm8 \$&cgg8 \$&pole8 \$&vsd3 \$&vsdsat3 \$&idd"
 .endc
 .end
 DECK
@@ -44,6 +47,6 @@ DECK
 export -f point
 export out
 
-echo "point temp ib_ua ibias_casc_ua istart_ua id1_ua gm1_us id3_ua gm3_us id8_ua gm8_us cgg8_ff pole8_mhz idd_ua"
+echo "point temp ib_ua ibk_ua ibias_casc_ua istart_ua id1_ua gm1_us id3_ua gm3_us id8_ua gm8_us cgg8_ff pole8_mhz vsd3_mv vsdsat3_mv idd_ua"
 fifteen | xargs -P "$workers" -L 1 bash -c 'point "$@"' _ | sort -k1,1 -k2,2n \
     | awk '{ printf "%-9s %4s", $1, $2; for (i = 3; i <= NF; i++) printf " %7.3f", $i; print "" }'

@@ -3,12 +3,12 @@
 XM1 f1 INP tail VSS sg13_lv_nmos w=80u l=8u ng=10
 XM2 f2 INN tail VSS sg13_lv_nmos w=80u l=8u ng=10
 XM11 tail vbi VSS VSS sg13_lv_nmos w=60u l=8u ng=15
-XM3_s1 f1 vbo m3_n1 VDD sg13_lv_pmos w=33u l=10u ng=11
-XM3_s2 m3_n1 vbo VDD VDD sg13_lv_pmos w=33u l=10u ng=11
-XM4_s1 f2 vbo m4_n1 VDD sg13_lv_pmos w=33u l=10u ng=11
-XM4_s2 m4_n1 vbo VDD VDD sg13_lv_pmos w=33u l=10u ng=11
-XM5 x1 vbc f1 VDD sg13_lv_pmos w=8u l=2u ng=1
-XM6 OUT vbc f2 VDD sg13_lv_pmos w=8u l=2u ng=1
+XM3_s1 f1 vbo m3_n1 VDD sg13_lv_pmos w=99u l=10u ng=11
+XM3_s2 m3_n1 vbo VDD VDD sg13_lv_pmos w=99u l=10u ng=11
+XM4_s1 f2 vbo m4_n1 VDD sg13_lv_pmos w=99u l=10u ng=11
+XM4_s2 m4_n1 vbo VDD VDD sg13_lv_pmos w=99u l=10u ng=11
+XM5 x1 vbc f1 VDD sg13_lv_pmos w=32u l=2u ng=4
+XM6 OUT vbc f2 VDD sg13_lv_pmos w=32u l=2u ng=4
 XM7 x1 x1 y1 VSS sg13_lv_nmos w=8u l=2u ng=1
 XM10 OUT x1 y2 VSS sg13_lv_nmos w=8u l=2u ng=1
 XM8 y1 y1 VSS VSS sg13_lv_nmos w=2.4u l=8u ng=1
@@ -67,13 +67,12 @@ XRB1_s49 rb1_n48 rb1_n49 VSS rppd w=0.5u l=10u b=0
 XRB1_s50 rb1_n49 rb1_n50 VSS rppd w=0.5u l=10u b=0
 XRB1_s51 rb1_n50 rb1_n51 VSS rppd w=0.5u l=10u b=0
 XRB1_s52 rb1_n51 VSS VSS rppd w=0.5u l=10u b=0
-XMB3_s1 vbi vbo mb3_n1 VDD sg13_lv_pmos w=3u l=10u ng=1
-XMB3_s2 mb3_n1 vbo VDD VDD sg13_lv_pmos w=3u l=10u ng=1
-XMB4_s1 vbo vbo mb4_n1 VDD sg13_lv_pmos w=3u l=10u ng=1
-XMB4_s2 mb4_n1 vbo VDD VDD sg13_lv_pmos w=3u l=10u ng=1
+XMB3_s1 vbi vbo mb3_n1 VDD sg13_lv_pmos w=9u l=10u ng=1
+XMB3_s2 mb3_n1 vbo VDD VDD sg13_lv_pmos w=9u l=10u ng=1
+XMB4_s1 vbo vbo mb4_n1 VDD sg13_lv_pmos w=9u l=10u ng=1
+XMB4_s2 mb4_n1 vbo VDD VDD sg13_lv_pmos w=9u l=10u ng=1
 XMB7 vbc vbi VSS VSS sg13_lv_nmos w=2u l=8u ng=1
-XMB8_s1 vbc vbc mb8_n1 VDD sg13_lv_pmos w=0.35u l=10u ng=1
-XMB8_s2 mb8_n1 vbc VDD VDD sg13_lv_pmos w=0.35u l=10u ng=1
+XMB8 vbc vbc VDD VDD sg13_lv_pmos w=0.3u l=5u ng=1
 XMS1 vbo ns VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XMS2 ns vbi VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XMS3 ns VDD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
