@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 NGSPICE ?= ngspice
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all netlist benches gds signoff test char core compare window points crossings FORCE
+.PHONY: all netlist benches gds signoff test char core compare window points crossings mirror figures FORCE
 
 all: signoff
 
@@ -22,7 +22,9 @@ signoff: netlist benches gds
 
 test:
 	$(TCLSH) tests/all.tcl
+	$(MAKE) mirror
 	$(MAKE) signoff
+	$(TCLSH) lib/arlen/figures.tcl check build/signoff/fc_ota doc/signoff_figures.md
 
 char:
 	bin/arlen char
@@ -47,3 +49,9 @@ points: netlist
 
 crossings: netlist
 	design/crossings.sh 4
+
+figures:
+	$(TCLSH) lib/arlen/figures.tcl write build/signoff/fc_ota doc/signoff_figures.md
+
+mirror: netlist
+	design/mirror.sh 4 $(SIZES) $(sort $(wildcard design/mirror/attempt*.sizes.tcl))
