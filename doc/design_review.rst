@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 The findings R1 to R10 come from the review of the design plan. The cases C1 to C3 come from a second
-reading of the plan and the specification, and each was checked here with the shortest simulation
-that would show it where a part exists to simulate. "Covered by" names the test or run that guards the
+reading of the plan and the specification, and C4 from a probe of the output range of the schematic.
+Each was checked here with the shortest simulation that would show it where a part exists to
+simulate. "Covered by" names the test or run that guards the
 finding today, or the part that will guard it once it is built. Parts not built yet stand in
 signoff/pending under arlen keys.
 
@@ -30,8 +31,9 @@ signoff/pending under arlen keys.
      - One voltage sets input and output DC in every buffer bench, and with the folding sources in
        strong inversion the common-mode window closes.
      - high
-     - M3 and M4 at gm/ID 13.7 S/A at tt and 27 C, vcm at the centre of the window measured by
-       ``make window`` (0.39 to 0.73 V with at least 60 dB at all 15 points), vcm = 0.55 V.
+     - M3 and M4 at gm/ID 18.8 S/A at tt and 27 C in weak inversion, held just inside saturation
+       by the cascode bias MB8 (see C4). ``make window`` gives 0.40 to 0.86 V with at least 60 dB at
+       all 15 points. vcm stays at 0.55 V, 0.15 V above the lower edge; the sizer is to centre it.
      - ``make window``; ac and stb at all 15 points; the sizer's window stop
        (arlen:sizer:window-stop, not built)
    * - R3
@@ -92,7 +94,7 @@ signoff/pending under arlen keys.
      - The LV model is valid up to L = 10 um, and the plan drew 20 um devices.
      - medium
      - Lengths above 10 um are written as series stacks of equal devices of at most 10 um.
-     - tests/netlist.test (20 um case); LVS of M3, M4, MB3, MB4 and MB8 in ``signoff run``; the
+     - tests/netlist.test (20 um case); LVS of M3, M4, MB3 and MB4 in ``signoff run``; the
        characterisation grid ends at 10 um
    * - C1
      - ID8 = ID3 - ID1 is a small difference of two mirrors of opposite type, and binding rows run
@@ -119,3 +121,17 @@ signoff/pending under arlen keys.
        returns the edge of least predicted noise (2.0 um in noise-C3) marked as an edge result. With a PMOS input
        the 0 to 2 um and 2 to 5 um bins hold their own solutions.
      - tests/noise.test: noise-C3, noise-edges-both-orders, noise-polarity-document
+   * - C4
+     - The low-voltage cascode mirror of the document's Fig. 2 needs VDSsat8 < VDS8 < VGS8 - VDSsat7.
+       A first attempt left about 10 mV of that window at ff and 85 C, and the self-biased mirror
+       that replaced it holds OUT above VGS8 + VDSsat10, so the output swing was never measured.
+     - high
+     - The swing bench measures the output range with at least 60 dB at all 15 points, against
+       output_low at most 0.30 V and output_high at least 0.85 V. Three low-voltage mirrors were
+       run (``make mirror``): VGS8 - VDSsat8 - VDSsat7 stays below zero at ff_rhigh and 85 C, so no
+       bias holds the window and the self-biased mirror stays. output_low is out of reach and
+       stands in signoff/pending with the three records and its figure after extraction. The upper edge rose from 0.739
+       V to 0.871 V on the schematic with M3 to M6 in weak inversion and MB8 in moderate inversion.
+     - rows output_low and output_high of signoff/fc_ota.toml (swing bench); ``make mirror`` in
+       ``make test``; tests/swing.test (edge finder on stand-in curves), tests/swing_hand.test
+       (edges and mirror margins at tt and 27 C against hand estimates)
