@@ -40,10 +40,7 @@ echo "figures \$&vgs8 \$&vds8 \$&vdss8 \$&vds7 \$&vdss7 \$&vds9 \$&vdss9 \$&vds1
 .end
 DECK
     } > "$dir/deck.sp"
-    run_deck "$dir" || { echo "$design $corner $temp ngspice failed"; return 1; }
-    local line
-    line=$(grep '^figures ' "$dir/run.txt") || { echo "$design $corner $temp no figures"; return 1; }
-    echo "$design $form $corner $temp ${line#figures }"
+    figures_of "$dir" "$design" "$form" "$corner" "$temp"
 }
 export -f point
 export out

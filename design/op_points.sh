@@ -39,10 +39,7 @@ echo "figures \$&ib \$&ibk \$&ibc \$&ist \$&id1 \$&gm1 \$&id3 \$&gm3 \$&id8 \$&g
 .end
 DECK
     } > "$dir/deck.sp"
-    run_deck "$dir" || { echo "$corner $temp ngspice failed"; return 1; }
-    local line
-    line=$(grep '^figures ' "$dir/run.txt") || { echo "$corner $temp no figures"; return 1; }
-    echo "$corner $temp ${line#figures }"
+    figures_of "$dir" "$corner" "$temp"
 }
 export -f point
 export out

@@ -40,5 +40,15 @@ run_deck() {
     (cd "$1" && PDK=ihp-sg13g2 ngspice -b deck.sp > run.txt 2>&1)
 }
 
+# runs deck.sp in its folder and prints the labels given and its line of figures
+figures_of() {
+    local dir=$1
+    shift
+    run_deck "$dir" || { echo "$* ngspice failed"; return 1; }
+    local line
+    line=$(grep '^figures ' "$dir/run.txt") || { echo "$* no figures"; return 1; }
+    echo "$* ${line#figures }"
+}
+
 export root kit vcm
-export -f deck_header template_body run_deck
+export -f deck_header template_body run_deck figures_of

@@ -112,13 +112,24 @@ test netlist-mirror-self {the self-biased mirror: M7 and M8 diodes, M10 on x1, M
     lmap name {XM7 XM8 XM9 XM10} {lrange [lsearch -inline $lines "$name *"] 1 4}
 } -result {{x1 x1 y1 VSS} {y1 y1 VSS VSS} {y2 y1 VSS VSS} {OUT x1 y2 VSS}}
 
+proc lowVoltage {{resistor 0}} {
+    set sizes [sizesCase sizes_n.tcl]
+    dict set sizes mirror low_voltage
+    dict set sizes devices MB5 {type pmos w 2 l 5 ng 1 count 1 role {cascode bias source}}
+    dict set sizes devices MB6 {type nmos w 0.5 l 4 ng 1 count 1 role {cascode bias diode}}
+    if {$resistor} {
+        dict set sizes devices RB2 {type rppd w 0.5 l 20 segments 2 role {cascode bias resistor}}
+    }
+    return $sizes
+}
+
 test netlist-mirror-low-voltage {the low-voltage mirror: M8 and M9 on x1, M7 and M10 on vbn from MB5 into MB6} -body {
-    set lines [instanceLines [arlen::write::netlist [sizesCase sizes_n_low_voltage.tcl]]]
+    set lines [instanceLines [arlen::write::netlist [lowVoltage]]]
     lmap name {XM7 XM8 XM9 XM10 XMB5 XMB6} {lrange [lsearch -inline $lines "$name *"] 1 4}
 } -result {{x1 vbn y1 VSS} {y1 x1 VSS VSS} {y2 x1 VSS VSS} {OUT vbn y2 VSS} {vbn vbo VDD VDD} {vbn vbn VSS VSS}}
 
 test netlist-mirror-resistor {RB2 in the sizes goes between MB6 and the near rail} -body {
-    set lines [instanceLines [arlen::write::netlist [sizesCase sizes_n_low_voltage_resistor.tcl]]]
+    set lines [instanceLines [arlen::write::netlist [lowVoltage 1]]]
     list [lrange [lsearch -inline $lines "XMB6 *"] 1 4] [lsearch -all -inline $lines "XRB2*"]
 } -result {{vbn vbn nbn VSS} {{XRB2_s1 nbn rb2_n1 VSS rppd w=0.5u l=10u b=0} {XRB2_s2 rb2_n1 VSS VSS rppd w=0.5u l=10u b=0}}}
 
@@ -129,7 +140,9 @@ test netlist-mirror-low-voltage-missing {the low-voltage mirror without its bias
 } -returnCodes error -match glob -result {*device MB5 is missing*}
 
 test netlist-mirror-unknown {an unknown mirror form fails and names it} -body {
-    arlen::write::netlist [sizesCase sizes_n_mirror_unknown.tcl]
+    set sizes [lowVoltage]
+    dict set sizes mirror cascode
+    arlen::write::netlist $sizes
 } -returnCodes error -match glob -result {*mirror 'cascode' is neither self nor low_voltage*}
 
 cleanupTests

@@ -71,7 +71,7 @@ test swing-hand-tt {at tt and 27 C the edges lie within 0.1 V of VDS9 + VDSsat10
     lassign [swing_hand::run] values edges
     set low [expr {[dict get $values vds9] + [dict get $values vdsat10]}]
     set high [expr {1.2 - [dict get $values vsd3] - [dict get $values vsdsat6]}]
-    puts [format "swing at tt 27 C: lower edge %.3f V against %.3f V by hand, upper edge %.3f V against %.3f V by hand" \
+    puts [format "swing at tt 27 C: lower edge %.3f V, saturation estimate %.3f V; upper edge %.3f V, saturation estimate %.3f V" \
         [dict get $edges output_low_v] $low [dict get $edges output_high_v] $high]
     list [expr {abs([dict get $edges output_low_v] - $low) < 0.1}] \
         [expr {abs([dict get $edges output_high_v] - $high) < 0.1}]
@@ -95,7 +95,7 @@ test swing-hand-window {the mirror study's M8 and M7 margins at tt and 27 C agai
     lassign [swing_hand::run] values
     set hand8 [expr {[dict get $values vgs8] - [swing_hand::vdsat [dict get $values gmid8]]}]
     set hand7 [expr {[dict get $values vds7] - [swing_hand::vdsat [dict get $values gmid7]]}]
-    puts [format "mirror at tt 27 C: M8 margin %.1f mV against %.1f mV by hand, M7 margin %.1f mV against %.1f mV by hand" \
+    puts [format "mirror at tt 27 C: M8 margin %.1f mV, EKV estimate %.1f mV; M7 margin %.1f mV, EKV estimate %.1f mV" \
         [expr {1000 * $study8}] [expr {1000 * $hand8}] [expr {1000 * $study7}] [expr {1000 * $hand7}]]
     list [expr {abs($study8 - $hand8) < 0.025}] [expr {abs($study7 - $hand7) < 0.025}]
 } -result {1 1}
