@@ -92,8 +92,8 @@ The mirror is the self-biased cascode, M7 and M8 both diode-connected, rather th
 cascode of the document's Fig. 2. The low-voltage form takes the gates of M8 and M9 from the drain of
 M7 and biases M7 and M10 from a separate branch, which lowers the drain of M9 from VGS8 to about
 VDSsat8. It needs VDSsat8 < VDS8 < VGS8 - VDSsat7, a window no wider than VGS8 - VDSsat8 - VDSsat7.
-With sg13_lv_nmos that width is negative at ff_rhigh and 85 C: the threshold of an 8 um device is
-near 0.1 V there, and the saturation voltage of the PSP model is about 4.5 UT even in weak
+With sg13_lv_nmos that width is negative at ff_rhigh and 85 C, where the threshold of an 8 um
+device is lowest and the saturation voltage of the PSP model stays at about 4 UT even in weak
 inversion.
 
 `make mirror` (design/mirror.sh) runs the buffer at vcm at the 15 points for the design and for each
@@ -111,7 +111,7 @@ The window is the lesser of the M8 and M7 margins at a point, and the width is V
 VDSsat7. No attempt holds the window at every point, so the self-biased form stays and the lower
 output edge stays at VGS8 + VDSsat10. For the signed-off mirror `make mirror` prints the same
 margins (the window column does not apply). Its M7 margin is below zero at ff_rhigh and 85 C
-(-12.3 mV), because the VGS of a diode in weak inversion is smaller than 4.5 UT. The diode still
+(-12.3 mV), because the VGS of a diode in weak inversion is smaller than that saturation voltage. The diode still
 sets its own current, so this is no fault of the mirror. `make test` runs `make mirror` before the
 sign-off.
 
@@ -152,11 +152,11 @@ and 0.7396 V at the same points (`signoff sim signoff/fc_ota.toml swing` at e255
 the present block after extraction are in the sign-off figures note.
 
 At tt and 27 C, tests/swing_hand.test compares the edges with the saturation edges from the
-operating point: the lower edge 0.328 V against VDS9 + VDSsat10 = 0.399 V, and the upper edge
-0.943 V against VDD - VSD3 - VSDsat6 = 0.934 V. The gain edge lies beyond the saturation edge,
+operating point: the lower edge 0.328 V against VDS9 + VDSsat10 = 0.400 V, and the upper edge
+0.943 V against VDD - VSD3 - VSDsat6 = 0.926 V. The gain edge lies beyond the saturation edge,
 because the gain falls by 14 dB before the row is missed. The same test holds the mirror study's
 M8 and M7 margins to 25 mV of a hand estimate, VDSsat = 2 UT sqrt(IC + 0.25) + 3 UT with IC from the
-operating point's gm/ID and n = 1.3 (M8: 142.9 mV against 133.9 mV, M7: 97.5 mV against 102.4 mV).
+operating point's gm/ID and n = 1.3 (M8: 143.2 mV against 134.1 mV, M7: 97.8 mV against 102.6 mV).
 
 The lower edge misses its row by 78 mV on the schematic and stays in signoff/pending as out of
 reach, with the three attempts of the previous section as its records.
@@ -167,7 +167,7 @@ reach, with the three attempts of the previous section as its records.
 |---|---|---|
 | M1, M2 | 8 | flicker area, see the noise terms below |
 | M3, M4 | 20 | two 10 um devices in series, flicker of the folding sources |
-| M8, M9 | 8 | flicker, below the L8 limit of 9.7 um |
+| M8, M9 | 8 | flicker, below the L8 limit of 9.6 um |
 | M5, M6, M7, M10 | 2 | output resistance of the cascodes |
 | MB8 | 5 | moderate inversion at half a unit current, sets VSD3 |
 | M11, MB1, MB2, MB7 | 8 | matching of the core and the tail mirror |

@@ -1,8 +1,8 @@
 # Output swing, attempt 2: M8 and M9 towards strong inversion, M7 and M10 in weak inversion
 
-The low-voltage cascode mirror of attempt 1 with M8 and M9 at 0.5 um by 8 um (gm/ID of about 7 at
-ff and 85 C), so that VGS8 gains on VDSsat8, and M7 and M10 at 16 um by 1 um in weak inversion, so
-that VDSsat7 is near its floor of about 4.5 UT. vbn comes from MB5 into MB6 of 0.2 um by 8 um,
+The low-voltage cascode mirror of attempt 1 with M8 and M9 at 0.5 um by 8 um, a fifth of the hand
+sizing's W at the same length, so that VGS8 gains on VDSsat8, and M7 and M10 at 16 um by 1 um in weak
+inversion, so that VDSsat7 is near its floor of about 4 UT. vbn comes from MB5 into MB6 of 0.2 um by 8 um,
 chosen from widths of 0.15 to 0.6 um in the same way as in attempt 1.
 
 Sizes: design/mirror/attempt2.sizes.tcl. Run: `make mirror`.
