@@ -18,14 +18,8 @@ point() {
     mkdir -p "$dir"
     {
         deck_header "mirror $design $corner $temp C" "$mos" "$res" "$temp"
+        buffer_op "$vcm"
         cat <<DECK
-vdd VDD 0 1.2
-vss VSS 0 0
-vin INP 0 $vcm
-XDUT INP OUT OUT VDD VSS fc_ota
-.control
-set num_threads=1
-op
 let vgs8=@n.xdut.xm8.nsg13_lv_nmos[vgs]
 let vds8=@n.xdut.xm8.nsg13_lv_nmos[vds]
 let vdss8=@n.xdut.xm8.nsg13_lv_nmos[vdss]

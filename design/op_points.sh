@@ -11,14 +11,8 @@ point() {
     mkdir -p "$dir"
     {
         deck_header "points $corner $temp C" "$mos" "$res" "$temp"
+        buffer_op "$vcm"
         cat <<DECK
-vdd VDD 0 1.2
-vss VSS 0 0
-vin INP 0 $vcm
-XDUT INP OUT OUT VDD VSS fc_ota
-.control
-set num_threads=1
-op
 let ib=@n.xdut.xmb1.nsg13_lv_nmos[ids]*1e6
 let ibk=@n.xdut.xmb2.nsg13_lv_nmos[ids]*1e6
 let ibc=@n.xdut.xmb7.nsg13_lv_nmos[ids]*1e6

@@ -40,6 +40,12 @@ run_deck() {
     (cd "$1" && PDK=ihp-sg13g2 ngspice -b deck.sp > run.txt 2>&1)
 }
 
+# the unity-gain buffer with INP at the given voltage, and the start of a control block at its op
+buffer_op() {
+    printf '%s\n' "vdd VDD 0 1.2" "vss VSS 0 0" "vin INP 0 $1" "XDUT INP OUT OUT VDD VSS fc_ota" \
+        ".control" "set num_threads=1" "op"
+}
+
 # runs deck.sp in its folder and prints the labels given and its line of figures
 figures_of() {
     local dir=$1
@@ -51,4 +57,4 @@ figures_of() {
 }
 
 export root kit vcm
-export -f deck_header template_body run_deck figures_of
+export -f deck_header template_body run_deck buffer_op figures_of
