@@ -54,4 +54,4 @@ figures:
 	$(TCLSH) lib/arlen/figures.tcl write build/signoff/fc_ota doc/signoff_figures.md
 
 mirror: netlist
-	design/mirror.sh 4 $(SIZES) $(sort $(wildcard design/mirror/attempt*.sizes.tcl))
+	design/mirror.sh 4 $(SIZES) $(sort $(wildcard design/mirror/attempt*.tcl))

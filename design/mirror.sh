@@ -1,10 +1,11 @@
 #!/bin/bash
 # cascode mirror window: saturation margins of M7 to M10 at the 15 points, buffer at vcm, schematic netlist
-# usage: design/mirror.sh [workers] [sizes files]   (run from the repository root; make mirror)
+# usage: design/mirror.sh [workers] [sizes] [variants]   (run from the repository root; make mirror)
+# each variant (design/mirror/attempt*.tcl) is applied to the sizes file and run as a design of its own
 workers=${1:-2}
-shift
-designs=("$@")
-[ ${#designs[@]} -gt 0 ] || designs=(design/fc_ota.sizes.tcl)
+base=${2:-design/fc_ota.sizes.tcl}
+shift $(( $# < 2 ? $# : 2 ))
+variants=("$@")
 source design/study.sh
 study_folder mirror
 
@@ -39,9 +40,17 @@ DECK
 export -f point
 export out
 
-for sizes in "${designs[@]}"; do
-    design=$(basename "$sizes" .sizes.tcl)
+for file in "$base" "${variants[@]}"; do
+    if [ "$file" = "$base" ]; then
+        design=$(basename "$file" .sizes.tcl)
+        read_sizes="arlen::sizes::read $file"
+    else
+        design=$(basename "$file" .tcl)
+        read_sizes="arlen::sizes::read_variant $base $file"
+    fi
+    sizes=$out/$design/sizes.tcl
     mkdir -p "$out/$design"
+    tclsh <<< "source lib/arlen/sizes.tcl; puts [$read_sizes]" > "$sizes" || exit 1
     tclsh lib/arlen/write/netlist.tcl "$sizes" "$out/$design/fc_ota.spice" || exit 1
     tclsh <<< "source lib/arlen/sizes.tcl; puts [dict get [arlen::sizes::read $sizes] vcm]" > "$out/$design/vcm.txt" || exit 1
     tclsh <<< "source lib/arlen/sizes.tcl; source lib/arlen/topology.tcl; puts [arlen::topology::mirror [arlen::sizes::read $sizes]]" > "$out/$design/form.txt" || exit 1

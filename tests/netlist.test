@@ -145,4 +145,40 @@ test netlist-mirror-unknown {an unknown mirror form fails and names it} -body {
     arlen::write::netlist $sizes
 } -returnCodes error -match glob -result {*mirror 'cascode' is neither self nor low_voltage*}
 
+test sizes-variant-replaces {a variant replaces a device of the base and keeps the others} -body {
+    set sizes [arlen::sizes::variant [sizesCase sizes_n.tcl] \
+        {devices {M8 {type nmos w 0.5 l 10 ng 1 count 1 role mirror}}}]
+    list [dict get $sizes devices M8 w] [dict get $sizes devices M9 w]
+} -result {0.5 2}
+
+test sizes-variant-adds {a variant adds devices and sets the mirror form} -body {
+    set sizes [arlen::sizes::variant [sizesCase sizes_n.tcl] {mirror low_voltage devices {
+        MB5 {type pmos w 2 l 5 ng 1 count 1 role {cascode bias source}}
+        MB6 {type nmos w 0.5 l 4 ng 1 count 1 role {cascode bias diode}}}}]
+    list [dict get $sizes mirror] [dict exists $sizes devices MB6] [lrange [lsearch -inline \
+        [instanceLines [arlen::write::netlist $sizes]] "XM8 *"] 1 4]
+} -result {low_voltage 1 {y1 x1 VSS VSS}}
+
+test sizes-variant-drops-figures {the base's branch currents and figures do not pass to a variant} -body {
+    set base [arlen::sizes::read [file join $root design fc_ota.sizes.tcl]]
+    set sizes [arlen::sizes::variant $base {origin {a variant}}]
+    list [dict exists $base figures] [dict exists $sizes figures] [dict exists $sizes branches]
+} -result {1 0 0}
+
+test sizes-variant-unknown-key {a variant with a key other than origin, mirror and devices fails} -body {
+    arlen::sizes::variant [sizesCase sizes_n.tcl] {vcm 0.7}
+} -returnCodes error -match glob -result {*unknown key 'vcm' in a variant*}
+
+test sizes-variant-garbled-device {a garbled device of a variant fails and names it} -body {
+    arlen::sizes::variant [sizesCase sizes_n.tcl] {devices {M8 {type nmos w 0.x l 10 ng 1 count 1 role mirror}}}
+} -returnCodes error -match glob -result {*device M8*garbled*}
+
+test sizes-variant-not-dict {a variant that is no dict fails} -body {
+    arlen::sizes::variant [sizesCase sizes_n.tcl] {origin}
+} -returnCodes error -match glob -result {*not a Tcl dict*}
+
+test sizes-variant-missing {a missing variant file fails} -body {
+    arlen::sizes::read_variant [file join $root design fc_ota.sizes.tcl] [file join $root design mirror nokit.tcl]
+} -returnCodes error -match glob -result {*variant file not found*}
+
 cleanupTests

@@ -49,6 +49,46 @@ proc arlen::sizes::parse {text {where sizes}} {
     return $text
 }
 
+# a variant of a design: its origin, its mirror form and the devices it replaces or adds; the base's
+# branch currents and figures belong to the base alone and are dropped
+proc arlen::sizes::variant {base text {where variant}} {
+    if {[catch {dict size $text}]} {
+        fail $where "not a Tcl dict"
+    }
+    foreach key {branches figures} {
+        dict unset base $key
+    }
+    dict for {key value} $text {
+        switch -- $key {
+            origin - mirror {
+                dict set base $key $value
+            }
+            devices {
+                if {[catch {dict size $value}]} {
+                    fail $where "devices is not a dict"
+                }
+                dict for {name device} $value {
+                    dict set base devices $name $device
+                }
+            }
+            default {
+                fail $where "unknown key '$key' in a variant"
+            }
+        }
+    }
+    return [parse $base $where]
+}
+
+proc arlen::sizes::read_variant {base_path path} {
+    if {![file readable $path]} {
+        fail $path "variant file not found"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return [variant [read $base_path] $text $path]
+}
+
 proc arlen::sizes::positive {where key value} {
     if {![string is double -strict $value]} {
         fail $where "'$key' has the garbled value '$value'"

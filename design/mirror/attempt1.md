@@ -3,12 +3,12 @@
 The mirror of the document's Fig. 2 in its low-voltage form. M8 and M9 take their gates from the
 drain of M7, and M7 and M10 take vbn from MB5 (one unit of MB4) into the diode MB6 of reduced W/L
 (0.75 um by 8 um). M7, M8, M9 and M10 keep the sizes of the hand sizing (M8 and M9 at 2.4 um by
-8 um, M7 and M10 at 8 um by 2 um). This is the form of the first try that the hand sizing mentions. MB6 is the width, of 0.2 to
-0.8 um, whose worse margin of M8 and M7 was least negative in runs of design/mirror.sh on copies
-of this file, made before the folding sources were widened.
+8 um, M7 and M10 at 8 um by 2 um). This is the form of the first try that the hand sizing
+mentions. MB6 is the width, of 0.2 to 0.8 um, whose worse margin of M8 and M7 was least negative in
+runs of design/mirror.sh on copies of the sizes, made before the folding sources were widened.
 
-Sizes: design/mirror/attempt1.sizes.tcl. Run: `make mirror` (design/mirror.sh, schematic netlist,
-buffer at vcm, 15 points).
+Variant: design/mirror/attempt1.tcl, applied to the design's sizes file by design/mirror.sh.
+Run: `make mirror` (schematic netlist, buffer at vcm, 15 points).
 
 | figure | value | point |
 |---|---|---|

@@ -5,7 +5,7 @@ sizing's W at the same length, so that VGS8 gains on VDSsat8, and M7 and M10 at 
 inversion, so that VDSsat7 is near its floor of about 4 UT. vbn comes from MB5 into MB6 of 0.2 um by 8 um,
 chosen from widths of 0.15 to 0.6 um in the same way as in attempt 1.
 
-Sizes: design/mirror/attempt2.sizes.tcl. Run: `make mirror`.
+Variant: design/mirror/attempt2.tcl. Run: `make mirror`.
 
 | figure | value | point |
 |---|---|---|

@@ -5,7 +5,7 @@ The devices of attempt 2 with RB2, 52 rppd segments of 0.5 um by 10 um as in RB1
 core's material, so VDS8 follows the bias current over corners and temperature. MB6 was chosen
 from widths of 0.35 to 0.5 um in the same way as in attempt 1.
 
-Sizes: design/mirror/attempt3.sizes.tcl. Run: `make mirror`.
+Variant: design/mirror/attempt3.tcl. Run: `make mirror`.
 
 | figure | value | point |
 |---|---|---|
