@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-The findings R1 to R10 come from the review of the design plan. The cases C1 to C3 come from a second
-reading of the plan and the specification, and C4 from a probe of the output range of the schematic.
+The findings R1 to R10 come from the review of the design plan, and R14 from the review of the first
+block. The cases C1 to C3 come from a second reading of the plan and the specification, and C4 from a
+probe of the output range of the schematic.
 Each was checked here with the shortest simulation that would show it where a part exists to
 simulate. "Covered by" names the test or run that guards the
 finding today, or the part that will guard it once it is built. Parts not built yet stand in
@@ -62,6 +63,8 @@ signoff/pending under arlen keys.
      - medium
      - I3 run twice, the second miss listed. The core gives both figures, the closed-form L1 with
        effective mobilities solved in at most ten passes and the minimum of the predicted curve.
+       With the pair's own width and current (80 um, 1.5 uA) the closed form gives 1.999 um and the
+       curve 9.01 um (``bin/arlen core``), so the gap is wider in deep weak inversion.
      - tests/noise.test (noise-kit-fixed-point, noise-kit-grid); arlen:I3, arlen:sweep (not built)
    * - R6
      - A textbook thermal factor and a KF from tt 27 C alone underestimate the noise at 85 C.
@@ -69,8 +72,10 @@ signoff/pending under arlen keys.
      - The hand estimate uses gamma from the single-device runs (0.70 NMOS, 1.3 PMOS) and the
        noise bench is judged at all 15 points (worst 66.1 nV/rtHz at ss, 85 C before extraction).
        The per-bin fit is part of the characterisation.
-     - noise bench; KF_eq and gamma_eff per bin at nine points (``make char``, tests/char.test);
-       arlen:I4 (not built)
+     - noise bench; KF_eq and gamma_eff per bin at nine points up to the peak of gm/ID
+       (``make char``, tests/char.test); the hand design's predicted noise against .noise at tt
+       27 C, ss 85 C and ff -20 C (tests/core_report.test, core-report-hand-noise); arlen:I4 for
+       the sizer's design (not built)
    * - R7
      - The mirror pole of a long M8 is set by its fT and can fall below the unity-gain frequency.
      - high
@@ -135,3 +140,17 @@ signoff/pending under arlen keys.
      - rows output_low and output_high of signoff/fc_ota.toml (swing bench); ``make mirror`` in
        ``make test``; tests/swing.test (edge finder on stand-in curves), tests/swing_hand.test
        (edges and mirror margins at tt and 27 C against hand estimates)
+   * - R14
+     - The gm/ID tables held VDS of 0.2, 0.4 and 0.6 V only, and the look-up refused every drain
+       voltage between them. A high-swing mirror holds M9 at about 0.09 to 0.15 V and M10 at 0.15
+       to 0.2 V at the edge of the output range, where gds/ID read at the 0.2 V edge is several
+       times too small (sg13_lv_nmos, L 6.97 um, ff 85 C, VGS 0.2 V: 4.06 /V at 0.1 V against
+       0.41 /V at 0.2 V in char/sg13g2).
+     - medium
+     - VDS points of 0.05, 0.1 and 0.15 V at all nine points (``make char``). The look-up blends
+       between the two nearest drain voltages, linearly in VDS and in log for gds/ID, ID/(W/L),
+       Cgg/(W L) and fT, and refuses only below 0.05 V and above 0.6 V with the figure named.
+     - tests/char.test: char-low-vds-hand (gds/ID at 0.1 V in weak inversion against
+       exp(-VDS/UT) and the table's Early slope), char-low-vds-refused, char-vds-between-nmos
+       (a run at 0.3 V, within 3 %) and char-vds-between-pmos (a listed miss, gds/ID 15 % high);
+       tests/tables.test: tables-gmid-between-vds, tables-gmid-vds

@@ -46,7 +46,7 @@ test char-regenerate-bin {one bin at one corner, run again, matches the committe
     set committed [committedRows {kf nmos} {0 tt 1 27 2 5-inf 3 15-100}]
     set bad {}
     foreach new $fresh old $committed {
-        foreach column {vgs_v id_a gm_s kf_eq_v2f gamma_eff corner_hz} {
+        foreach column {vgs_v id_a gm_s kf_eq_v2f gamma_eff corner_hz id_wl_a} {
             set index [arlen::tables::index kf $column]
             if {![near [lindex $new $index] [lindex $old $index] $tolerance]} {
                 lappend bad "$column [lindex $new $index] against [lindex $old $index]"
@@ -54,16 +54,16 @@ test char-regenerate-bin {one bin at one corner, run again, matches the committe
         }
     }
     list [llength $fresh] [llength $committed] $bad
-} -result {3 3 {}}
+} -result {7 7 {}}
 
 # second simulation: the fit of the sample device predicts another device of the same bin
-test char-second-simulation {the fitted KF predicts .noise at 100 Hz of another W/L in the bin within 20 %} -body {
+test char-second-simulation {the fitted KF predicts .noise at 100 Hz of another W/L in the bin within 20 %, weak-inversion points too} -body {
     set verdicts {}
     foreach row [lindex [regenerated] 1] {
-        lappend verdicts [lindex $row end]
+        lappend verdicts [lindex $row 7] [lindex $row end]
     }
     set verdicts
-} -result {pass pass pass}
+} -result {8 pass 15 pass 22 pass p90 pass p95 pass p98 pass p100 pass}
 
 # the same at the bins and points where the committed check tables hold their least and
 # greatest ratio, run again here
@@ -84,7 +84,7 @@ test char-second-simulation-extremes {the second simulation passes again at the 
             }
             set outputs [arlen::ngspice::run [arlen::char::bin_jobs $runs $type $corner $temp $lbin $wbin]]
             foreach check [lindex [arlen::char::bin_rows $runs $outputs $type $corner $temp $lbin $wbin] 1] {
-                if {[lindex $check 6] == [lindex $row 6]} {
+                if {[lindex $check 7] eq [lindex $row 7]} {
                     lappend verdicts [lindex $check end]
                 }
             }
@@ -153,6 +153,103 @@ proc gmidRow {type corner temp vds l vgs} {
     lindex [committedRows [list gmid $type $corner $temp] [list 2 $vds 3 $l 4 $vgs]] 0
 }
 
+# every bin at every point holds two rows above 0.85 of the device's own peak gm/ID and one
+# within 3 % of it; the peak is the p100 row, which the deck sets at the sweep's greatest gm/ID
+test char-peak-coverage {the KF tables reach the peak of gm/ID in every bin at every point} -body {
+    set short {}
+    set groups 0
+    set g [arlen::tables::index kf gmid_s_per_a]
+    set name [arlen::tables::index kf point]
+    foreach type {nmos pmos} {
+        set peaks {}
+        set rows [dict get [arlen::tables::load kf $type] rows]
+        foreach row $rows {
+            if {[lindex $row $name] eq "p100"} {
+                dict set peaks [lrange $row 0 3] [lindex $row $g]
+            }
+        }
+        foreach key [dict keys $peaks] {
+            set above 0
+            set near 0
+            foreach row $rows {
+                if {[lrange $row 0 3] ne $key} continue
+                set ratio [expr {[lindex $row $g] / [dict get $peaks $key]}]
+                if {$ratio > 0.85} {incr above}
+                if {$ratio >= 0.97} {incr near}
+            }
+            incr groups
+            if {$above < 2 || $near < 1} {
+                lappend short "$type $key"
+            }
+        }
+    }
+    list $groups $short
+} -result {270 {}}
+
+# a table row in deep weak inversion (L 1.14 um, VGS 25 and 50 mV) against the density look-up
+# halfway between them: gm/ID there against 1/(n UT) with n from the rows' own slope
+test char-weak-side {the density look-up's weak-inversion side gives gm/ID = 1/(n UT) within 3 %} -body {
+    set first [gmidRow nmos tt 27 0.4 1.14 0.025]
+    set second [gmidRow nmos tt 27 0.4 1.14 0.05]
+    set thermal [expr {$arlen::char::boltzmann * 300.15 / $arlen::char::charge}]
+    set slope [expr {0.025 / ($thermal * log([lindex $second 6] / [lindex $first 6]))}]
+    set point [arlen::tables::density nmos tt 27 0.4 1.14 [expr {sqrt([lindex $first 6] * [lindex $second 6])}]]
+    set peak [arlen::tables::gmid nmos tt 27 0.4 1.14 [expr {0.99 * [lindex $second 5]}]]
+    list [expr {$slope > 1.0 && $slope < 1.6}] [near [dict get $point gmid_s_per_a] [expr {1 / ($slope * $thermal)}] 0.03] \
+        [expr {[dict get $point id_wl_a] < [dict get $peak id_wl_a]}]
+} -result {1 1 1}
+
+# hand calculation: in weak inversion ID rises as 1 - exp(-VDS/UT), so gds/ID at VDS 0.1 V is
+# exp(-VDS/UT) / (UT (1 - exp(-VDS/UT))) plus the Early slope, read as gds/ID at 0.4 V
+test char-low-vds-hand {gds/ID at VDS 0.1 V in weak inversion agrees with exp(-VDS/UT) and the Early slope within 15 %} -body {
+    set thermal [expr {$arlen::char::boltzmann * 300.15 / $arlen::char::charge}]
+    set low [gmidRow nmos tt 27 0.1 10 0.1]
+    set saturated [gmidRow nmos tt 27 0.4 10 0.1]
+    set decay [expr {exp(-0.1 / $thermal)}]
+    set hand [expr {$decay / ($thermal * (1 - $decay)) + [lindex $saturated 7]}]
+    set lookup [arlen::tables::density nmos tt 27 0.1 10 [lindex $low 6]]
+    list [near [lindex $low 7] $hand 0.15] [near [dict get $lookup gds_id_per_v] $hand 0.15] \
+        [expr {[lindex $low 7] > 2 * [lindex $saturated 7]}]
+} -result {1 1 1}
+
+test char-low-vds-refused {a drain voltage just under the lowest of the table is refused with the figure} -body {
+    arlen::tables::gmid nmos tt 27 0.049 1.14 15
+} -returnCodes error -result {tables: VDS 0.049 V outside the nmos tt 27 C table (0.05 to 0.6 V)}
+
+# second simulation: one device of the table's width and length at VDS 0.3 V, between the table's
+# 0.2 and 0.4 V, read where its own gm/ID is 15 S/A
+proc vdsRun {type l vds target} {
+    global runs
+    set model [arlen::char::model $type]
+    set wiring [arlen::char::sources $type]
+    set path @n.xm.n$model
+    set deck "[arlen::char::header "drain voltage check of $model" $type tt 27]"
+    append deck "[format [dict get $wiring drain] "" ""] $vds\n[dict get $wiring gate] 0\n"
+    append deck "xm dd g 0 0 $model w=10u l=${l}u ng=1\n[arlen::char::control_head]"
+    append deck "save all $path\[gm\] $path\[ids\] $path\[gds\]\ndc vg 0 1.2 0.001\n"
+    append deck "let gmid = $path\[gm\] / abs($path\[ids\])\nlet density = abs($path\[ids\]) * $l / 10\n"
+    append deck "let gdsid = abs($path\[gds\] / $path\[ids\])\n"
+    append deck "meas dc density_at find density when gmid=$target fall=last\n"
+    append deck "meas dc gdsid_at find gdsid when gmid=$target fall=last\n.endc\n.end\n"
+    set folder [file join $runs vds_$type]
+    arlen::ngspice::values [lindex [arlen::ngspice::run [list $folder $deck] 1] 1] {density_at gdsid_at}
+}
+
+proc vdsBetween {type} {
+    set run [vdsRun $type 1.14 0.3 15]
+    set point [arlen::tables::gmid $type tt 27 0.3 1.14 15]
+    list [near [dict get $point id_wl_a] [dict get $run density_at] 0.03] \
+        [near [dict get $point gds_id_per_v] [dict get $run gdsid_at] 0.03]
+}
+
+test char-vds-between-nmos {an NMOS look-up at VDS 0.3 V agrees with a run at that VDS within 3 % in ID/(W/L) and gds/ID} -body {
+    vdsBetween nmos
+} -result {1 1}
+
+test char-vds-between-pmos {a PMOS look-up at VSD 0.3 V agrees with a run at that VSD within 3 % in ID/(W/L) and gds/ID} -body {
+    vdsBetween pmos
+} -result {1 1}
+
 # hand calculations on the committed gm/ID table: gds/ID against the slope between two drain
 # voltages, the saturation voltage against 2 / (gm/ID) near gm/ID 8, and Cgg/(W L) in the linear
 # region at long L against Cox
@@ -202,6 +299,23 @@ test char-model-outputs {fT, gamma, KF_eq and ID/(W/L) agree with PSP's own outp
     list [near [lindex $ft 10] [dict get $values fug] 0.03] [near [lindex $fit 13] $gamma 0.03] \
         [near [lindex $fit 12] $kf 0.03] [near [expr {$current * 20 / 2.35}] [dict get $values id] 0.03]
 } -result {1 1 1 1}
+
+# the same for a weak-inversion row, p95 of the input pair's bin at tt 27 C
+test char-model-outputs-weak {KF_eq and gamma of a weak-inversion row agree with PSP's own sfl and sid within 3 %} -body {
+    set fit [lindex [committedRows {kf nmos} {0 tt 1 27 2 5-inf 3 15-100 16 p95}] 0]
+    set deck "operating point outputs in weak inversion\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n"
+    append deck "vd d 0 0.4\nvg g 0 [lindex $fit 9]\n"
+    append deck "xb d g 0 0 sg13_lv_nmos w=[lindex $fit 6]u l=[lindex $fit 5]u ng=[lindex $fit 7]\n"
+    append deck ".control\nset num_threads=1\nop\n"
+    append deck "let sid = @n.xb.nsg13_lv_nmos\[sid\]\nlet sfl = @n.xb.nsg13_lv_nmos\[sfl\]\n"
+    append deck "let gm = @n.xb.nsg13_lv_nmos\[gm\]\nprint sid sfl gm\n.endc\n.end\n"
+    set folder [file join $runs model_weak]
+    set values [arlen::ngspice::values [lindex [arlen::ngspice::run [list $folder $deck] 1] 1] {sid sfl gm}]
+    set gm [dict get $values gm]
+    set gamma [expr {[dict get $values sid] / (4 * $arlen::char::boltzmann * 300.15 * $gm)}]
+    set kf [expr {[dict get $values sfl] / ($gm * $gm) * $arlen::char::cox * [lindex $fit 6] * 1e-6 * [lindex $fit 5] * 1e-6}]
+    list [expr {[lindex $fit 8] > 28}] [near [lindex $fit 13] $gamma 0.03] [near [lindex $fit 12] $kf 0.03]
+} -result {1 1 1}
 
 # hand calculation: a made-up spectrum A/f + B gives back KF = A Cox W L / gm^2 and gamma = B / (4 k T gm)
 test char-fit-hand {the fit recovers KF and gamma of a made-up 1/f plus white spectrum} -body {
@@ -284,7 +398,7 @@ proc readText {path} {
 
 # made-up KF rows: corner, temperature, bins, origin, L, W, ng, gm/ID, VGS, ID, gm, KF_eq, ...
 proc kfRow {point target kf} {
-    list {*}$point 5-inf 15-100 document 10 38.7 4 $target 0.2 1e-6 2e-5 $kf 0.7 1000
+    list {*}$point 5-inf 15-100 document 10 38.7 4 $target 0.2 1e-6 2e-5 $kf 0.7 1000 1e-7 $target
 }
 
 test report-committed {the characterisation note is what the report makes of the committed tables} -body {

@@ -173,6 +173,19 @@ test noise-passes-limit {a bin that settles on the tenth pass is kept, one that 
     list [dict get $ten result] [dict get $ten winner passes] $eleven [string match "*kind unsettled*passes 10*" $message]
 } -result {stationary 10 1 1}
 
+# closed form 4 sqrt(L), as in weak inversion where mu1 grows with L1: plain passes halve the
+# distance to 16 um each time and would need about 17 of them
+test noise-weak-contraction {a contracting closed form that goes as a power of L settles through the secant within ten passes} -body {
+    set result [arlen::noise::stationary {1-inf} {1 inf} {apply {{what bin l} {
+        expr {$what eq "length" ? 4.0 * sqrt($l) : 1.0 + ($l - 16.0) ** 2}}}}]
+    list [dict get $result result] [near [dict get $result l1] 16 1e-3] [expr {[dict get $result winner passes] <= 5}]
+} -result {stationary 1 1}
+
+test noise-secant-plain {a first, growing or turning pass keeps the plain pass, a shrinking one of one direction jumps to the power law's fixed point} -body {
+    list [arlen::noise::secant {} 2 3] [arlen::noise::secant {1 2} 2 4] [arlen::noise::secant {1 4} 4 3] \
+        [near [arlen::noise::secant {1 4} 4 6] [expr {4 ** (1 / (1 - log(1.5) / log(4)))}] 1e-9]
+} -result {3 4 3 1}
+
 test noise-gap {bins that leave a gap fail} -body {
     arlen::noise::stationary {0-2 3-inf} {0 inf} [list stub {}]
 } -returnCodes error -match glob -result {*gap or overlap at 2 um*}
@@ -298,22 +311,22 @@ test noise-kit-second-simulation {one device's predicted density against its own
     set table [arlen::tables::load kf_check nmos]
     set row {}
     foreach candidate [dict get $table rows] {
-        lassign $candidate corner temp lbin wbin l w gmid gm sim
-        if {$corner eq "tt" && $temp == 27 && $lbin eq "5-inf" && $wbin eq "15-100" && $gmid == 15} {
+        lassign $candidate corner temp lbin wbin l w gmid point density gm sim
+        if {$corner eq "tt" && $temp == 27 && $lbin eq "5-inf" && $wbin eq "15-100" && $point eq "15"} {
             set row $candidate
         }
     }
-    lassign $row corner temp lbin wbin l w gmid gm sim
+    lassign $row corner temp lbin wbin l w gmid point density gm sim
     set fit [arlen::tables::kf nmos tt 27 $l $w $gmid]
     set device [dict create type nmos w $w l $l gm $gm kf [dict get $fit kf] gamma [dict get $fit gamma]]
     set parts [arlen::noise::density $device 27 100]
     set predicted [expr {[dict get $parts flicker] + [dict get $parts thermal]}]
     list [llength $row] [expr {abs($predicted / $sim - 1) < 0.25}]
-} -result {12 1}
+} -result {14 1}
 
-test noise-kit-outside-fit {a pair whose gm/ID leaves the KF fits at every length fails with the figures} -body {
-    arlen::noise::optimum [dict replace $kit w1 80 id1 2e-6 id3 2.5e-6 id8 0.5e-6]
-} -returnCodes error -match glob -result {*no stationary point and no edge minimum*outside the fitted range 8 to 22 S/A*}
+test noise-kit-outside-fit {a pair whose density lies beyond the KF fits' peak at every length fails with the figures} -body {
+    arlen::noise::optimum [dict replace $kit w1 80 id1 1e-8]
+} -returnCodes error -match glob -result {*no stationary point and no edge minimum*ID/(W/L) * A outside the fitted range * A at nmos tt 27 C*}
 
 test noise-kit-cox {KF tables that state different Cox for the two types fail} -setup {
     set saved $arlen::tables::cache

@@ -62,11 +62,23 @@ test tables-gmid-long {a length above the table is refused with its figure} -set
     arlen::tables::gmid nmos tt 27 0.4 4.01 22
 } -returnCodes error -result {tables: L 4.01 um outside the nmos table (1 to 4 um)}
 
-test tables-gmid-vds {a drain voltage that the table does not hold is refused} -setup {
+test tables-gmid-vds {a drain voltage past the highest or under the lowest of the table is refused} -setup {
     useTables $cases
 } -body {
-    arlen::tables::gmid nmos tt 27 0.5 2 22
-} -returnCodes error -match glob -result {tables: VDS 0.5 V not in the nmos tt 27 C table (0.4 V)}
+    list [catch {arlen::tables::gmid nmos tt 27 0.401 1 22} high] $high [catch {arlen::tables::gmid nmos tt 27 0.199 1 22} low] $low
+} -result {1 {tables: VDS 0.401 V outside the nmos tt 27 C table (0.2 to 0.4 V)} 1 {tables: VDS 0.199 V outside the nmos tt 27 C table (0.2 to 0.4 V)}}
+
+# made-up rows at VDS 0.2 V: the same curve with half the current and four times gds/ID
+test tables-gmid-between-vds {between two drain voltages the look-up blends linearly in VDS, log in the log columns} -setup {
+    useTables $cases
+} -body {
+    set point [arlen::tables::gmid nmos tt 27 0.3 1 22]
+    set quarter [arlen::tables::gmid nmos tt 27 0.25 1 22]
+    set exact [arlen::tables::gmid nmos tt 27 0.2 1 22]
+    list [near [dict get $point vgs_v] 0.23] [near [dict get $point gds_id_per_v] 2] \
+        [near [dict get $quarter gds_id_per_v] [expr {4 ** 0.75}]] [near [dict get $exact gds_id_per_v] 4] \
+        [near [dict get $point id_wl_a] [expr {[dict get $exact id_wl_a] * sqrt(2)}]]
+} -result {1 1 1 1 1}
 
 test tables-gmid-no-table {a corner without a table is refused} -setup {
     useTables $cases
@@ -91,14 +103,24 @@ test tables-density-lengths {between two lengths the density look-up blends in l
     }
 } -result {1 1}
 
-test tables-density-limits {a density just below the gm/ID maximum, on the leakage side or just above the sweep is refused} -setup {
+test tables-density-limits {a density just under the lowest or just above the highest of the sweep is refused} -setup {
     useTables $cases
 } -body {
-    lmap density {0.99e-8 1e-9 1.01e-5} {
+    lmap density {0.99e-9 1.01e-5} {
         list [catch {arlen::tables::density nmos tt 27 0.4 1 $density} message] \
-            [string match "*outside the table at L 1 um*(1e-08 to 1e-05 A, from the gm/ID maximum up)" $message]
+            [string match "*outside the table at L 1 um*(1e-09 to 1e-05 A)" $message]
     }
-} -result {{1 1} {1 1} {1 1}}
+} -result {{1 1} {1 1}}
+
+# made-up curve at L 1 um: gm/ID 20 at 1e-9 A, its maximum 30 at 1e-8 A, 25 at 1e-7 A
+test tables-density-weak-side {a density below the gm/ID maximum is read on the weak-inversion side} -setup {
+    useTables $cases
+} -body {
+    set below [arlen::tables::density nmos tt 27 0.4 1 [expr {sqrt(1e-9 * 1e-8)}]]
+    set above [arlen::tables::density nmos tt 27 0.4 1 [expr {sqrt(1e-8 * 1e-7)}]]
+    list [near [dict get $below gmid_s_per_a] [expr {sqrt(20 * 30)}]] [near [dict get $below vgs_v] 0.05] \
+        [near [dict get $above gmid_s_per_a] [expr {sqrt(30 * 25)}]]
+} -result {1 1 1}
 
 test tables-density-garbled {a density that is text, zero or negative is refused} -setup {
     useTables $cases
@@ -157,17 +179,69 @@ test tables-kf-between {KF between two gm/ID targets blends linearly, rows in ei
         [near [dict get $reversed kf] 1.45e-23] [near [dict get $reversed gamma] 0.75]
 } -result {1 1 1 1}
 
-test tables-kf-outside-gmid {a gm/ID outside the fitted targets fails} -setup {
+test tables-kf-outside-gmid {a gm/ID just under 8 S/A or just past the highest fitted point fails} -setup {
     useTables $cases
 } -body {
-    list [catch {arlen::tables::kf nmos tt 27 3 2 7.9} low] $low [catch {arlen::tables::kf nmos tt 27 3 2 22.1} high] $high
-} -result {1 {tables: gm/ID 7.9 S/A outside the fitted range 8 to 22 S/A} 1 {tables: gm/ID 22.1 S/A outside the fitted range 8 to 22 S/A}}
+    list [catch {arlen::tables::kf nmos tt 27 3 2 7.99} low] $low [catch {arlen::tables::kf nmos tt 27 3 2 30.01} high] $high \
+        [catch {arlen::tables::kf nmos tt 27 1 2 22.01} other] $other
+} -result {1 {tables: gm/ID 7.99 S/A outside the fitted range 8 to 30 S/A at nmos tt 27 C, L 2-5 um, W 1.5-4.5 um} 1 {tables: gm/ID 30.01 S/A outside the fitted range 8 to 30 S/A at nmos tt 27 C, L 2-5 um, W 1.5-4.5 um} 1 {tables: gm/ID 22.01 S/A outside the fitted range 8 to 22 S/A at nmos tt 27 C, L 0.13-2 um, W 1.5-4.5 um}}
+
+test tables-kf-highest {KF just inside the highest fitted point, by gm/ID and by density, in bins of both row orders} -setup {
+    useTables $cases
+} -body {
+    set result {}
+    foreach l {3 8} {
+        set byGmid [arlen::tables::kf nmos tt 27 $l 2 29.99]
+        set byDensity [arlen::tables::kf nmos tt 27 $l 2 1.001e-9 density]
+        lappend result [near [dict get $byGmid gmid] 29.99] [near [dict get $byDensity density] 1.001e-9] \
+            [expr {[dict get $byDensity gmid] < 30 && [dict get $byDensity gmid] > 29.9}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test tables-kf-density-past {a density just under the highest fitted point's or just above the 8 S/A row's fails} -setup {
+    useTables $cases
+} -body {
+    list [catch {arlen::tables::kf nmos tt 27 3 2 0.999e-9 density} low] $low [catch {arlen::tables::kf nmos tt 27 3 2 1.001e-6 density} high] $high
+} -result {1 {tables: ID/(W/L) 0.999e-9 A outside the fitted range 1e-9 to 1e-6 A at nmos tt 27 C, L 2-5 um, W 1.5-4.5 um} 1 {tables: ID/(W/L) 1.001e-6 A outside the fitted range 1e-9 to 1e-6 A at nmos tt 27 C, L 2-5 um, W 1.5-4.5 um}}
+
+# made-up rows: the bin 2 to 5 um lists its rows by rising density, the bin from 5 um by falling
+test tables-kf-density-between {KF between two rows of unequal density blends in log density, rows in either order} -setup {
+    useTables $cases
+} -body {
+    set middle [expr {sqrt(1e-7 * 1e-6)}]
+    set rising [arlen::tables::kf nmos tt 27 3 2 $middle density]
+    set falling [arlen::tables::kf nmos tt 27 8 2 $middle density]
+    set deep [arlen::tables::kf nmos tt 27 8 2 [expr {sqrt(1e-9 * 1e-8)}] density]
+    list [near [dict get $rising kf] 1.05e-23] [near [dict get $rising gmid] 11.5] [near [dict get $falling kf] 1.45e-23] \
+        [near [dict get $falling gamma] 0.75] [near [dict get $deep kf] 1.25e-23] [near [dict get $deep gmid] 26]
+} -result {1 1 1 1 1 1}
+
+test tables-kf-density-order {a bin whose gm/ID rises with density fails with the two rows} -setup {
+    useTables $cases
+} -body {
+    arlen::tables::kf nmos ss 27 3 2 10
+} -returnCodes error -result {tables: the nmos ss 27 C, L 2-5 um, W 1.5-4.5 um KF rows at ID/(W/L) 1e-6 and 1e-5 A do not fall in gm/ID}
+
+test tables-kf-how {a KF look-up by another key or at a garbled point fails} -setup {
+    useTables $cases
+} -body {
+    list [catch {arlen::tables::kf nmos tt 27 3 2 15 vgs} key] $key [catch {arlen::tables::kf nmos tt 27 3 2 abc} value] $value
+} -result {1 {tables: a KF look-up by 'vgs' (gmid or density)} 1 {tables: a KF look-up at 'abc', which is not a positive number}}
+
+test tables-kf-no-density {a KF table without its density column fails with the header line} -body {
+    arlen::tables::read [file join $cases kf_nodensity.tsv] kf
+} -returnCodes error -match glob -result {tables: *kf_nodensity.tsv line 3: no column id_wl_a}
+
+test tables-kf-garbled-density {a KF table with a garbled density fails with its line} -body {
+    arlen::tables::read [file join $cases kf_density_garbled.tsv] kf
+} -returnCodes error -match glob -result {tables: *kf_density_garbled.tsv line 5: id_wl_a is 'x1e-7'}
 
 test tables-missing-column {a table with a missing column fails with its name} -setup {
     useTables $cases
 } -body {
     arlen::tables::kf pmos tt 27 3 2 15
-} -returnCodes error -match glob -result {tables: *kf_pmos.tsv has no column kf_eq_v2f}
+} -returnCodes error -match glob -result {tables: *kf_pmos.tsv line 2: no column kf_eq_v2f}
 
 test tables-no-generator {a table without its generator line fails} -body {
     arlen::tables::read [file join $cases rppd_no_generator.tsv] rppd
@@ -237,5 +311,16 @@ test tables-committed-lookup {a look-up in the committed tables lands on the gm/
     list [near [dict get $point gmid_s_per_a] 15] [expr {[dict get $point vgs_v] > 0.1 && [dict get $point vgs_v] < 0.6}] \
         [expr {[arlen::tables::rppd wcs -20] > [arlen::tables::rppd bcs -20]}]
 } -result {1 1 1}
+
+test tables-committed-pair {the committed KF tables give KF_eq at the hand-sized pair's gm/ID at tt 27 C and ss -20 C} -setup {
+    useTables $committed
+} -body {
+    set typical [arlen::tables::kf nmos tt 27 8 80 27.6]
+    set cold [arlen::tables::kf nmos ss -20 8 80 34.2]
+    set density [arlen::tables::kf nmos tt 27 8 80 1.632e-7 density]
+    list [expr {[dict get $typical kf] > 1e-24 && [dict get $typical kf] < 1e-23}] \
+        [expr {[dict get $cold kf] > 1e-24 && [dict get $cold kf] < 1e-23}] \
+        [near [dict get $density gmid] 27.4 0.02] [dict get $typical l_bin] [dict get $typical w_bin]
+} -result {1 1 1 5-inf 15-100}
 
 cleanupTests

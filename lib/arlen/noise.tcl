@@ -150,6 +150,32 @@ proc arlen::noise::start {model bin lower upper} {
     lindex $starts 0
 }
 
+# the next pass's L1. Passes that keep their direction and shrink are a contraction, which in weak
+# inversion (mu1 growing with L1) only halves the distance each time; there the secant in log L
+# of the last two passes is taken, exact for a closed form that goes as a power of L1. A jump that
+# the tables refuse is replaced by the plain pass
+proc arlen::noise::secant {last l next} {
+    if {[llength $last] != 2} {
+        return $next
+    }
+    lassign $last before after
+    set previous [expr {$after - $before}]
+    set current [expr {$next - $l}]
+    if {$previous * $current <= 0 || abs($current) >= abs($previous) || $l == $before
+            || $before <= 0 || $after <= 0 || $l <= 0 || $next <= 0} {
+        return $next
+    }
+    set power [expr {(log($next) - log($after)) / (log($l) - log($before))}]
+    if {!($power < 0.95)} {
+        return $next
+    }
+    set jump [expr {exp((log($next) - $power * log($l)) / (1 - $power))}]
+    if {!($jump > 0 && $jump < Inf)} {
+        return $next
+    }
+    return $jump
+}
+
 # per-bin stationary points of a noise model whose flicker coefficient steps at length bins.
 # bins: names lower-upper in um, contiguous, each [lower, upper); range: the lengths the model
 # covers; model: a command prefix, '{*}$model length BIN L' the closed-form L1 with the bin's
@@ -185,8 +211,16 @@ proc arlen::noise::stationary {bins range model} {
         lassign $span name lower upper
         set l [start $model $name $lower $upper]
         set settled 0
+        set last {}
+        set plain {}
         for {set pass 1} {$pass <= $passes} {incr pass} {
             lassign [ask $model length $name $l] ok next
+            if {!$ok && $plain ne "" && $plain != $l} {
+                set l $plain
+                set last {}
+                set plain {}
+                continue
+            }
             if {!$ok} {
                 lappend notes [dict create kind unevaluated stage search bin $name l $l reason $next]
                 break
@@ -200,7 +234,10 @@ proc arlen::noise::stationary {bins range model} {
                 set l $next
                 break
             }
-            set l $next
+            set following [secant $last $l $next]
+            set last [list $l $next]
+            set plain $next
+            set l $following
         }
         if {!$ok || $next < $floor || $next > $ceiling} continue
         if {!$settled} {
@@ -408,11 +445,13 @@ proc arlen::noise::device {type corner temp vds l gmid id} {
         mu [mobility $type $gmid $density] kf [dict get $fit kf] gamma [dict get $fit gamma]
 }
 
-# the input device at fixed W1 and ID1: its gm/ID follows from ID1 L1 / W1
+# the input device at fixed W1 and ID1: its gm/ID follows from ID1 L1 / W1, and its KF is read at
+# that density, since gm/ID hardly moves near its peak
 proc arlen::noise::input_device {type corner temp vds l w id} {
-    set point [arlen::tables::density $type $corner $temp $vds [expr {$l / [segments $l]}] [expr {$id * $l / $w}]]
+    set density [expr {$id * $l / $w}]
+    set point [arlen::tables::density $type $corner $temp $vds [expr {$l / [segments $l]}] $density]
     set gmid [dict get $point gmid_s_per_a]
-    dict create type $type l $l w $w id $id gmid $gmid gm [expr {$gmid * $id}] \
+    dict create type $type l $l w $w id $id gmid $gmid gm [expr {$gmid * $id}] density $density \
         mu [mobility $type $gmid [dict get $point id_wl_a]]
 }
 
@@ -420,7 +459,7 @@ proc arlen::noise::kit_folded {params m3 m8 bin l} {
     lassign [values $params {input corner temp vds1 w1 id1 id3 id8 l3 l8 f}] input corner temp vds1 w1 id1 id3 id8 l3 l8 f
     set m1 [input_device $input $corner $temp $vds1 $l $w1 $id1]
     set lower [lindex [edges $bin] 0]
-    set fit [arlen::tables::kf $input $corner $temp $lower $w1 [dict get $m1 gmid]]
+    set fit [arlen::tables::kf $input $corner $temp $lower $w1 [dict get $m1 density] density]
     dict create kf1 [dict get $fit kf] kf3 [dict get $m3 kf] kf8 [dict get $m8 kf] \
         mu31 [expr {[dict get $m3 mu] / [dict get $m1 mu]}] mu81 [expr {[dict get $m8 mu] / [dict get $m1 mu]}] \
         id31 [expr {$id3 / $id1}] id81 [expr {$id8 / $id1}] l3 $l3 l8 $l8 \
@@ -472,9 +511,39 @@ proc arlen::noise::predicted {params l1} {
     lassign [kit_devices $params] m3 m8
     lassign [values $params {corner temp vds1 w1 id1 f}] corner temp vds1 w1 id1 f
     set m1 [input_device $type $corner $temp $vds1 $l1 $w1 $id1]
-    set fit [arlen::tables::kf $type $corner $temp $l1 $w1 [dict get $m1 gmid]]
+    set fit [arlen::tables::kf $type $corner $temp $l1 $w1 [dict get $m1 density] density]
     dict set m1 kf [dict get $fit kf]
     dict set m1 gamma [dict get $fit gamma]
+    sum_terms $m1 $m3 $m8 $temp $f
+}
+
+# a device of a drawn design: its W, L, current and VDS fix its density, and gm/ID, KF_eq and
+# gamma_eff are all read at that density
+proc arlen::noise::fixed_device {type corner temp vds l w id} {
+    positive [dict create l $l w $w id $id vds $vds] {l w id vds}
+    set device [input_device $type $corner $temp $vds $l $w $id]
+    set fit [arlen::tables::kf $type $corner $temp $l $w [dict get $device density] density]
+    dict set device kf [dict get $fit kf]
+    dict set device gamma [dict get $fit gamma]
+    return $device
+}
+
+# the predicted input noise of a drawn design; devices holds m1, m3 and m8, each a dict of
+# type, l, w, id and vds
+proc arlen::noise::design_noise {corner temp f devices} {
+    set built {}
+    foreach name {m1 m3 m8} {
+        if {![dict exists $devices $name]} {
+            fail "no device $name"
+        }
+        positive [dict get $devices $name] {l w id vds}
+        lassign [values [dict get $devices $name] {l w id vds}] l w id vds
+        dict set built $name [fixed_device [dict get $devices $name type] $corner $temp $vds $l $w $id]
+    }
+    sum_terms [dict get $built m1] [dict get $built m3] [dict get $built m8] $temp $f
+}
+
+proc arlen::noise::sum_terms {m1 m3 m8 temp f} {
     set gm1 [dict get $m1 gm]
     set terms {}
     set total 0.0

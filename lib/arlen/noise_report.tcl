@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] noise.tcl]
+source [file join [file dirname [file normalize [info script]]] noise_check.tcl]
 source [file join [file dirname [file normalize [info script]]] markdown.tcl]
 
 namespace eval arlen::noise {
@@ -18,13 +18,15 @@ namespace eval arlen::noise {
     # L1 in um as the document states it
     variable reported {two-stage 4.0 {folded cascode} 3.1}
 
+    # M1 at the pair's width and current (tail of 15 units), M3 and M8 at the gm/ID that the
+    # gm/ID tables give the hand design's devices at their nominal currents, tt and 27 C
     variable kit {
-        input nmos corner tt temp 27 f 10 w1 20 id1 3e-6 vds1 0.4
-        l3 20 gmid3 12 id3 3.75e-6 vds3 0.4 l8 8 gmid8 12 id8 0.75e-6 vds8 0.2
+        input nmos corner tt temp 27 f 10 w1 80 id1 1.5e-6 vds1 0.4
+        l3 20 gmid3 15.2 id3 2.2e-6 vds3 0.4 l8 8 gmid8 14 id8 0.7e-6 vds8 0.2
     }
 
     # predicted curve: first and last L1 in um and the relative step of its geometric grid
-    variable sweep {from 5 to 30 step 0.02}
+    variable sweep {from 1 to 30 step 0.02}
 }
 
 proc arlen::noise::figure {value {digits 3}} {
@@ -316,7 +318,7 @@ proc arlen::noise::kit_figures {} {
     list @KIT_CORNER@ [dict get $kit corner] @KIT_TEMP@ [dict get $kit temp] @KIT_F@ [dict get $kit f] \
         @KIT_DEVICES@ $devices @KIT_COX@ [cox] \
         @PASSES@ $passes @SETTLE@ $settle @SEGMENT@ [figure $arlen::topology::maxLength] \
-        @KIT_L1@ [figure $l1] @KIT_BIN@ [bin_name [dict get $result bin]] @KIT_RESULT@ [dict get $result result] \
+        @KIT_L1@ [figure $l1 4] @KIT_BIN@ [bin_name [dict get $result bin]] @KIT_RESULT@ [dict get $result result] \
         @KIT_PASSES@ $settled @KIT_GMID1@ [figure [dict get $form gmid1]] \
         @KIT_MU31@ [figure [dict get $form mu31]] @KIT_MU81@ [figure [dict get $form mu81]] \
         @KIT_KF1@ [figure [dict get $form kf1]] @KIT_CANDIDATES@ [candidates $result] \
@@ -325,8 +327,49 @@ proc arlen::noise::kit_figures {} {
         @KIT_COMPARE@ $compare @KIT_WHY@ $why @FIT_LOW@ [figure $low] @FIT_HIGH@ [figure $high]
 }
 
+# the hand design's predicted noise against the noise bench on its schematic, and the fits at
+# the pair's own bias
+proc arlen::noise::check_figures {sizes base} {
+    variable checkLimit
+    set runs [check_runs $base $sizes]
+    set rows {}
+    set misses 0
+    set low Inf
+    set high 0
+    foreach row [check_rows $sizes $runs] {
+        lassign $row name temp f predicted simulated ratio verdict
+        if {$verdict ne "within"} {
+            incr misses
+        }
+        set low [expr {min($low, $ratio)}]
+        set high [expr {max($high, $ratio)}]
+        lappend rows [list "$name $temp C" $f [figure $predicted 4] [figure $simulated 5] [format %.3f $ratio] $verdict]
+    }
+    set check [arlen::markdown {point {f (Hz)} {predicted (nV/rtHz)} {simulated (nV/rtHz)} {ratio in power} verdict} $rows]
+    if {$misses == 0} {
+        set verdict "Every ratio lies within 1/$checkLimit to $checkLimit, from [format %.3f $low] to [format %.3f $high]."
+    } else {
+        set verdict "$misses of [llength $rows] ratios lie outside 1/$checkLimit to $checkLimit and stand as misses."
+    }
+    set rows {}
+    foreach row [pair_rows $sizes $runs] {
+        lassign $row name temp id density gmid kf gamma
+        lappend rows [list "$name $temp C" [figure [expr {$id * 1e6}] 4] [figure $density 4] [figure $gmid 4] \
+            [figure $kf 4] [figure $gamma 4]]
+    }
+    list @CHECK@ $check @CHECK_VERDICT@ $verdict @CHECK_LIMIT@ $checkLimit \
+        @PAIR_BIAS@ [arlen::markdown {point {ID1 (uA)} {ID/(W/L) (A)} {gm/ID (S/A)} {KF_eq (V2 F)} gamma_eff} $rows]
+}
+
 # the note: the template with every figure computed by the core
-proc arlen::noise::report {template fixture} {
+proc arlen::noise::report {template fixture {sizes {}} {base {}}} {
+    variable root
+    if {$sizes eq ""} {
+        set sizes [file join $root design fc_ota.sizes.tcl]
+    }
+    if {$base eq ""} {
+        set base [file join $root build run core]
+    }
     if {![file readable $template]} {
         fail "template $template not found"
     }
@@ -342,7 +385,8 @@ proc arlen::noise::report {template fixture} {
         {*}[folded_figures $table] \
         {*}[relation_figures $table] \
         {*}[c3_figures $table] \
-        {*}[kit_figures]]
+        {*}[kit_figures] \
+        {*}[check_figures $sizes $base]]
     if {[catch {arlen::fill $template $map} text]} {
         fail $text
     }

@@ -3,11 +3,11 @@ namespace eval arlen::tables {
     variable cache {}
     variable columns {
         gmid {corner temp_c vds_v l_um vgs_v gmid_s_per_a id_wl_a gds_id_per_v vdsat_v cgg_wl_ff_per_um2 ft_hz}
-        kf {corner temp_c l_bin_um w_bin_um origin l_um w_um ng gmid_s_per_a vgs_v id_a gm_s kf_eq_v2f gamma_eff corner_hz}
-        kf_check {corner temp_c l_bin_um w_bin_um l_um w_um gmid_s_per_a gm_s svg_sim_v2_per_hz svg_pred_v2_per_hz ratio verdict}
+        kf {corner temp_c l_bin_um w_bin_um origin l_um w_um ng gmid_s_per_a vgs_v id_a gm_s kf_eq_v2f gamma_eff corner_hz id_wl_a point}
+        kf_check {corner temp_c l_bin_um w_bin_um l_um w_um gmid_s_per_a point id_wl_a gm_s svg_sim_v2_per_hz svg_pred_v2_per_hz ratio verdict}
         rppd {corner temp_c rsh_ohm_per_sq heads_ohm}
     }
-    variable words {corner l_bin_um w_bin_um origin verdict}
+    variable words {corner l_bin_um w_bin_um origin verdict point}
     variable logarithmic {gmid_s_per_a id_wl_a gds_id_per_v cgg_wl_ff_per_um2 ft_hz}
 }
 
@@ -50,7 +50,7 @@ proc arlen::tables::read {path kind} {
     foreach name [dict get $columns $kind] {
         set index [lsearch -exact $header $name]
         if {$index < 0} {
-            fail "$path has no column $name"
+            fail "$path line $number: no column $name"
         }
         lappend order $index
     }
@@ -137,78 +137,109 @@ proc arlen::tables::on_curve {rows target where} {
     fail "gm/ID $target S/A outside the table at $where ([format %.4g [lindex $side end $g]] to [format %.4g [lindex $side 0 $g]] S/A)"
 }
 
-# the columns at one current density ID/(W/L); it rises along the strong side and is
-# interpolated in log density
+# the columns at one current density ID/(W/L); it rises with VGS over the whole sweep, so the
+# weak-inversion side below the gm/ID maximum is read too, interpolated in log density
 proc arlen::tables::on_density {rows target where} {
     set d [index gmid id_wl_a]
-    set side [strong_side $rows]
-    for {set i 0} {$i < [llength $side] - 1} {incr i} {
-        set a [lindex $side $i $d]
-        set b [lindex $side $i+1 $d]
+    for {set i 0} {$i < [llength $rows] - 1} {incr i} {
+        set a [lindex $rows $i $d]
+        set b [lindex $rows $i+1 $d]
         if {$a <= $target && $target <= $b && $a < $b && $a > 0} {
-            return [between [lindex $side $i] [lindex $side $i+1] \
+            return [between [lindex $rows $i] [lindex $rows $i+1] \
                 [expr {(log($target) - log($a)) / (log($b) - log($a))}] id_wl_a $target]
         }
     }
-    fail "ID/(W/L) $target A outside the table at $where ([format %.4g [lindex $side 0 $d]] to [format %.4g [lindex $side end $d]] A, from the gm/ID maximum up)"
+    fail "ID/(W/L) $target A outside the table at $where ([format %.4g [lindex $rows 0 $d]] to [format %.4g [lindex $rows end $d]] A)"
 }
 
-# one point of a gm/ID table: the columns at a gm/ID (gmid) or a current density ID/(W/L) (density),
-# interpolated on the curve of each of the two nearest lengths and then in log L; VDS must be one
-# of the table's
-proc arlen::tables::point {type corner temp vds l how target} {
+# the curves of one table by drain voltage and then by length, each ordered by VGS
+proc arlen::tables::curves {type corner temp} {
+    variable cache
+    set key curves_${type}_${corner}_$temp
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
     if {[catch {load gmid $type $corner [tag $temp]} table]} {
         fail "no gm/ID table for $type $corner $temp C ($table)"
     }
     set v [index gmid vds_v]
     set column [index gmid l_um]
-    set curves {}
-    foreach row [dict get $table rows] {
-        dict lappend curves [lindex $row $v] [lindex $row $column] $row
-    }
-    set match {}
-    foreach value [dict keys $curves] {
-        if {abs($value - $vds) < 1e-9} {
-            set match $value
-        }
-    }
-    if {$match eq ""} {
-        fail "VDS $vds V not in the $type $corner $temp C table ([lsort -real [dict keys $curves]] V)"
-    }
-    set byLength {}
-    foreach {length row} [dict get $curves $match] {
-        dict lappend byLength $length $row
-    }
-    set lengths [lsort -real [dict keys $byLength]]
-    if {$l < [lindex $lengths 0] * (1 - 1e-9) || $l > [lindex $lengths end] * (1 + 1e-9)} {
-        fail "L $l um outside the $type table ([lindex $lengths 0] to [lindex $lengths end] um)"
-    }
-    set below [lindex $lengths 0]
-    set above [lindex $lengths end]
-    foreach length $lengths {
-        if {$length <= $l * (1 + 1e-9)} {
-            set below $length
-        }
-    }
-    foreach length [lreverse $lengths] {
-        if {$length >= $l * (1 - 1e-9)} {
-            set above $length
-        }
-    }
-    set picker [dict get {gmid on_curve density on_density} $how]
-    set where "$type $corner $temp C, VDS $vds V"
     set vgs [index gmid vgs_v]
-    set low [$picker [lsort -real -index $vgs [dict get $byLength $below]] $target "L $below um, $where"]
-    if {$above == $below} {
-        return $low
+    set grouped {}
+    foreach row [dict get $table rows] {
+        dict lappend grouped [lindex $row $v] [lindex $row $column] $row
     }
-    set high [$picker [lsort -real -index $vgs [dict get $byLength $above]] $target "L $above um, $where"]
-    set weight [expr {(log($l) - log($below)) / (log($above) - log($below))}]
+    set result {}
+    foreach vds [lsort -real [dict keys $grouped]] {
+        set byLength {}
+        foreach {length row} [dict get $grouped $vds] {
+            dict lappend byLength $length $row
+        }
+        foreach length [lsort -real [dict keys $byLength]] {
+            dict set result $vds $length [lsort -real -index $vgs [dict get $byLength $length]]
+        }
+    }
+    dict set cache $key $result
+    return $result
+}
+
+# the two grid values around x, or x's own twice
+proc arlen::tables::around {values x} {
+    set below [lindex $values 0]
+    set above [lindex $values end]
+    foreach value $values {
+        if {$value <= $x * (1 + 1e-9)} {
+            set below $value
+        }
+    }
+    foreach value [lreverse $values] {
+        if {$value >= $x * (1 - 1e-9)} {
+            set above $value
+        }
+    }
+    list $below $above
+}
+
+proc arlen::tables::mix {low high weight} {
     set result {}
     dict for {name value} $low {
         dict set result $name [blend $name $value [dict get $high $name] $weight]
     }
     return $result
+}
+
+# one point of a gm/ID table: the columns at a gm/ID (gmid) or a current density ID/(W/L) (density),
+# interpolated on the curve of each of the two nearest lengths and then in log L, and between the
+# two nearest drain voltages linearly in VDS
+proc arlen::tables::point {type corner temp vds l how target} {
+    set curves [curves $type $corner $temp]
+    set voltages [dict keys $curves]
+    if {$vds < [lindex $voltages 0] * (1 - 1e-9) || $vds > [lindex $voltages end] * (1 + 1e-9)} {
+        fail "VDS $vds V outside the $type $corner $temp C table ([lindex $voltages 0] to [lindex $voltages end] V)"
+    }
+    lassign [around $voltages $vds] low high
+    set result [at_length $type $corner $temp $low [dict get $curves $low] $l $how $target]
+    if {$high == $low} {
+        return $result
+    }
+    set upper [at_length $type $corner $temp $high [dict get $curves $high] $l $how $target]
+    mix $result $upper [expr {($vds - $low) / double($high - $low)}]
+}
+
+proc arlen::tables::at_length {type corner temp vds byLength l how target} {
+    set lengths [dict keys $byLength]
+    if {$l < [lindex $lengths 0] * (1 - 1e-9) || $l > [lindex $lengths end] * (1 + 1e-9)} {
+        fail "L $l um outside the $type table ([lindex $lengths 0] to [lindex $lengths end] um)"
+    }
+    lassign [around $lengths $l] below above
+    set picker [dict get {gmid on_curve density on_density} $how]
+    set where "$type $corner $temp C, VDS $vds V"
+    set low [$picker [dict get $byLength $below] $target "L $below um, $where"]
+    if {$above == $below} {
+        return $low
+    }
+    set high [$picker [dict get $byLength $above] $target "L $above um, $where"]
+    mix $low $high [expr {(log($l) - log($below)) / (log($above) - log($below))}]
 }
 
 # gm/ID look-up: a dict of the table's columns at one gm/ID and length
@@ -247,7 +278,16 @@ proc arlen::tables::kf_bins {type} {
     dict create lengths $lengthBins widths $widthBins
 }
 
-proc arlen::tables::kf {type corner temp l w target} {
+# KF_eq and gamma_eff of one bin at a gm/ID (gmid) or a current density ID/(W/L) (density). The
+# bin's rows are ordered by density, along which gm/ID must fall; between two rows the blend is
+# in log density, and a gm/ID is placed on that axis linearly between its two rows
+proc arlen::tables::kf {type corner temp l w target {how gmid}} {
+    if {$how ni {gmid density}} {
+        fail "a KF look-up by '$how' (gmid or density)"
+    }
+    if {![string is double -strict $target] || !($target > 0)} {
+        fail "a KF look-up at '$target', which is not a positive number"
+    }
     set table [load kf $type]
     set rows {}
     set bins [kf_bins $type]
@@ -263,23 +303,46 @@ proc arlen::tables::kf {type corner temp l w target} {
         fail "no $type KF rows at $corner $temp C for L $lengthBin um, W $widthBin um"
     }
     set g [index kf gmid_s_per_a]
-    set rows [lsort -real -index $g $rows]
-    set low [lindex $rows 0 $g]
-    set high [lindex $rows end $g]
-    if {$target < $low || $target > $high} {
-        fail "gm/ID $target S/A outside the fitted range $low to $high S/A"
+    set d [index kf id_wl_a]
+    set rows [lsort -real -index $d $rows]
+    set where "$type $corner $temp C, L $lengthBin um, W $widthBin um"
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        if {!([lindex $rows $i $d] > [lindex $rows $i-1 $d] && [lindex $rows $i $g] < [lindex $rows $i-1 $g])} {
+            fail "the $where KF rows at ID/(W/L) [lindex $rows $i-1 $d] and [lindex $rows $i $d] A do not fall in gm/ID"
+        }
     }
+    set column [expr {$how eq "gmid" ? $g : $d}]
+    set low [lindex $rows end $column]
+    set high [lindex $rows 0 $column]
+    if {$how eq "density"} {
+        lassign [list $high $low] low high
+    }
+    if {$target < $low * (1 - 1e-9) || $target > $high * (1 + 1e-9)} {
+        set name [dict get {gmid {gm/ID} density ID/(W/L)} $how]
+        set unit [dict get {gmid S/A density A} $how]
+        fail "$name $target $unit outside the fitted range $low to $high $unit at $where"
+    }
+    set a [lindex $rows 0]
+    set b $a
+    foreach next [lrange $rows 1 end] {
+        set b $next
+        if {($how eq "gmid" && $target >= [lindex $b $g]) || ($how eq "density" && $target <= [lindex $b $d])} break
+        set a $b
+    }
+    if {$a eq $b} {
+        set weight 0.0
+    } elseif {$how eq "density"} {
+        set weight [expr {(log($target) - log([lindex $a $d])) / (log([lindex $b $d]) - log([lindex $a $d]))}]
+    } else {
+        set weight [expr {([lindex $a $g] - $target) / double([lindex $a $g] - [lindex $b $g])}]
+    }
+    set weight [expr {min(1.0, max(0.0, $weight))}]
     set k [index kf kf_eq_v2f]
     set y [index kf gamma_eff]
-    for {set i 0} {$i < [llength $rows]} {incr i} {
-        set a [lindex $rows $i]
-        set b [lindex $rows [expr {min($i + 1, [llength $rows] - 1)}]]
-        if {$target >= [lindex $a $g] && $target <= [lindex $b $g]} break
-    }
-    set span [expr {double([lindex $b $g] - [lindex $a $g])}]
-    set weight [expr {$span > 0 ? ($target - [lindex $a $g]) / $span : 0.0}]
     dict create kf [blend kf [lindex $a $k] [lindex $b $k] $weight] \
         gamma [blend gamma [lindex $a $y] [lindex $b $y] $weight] \
+        gmid [blend gmid [lindex $a $g] [lindex $b $g] $weight] \
+        density [blend id_wl_a [lindex $a $d] [lindex $b $d] $weight] \
         l_bin $lengthBin w_bin $widthBin origin [lindex $a [index kf origin]]
 }
 

@@ -83,8 +83,10 @@ proc arlen::char::gmid_deck {type corner temp {lengths {}}} {
     return $deck
 }
 
-# gate sweep, then an operating point and a drain-current noise run at each gm/ID target; the
-# CCVS turns the drain current into a noiseless voltage of 1 V per A
+# gate sweep, then an operating point and a drain-current noise run at each fit point; the
+# CCVS turns the drain current into a noiseless voltage of 1 V per A. The peak is the greatest
+# gm/ID of the sweep from 0 V, and p100 sits at its VGS; v(g) stands for the sweep because the
+# control language reads v-sweep as a difference
 proc arlen::char::noise_deck {type corner temp w l} {
     variable noise
     set model [model $type]
@@ -100,20 +102,31 @@ proc arlen::char::noise_deck {type corner temp w l} {
     append deck "save all $path\[gm\] $path\[ids\]\n"
     append deck "dc vg 0 1.2 0.002\n"
     append deck "let gmid = $path\[gm\] / abs($path\[ids\])\n"
-    foreach target [dict get $noise targets] {
-        append deck "meas dc vgs_$target find v-sweep when gmid=$target fall=last\n"
+    append deck "let gmid_peak = vecmax(gmid)\n"
+    append deck "print gmid_peak\n"
+    foreach point [points] {
+        if {$point eq "p100"} {
+            append deck "let top = 0\nlet k = 1\nlet count = length(gmid)\n"
+            append deck "while k < count\nif gmid\[k\] > gmid\[top\]\nlet top = k\nend\nlet k = k + 1\nend\n"
+            append deck "let sweep = abs(v(g))\nlet vgs_p100 = sweep\[top\]\nprint vgs_p100\n"
+        } elseif {[string index $point 0] eq "p"} {
+            append deck "let target_$point = [string range $point 1 end] / 100 * gmid_peak\n"
+            append deck "meas dc vgs_$point find v-sweep when gmid=\$&target_$point fall=last\n"
+        } else {
+            append deck "meas dc vgs_$point find v-sweep when gmid=$point fall=last\n"
+        }
     }
     set plot 1
-    foreach target [dict get $noise targets] {
+    foreach point [points] {
         append deck "setplot dc1\n"
-        append deck "alter vg dc = \$&vgs_$target\n"
+        append deck "alter vg dc = \$&vgs_$point\n"
         append deck "op\n"
-        append deck "let gm_$target = $path\[gm\]\n"
-        append deck "let id_$target = abs($path\[ids\])\n"
-        append deck "print gm_$target id_$target\n"
+        append deck "let gm_$point = $path\[gm\]\n"
+        append deck "let id_$point = abs($path\[ids\])\n"
+        append deck "print gm_$point id_$point\n"
         append deck "noise v(out) vg dec 10 1 1g\n"
         append deck "setplot noise$plot\n"
-        append deck "wrdata noise_$target.txt onoise_spectrum\n"
+        append deck "wrdata noise_$point.txt onoise_spectrum\n"
         incr plot 2
     }
     append deck ".endc\n.end\n"
@@ -121,10 +134,9 @@ proc arlen::char::noise_deck {type corner temp w l} {
 }
 
 proc arlen::char::noise_names {} {
-    variable noise
-    set names {}
-    foreach target [dict get $noise targets] {
-        lappend names vgs_$target gm_$target id_$target
+    set names gmid_peak
+    foreach point [points] {
+        lappend names vgs_$point gm_$point id_$point
     }
     return $names
 }

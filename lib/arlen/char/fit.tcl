@@ -29,8 +29,10 @@ proc arlen::char::spectrum {path} {
     return [list $frequencies $density]
 }
 
-# KF_eq = Svg f Cox W L averaged over the flicker band; the white floor is the least of
-# Sid - A/f where the 1/f part A/f is at most the white share of Sid, so it lies above the corner
+# KF_eq = (Svg - white) f Cox W L averaged over the flicker band; the white floor is the least of
+# Sid - A/f where the 1/f part A/f is at most the white share of Sid, so it lies above the corner.
+# A first pass without the floor gives A, and the second takes the floor off the band, which
+# matters deep in weak inversion where the corner falls to some 10 Hz
 proc arlen::char::fit {frequencies density gm temp w l {where noise}} {
     variable noise
     variable cox
@@ -38,20 +40,39 @@ proc arlen::char::fit {frequencies density gm temp w l {where noise}} {
     if {$gm <= 0} {
         fail "char: $where: gm is $gm"
     }
+    set white 0.0
+    foreach pass {1 2} {
+        set flicker [flicker_part $frequencies $density $white $where]
+        set white [white_floor $frequencies $density $flicker $where]
+    }
+    set area [expr {$w * 1e-6 * $l * 1e-6}]
+    set kf [expr {$flicker / ($gm * $gm) * $cox * $area}]
+    set gamma [expr {$white / (4 * $boltzmann * [kelvin $temp] * $gm)}]
+    return [dict create kf $kf gamma $gamma corner [expr {$flicker / $white}]]
+}
+
+# A of A/f: the mean of (Sid - white) f over the flicker band
+proc arlen::char::flicker_part {frequencies density white where} {
+    variable noise
     lassign [dict get $noise flicker_band] low high
     set sum 0.0
     set count 0
     foreach f $frequencies sid $density {
         if {$f < $low * (1 - 1e-6) || $f > $high * (1 + 1e-6)} continue
-        set sum [expr {$sum + $sid * $f}]
+        set sum [expr {$sum + ($sid - $white) * $f}]
         incr count
     }
     if {$count == 0} {
         fail "char: $where: no point between $low and $high Hz"
     }
-    set flicker [expr {$sum / $count}]
-    set area [expr {$w * 1e-6 * $l * 1e-6}]
-    set kf [expr {$flicker / ($gm * $gm) * $cox * $area}]
+    if {$sum <= 0} {
+        fail "char: $where: no 1/f part between $low and $high Hz above the white floor"
+    }
+    expr {$sum / $count}
+}
+
+proc arlen::char::white_floor {frequencies density flicker where} {
+    variable noise
     set white {}
     foreach f $frequencies sid $density {
         set part [expr {$flicker / $f}]
@@ -64,8 +85,7 @@ proc arlen::char::fit {frequencies density gm temp w l {where noise}} {
     if {$white eq ""} {
         fail "char: $where: no white floor above the corner up to [lindex $frequencies end] Hz"
     }
-    set gamma [expr {$white / (4 * $boltzmann * [kelvin $temp] * $gm)}]
-    return [dict create kf $kf gamma $gamma corner [expr {$flicker / $white}]]
+    return $white
 }
 
 # gate-referred density predicted from a fit: KF / (Cox W L f) + 4 k T gamma / gm

@@ -17,7 +17,7 @@ namespace eval arlen::char {
     variable gmid {
         w 10
         lengths {0.13 0.187 0.268 0.385 0.553 0.794 1.14 1.64 2.35 3.38 4.85 6.97 10}
-        vds {0.2 0.4 0.6}
+        vds {0.05 0.1 0.15 0.2 0.4 0.6}
         vgs_stop 1.2
         vgs_step 0.025
         outputs {gm ids gds vdss cgg cgsol cgdol}
@@ -28,6 +28,7 @@ namespace eval arlen::char {
     variable noise {
         vds 0.4
         targets {8 15 22}
+        peak_fractions {0.9 0.95 0.98 1}
         length_bins {{0.13 2 document} {2 5 document} {5 inf document}}
         width_bins {{0.15 1.5 extension} {1.5 4.5 document} {4.5 15 document} {15 100 document} {100 inf document}}
         flicker_band {1 10}
@@ -47,6 +48,24 @@ namespace eval arlen::char {
         lengths {10 20}
         volts 0.1
     }
+}
+
+# the fit points of a noise deck: the gm/ID targets, then pNN at NN % of the device's own peak
+proc arlen::char::points {} {
+    variable noise
+    set names [dict get $noise targets]
+    foreach fraction [dict get $noise peak_fractions] {
+        lappend names p[expr {round($fraction * 100)}]
+    }
+    return $names
+}
+
+# the gm/ID a point asks for, given the deck's own peak
+proc arlen::char::point_gmid {point peak} {
+    if {[string index $point 0] eq "p"} {
+        return [expr {[string range $point 1 end] / 100.0 * $peak}]
+    }
+    return $point
 }
 
 proc arlen::char::fingers {w} {

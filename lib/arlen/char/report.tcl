@@ -48,33 +48,61 @@ proc arlen::char::point_name {row} {
     return "[lindex $row 0] [lindex $row 1] C"
 }
 
-# KF_eq and gamma_eff of one bin at tt 27 C and their greatest over the nine points
+# KF_eq and gamma_eff of one bin at tt 27 C and their greatest over the nine points, at each fit point
 proc arlen::char::working {lengthBin widthBin} {
-    variable noise
     set k [arlen::tables::index kf kf_eq_v2f]
     set y [arlen::tables::index kf gamma_eff]
+    set g [arlen::tables::index kf gmid_s_per_a]
+    set d [arlen::tables::index kf id_wl_a]
     set rows {}
     foreach type {nmos pmos} {
-        foreach target [dict get $noise targets] {
-            set all [kf_rows $type [list l_bin_um $lengthBin w_bin_um $widthBin gmid_s_per_a $target]]
-            set typical [lindex [kf_rows $type [list l_bin_um $lengthBin w_bin_um $widthBin gmid_s_per_a $target corner tt temp_c 27]] 0]
+        foreach point [points] {
+            set all [kf_rows $type [list l_bin_um $lengthBin w_bin_um $widthBin point $point]]
+            set typical [lindex [kf_rows $type [list l_bin_um $lengthBin w_bin_um $widthBin point $point corner tt temp_c 27]] 0]
             if {$typical eq ""} {
-                fail "char: no $type row at tt 27 C for L $lengthBin um, W $widthBin um"
+                fail "char: no $type row at tt 27 C for L $lengthBin um, W $widthBin um, point $point"
             }
             set kf [greatest $all $k]
             set gamma [greatest $all $y]
-            lappend rows [list [model $type] $target [lindex $typical $k] "[lindex $kf $k] ([point_name $kf])" \
-                [lindex $typical $y] "[lindex $gamma $y] ([point_name $gamma])"]
+            lappend rows [list [model $type] $point [lindex $typical $g] [lindex $typical $d] [lindex $typical $k] \
+                "[lindex $kf $k] ([point_name $kf])" [lindex $typical $y] "[lindex $gamma $y] ([point_name $gamma])"]
         }
     }
     return $rows
+}
+
+# the second simulation's misses: their bins and points, and the ratio furthest from 1
+proc arlen::char::check_misses {} {
+    set r [arlen::tables::index kf_check ratio]
+    set text {}
+    foreach type {nmos pmos} {
+        set misses {}
+        foreach row [dict get [arlen::tables::load kf_check $type] rows] {
+            if {[lindex $row end] ne "pass"} {
+                lappend misses $row
+            }
+        }
+        if {[llength $misses] == 0} {
+            lappend text "[model $type] has no miss."
+            continue
+        }
+        set bins [lsort -unique [lmap row $misses {format "L %s um, W %s um (check device W %s um, L %s um)" \
+            [lindex $row 2] [lindex $row 3] [lindex $row 5] [lindex $row 4]}]]
+        set names [lsort -unique [lmap row $misses {lindex $row 7}]]
+        set low [least $misses $r]
+        set high [greatest $misses $r]
+        lappend text "[model $type] misses [llength $misses] rows, all in the bin [join $bins {, }] at the points\
+            [join $names {, }], with ratios from [lindex $low $r] ([point_name $low], [lindex $low 7]) to\
+            [lindex $high $r] ([point_name $high], [lindex $high 7])."
+    }
+    join $text " "
 }
 
 # PMOS over NMOS KF_eq at every bin, point and target; a type is favoured only when every
 # ratio lies on its side
 proc arlen::char::favoured {nmos pmos} {
     set k [arlen::tables::index kf kf_eq_v2f]
-    set key {0 1 2 3 8}
+    set key [list 0 1 2 3 [arlen::tables::index kf point]]
     set lookup {}
     foreach row $nmos {
         set name {}
@@ -106,7 +134,7 @@ proc arlen::char::favoured {nmos pmos} {
 }
 
 proc arlen::char::ratio_name {row} {
-    format "%.2f (%s %s C, L %s um, W %s um, gm/ID %s S/A)" [lindex $row 5] {*}[lrange $row 0 4]
+    format "%.2f (%s %s C, L %s um, W %s um, point %s)" [lindex $row 5] {*}[lrange $row 0 4]
 }
 
 proc arlen::char::check_summary {} {
@@ -123,8 +151,8 @@ proc arlen::char::check_summary {} {
         set low [least $all $r]
         set high [greatest $all $r]
         lappend rows [list [model $type] [llength $all] $misses \
-            "[lindex $low $r] ([point_name $low], L [lindex $low 4] um, W [lindex $low 5] um, gm/ID [lindex $low 6] S/A)" \
-            "[lindex $high $r] ([point_name $high], L [lindex $high 4] um, W [lindex $high 5] um, gm/ID [lindex $high 6] S/A)"]
+            "[lindex $low $r] ([point_name $low], L [lindex $low 4] um, W [lindex $low 5] um, point [lindex $low 7])" \
+            "[lindex $high $r] ([point_name $high], L [lindex $high 4] um, W [lindex $high 5] um, point [lindex $high 7])"]
     }
     return $rows
 }
@@ -179,7 +207,7 @@ proc arlen::char::report {template sizes} {
     lassign [favoured [dict get [arlen::tables::load kf nmos] rows] [dict get [arlen::tables::load kf pmos] rows]] \
         type low high
     lassign [resistor_table] resistors spread highest lowest
-    set working {dimension {gm/ID (S/A)} {KF_eq at tt 27 C (V2 F)} {greatest KF_eq (V2 F)} {gamma_eff at tt 27 C} {greatest gamma_eff}}
+    set working {device point {gm/ID at tt 27 C (S/A)} {ID/(W/L) at tt 27 C (A)} {KF_eq at tt 27 C (V2 F)} {greatest KF_eq (V2 F)} {gamma_eff at tt 27 C} {greatest gamma_eff}}
     set map [list \
         @GENERATOR@ "<!-- [string range [generator] 2 end]; bin/arlen report fills in doc/templates/characterisation.md -->" \
         @DECKS@ [deck_count] \
@@ -194,7 +222,9 @@ proc arlen::char::report {template sizes} {
         @PAIR_W@ $pairW \
         @PAIR_LBIN@ $lengthBin \
         @PAIR_WBIN@ $widthBin \
-        @WORKING@ [arlen::markdown [lreplace $working 0 0 device] [working $lengthBin $widthBin]] \
+        @WORKING@ [arlen::markdown $working [working $lengthBin $widthBin]] \
+        @FRACTIONS@ [join [lmap fraction [dict get $noise peak_fractions] {expr {round($fraction * 100)}}] {, }] \
+        @CHECK_MISSES@ [check_misses] \
         @FAVOURED@ [dict get {nmos sg13_lv_nmos pmos sg13_lv_pmos neither {neither type}} $type] \
         @LEAST_RATIO@ [ratio_name $low] \
         @GREATEST_RATIO@ [ratio_name $high] \

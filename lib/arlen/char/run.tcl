@@ -69,25 +69,28 @@ proc arlen::char::gmid_rows {folder corner temp {lengths {}}} {
     return $rows
 }
 
-# noise rows of one device: the figures at each gm/ID target and the fit of each spectrum
+# noise rows of one device: the figures at each fit point and the fit of each spectrum
 proc arlen::char::noise_points {folder output type temp w l} {
-    variable noise
     set values [arlen::ngspice::values $output [noise_names] [file join $folder deck.sp]]
+    set peak [dict get $values gmid_peak]
     set points {}
-    foreach target [dict get $noise targets] {
-        set gm [dict get $values gm_$target]
-        set id [dict get $values id_$target]
+    foreach point [points] {
+        set gm [dict get $values gm_$point]
+        set id [dict get $values id_$point]
+        set target [point_gmid $point $peak]
         if {abs($gm / $id / $target - 1) > 0.02} {
-            fail "char: [file join $folder deck.sp]: gm/ID [expr {$gm / $id}] where $target was set"
+            fail "char: [file join $folder deck.sp]: gm/ID [expr {$gm / $id}] where $target was set ($point)"
         }
-        lassign [spectrum [file join $folder noise_$target.txt]] frequencies density
-        set fit [fit $frequencies $density $gm $temp $w $l [file join $folder noise_$target.txt]]
+        lassign [spectrum [file join $folder noise_$point.txt]] frequencies density
+        set fit [fit $frequencies $density $gm $temp $w $l [file join $folder noise_$point.txt]]
         dict set fit gm $gm
         dict set fit id $id
-        dict set fit vgs [dict get $values vgs_$target]
+        dict set fit gmid [expr {$point eq $target ? $point : [number [expr {$gm / $id}]]}]
+        dict set fit density [number [expr {$id * $l / $w}]]
+        dict set fit vgs [dict get $values vgs_$point]
         dict set fit frequencies $frequencies
-        dict set fit density $density
-        dict set points $target $fit
+        dict set fit spectrum $density
+        dict set points $point $fit
     }
     return $points
 }
@@ -108,6 +111,8 @@ proc arlen::char::bin_jobs {base type corner temp lbin wbin} {
     list $folder [noise_deck $type $corner $temp $w $l] $checkFolder [noise_deck $type $corner $temp $wc $lc]
 }
 
+# the check device sits at the same fit points of its own curve, so a pNN row is compared at
+# NN % of each device's own peak
 proc arlen::char::bin_rows {base outputs type corner temp lbin wbin} {
     variable noise
     lassign [bin_devices $lbin $wbin] l w lc wc
@@ -117,19 +122,19 @@ proc arlen::char::bin_rows {base outputs type corner temp lbin wbin} {
     set rows {}
     set checkRows {}
     set f [dict get $noise check_frequency]
-    foreach target [dict get $noise targets] {
-        set fit [dict get $points $target]
+    foreach point [points] {
+        set fit [dict get $points $point]
         lappend rows [list $corner $temp [bin_name $lbin] [bin_name $wbin] [lindex $wbin 2] $l $w \
-            [fingers $w] $target [number [dict get $fit vgs]] [number [dict get $fit id]] \
+            [fingers $w] [dict get $fit gmid] [number [dict get $fit vgs]] [number [dict get $fit id]] \
             [number [dict get $fit gm]] [number [dict get $fit kf]] [number [dict get $fit gamma]] \
-            [number [dict get $fit corner]]]
-        set other [dict get $checks $target]
+            [number [dict get $fit corner]] [dict get $fit density] $point]
+        set other [dict get $checks $point]
         set gm [dict get $other gm]
-        set simulated [expr {[density_at [dict get $other frequencies] [dict get $other density] $f] / ($gm * $gm)}]
+        set simulated [expr {[density_at [dict get $other frequencies] [dict get $other spectrum] $f] / ($gm * $gm)}]
         set predicted [predict [dict get $fit kf] [dict get $fit gamma] $gm $temp $wc $lc $f]
         set verdict [expr {[within $predicted $simulated [dict get $noise check_tolerance]] ? "pass" : "miss"}]
-        lappend checkRows [list $corner $temp [bin_name $lbin] [bin_name $wbin] $lc $wc $target \
-            [number $gm] [number $simulated] [number $predicted] \
+        lappend checkRows [list $corner $temp [bin_name $lbin] [bin_name $wbin] $lc $wc [dict get $other gmid] \
+            $point [dict get $other density] [number $gm] [number $simulated] [number $predicted] \
             [format %.4f [expr {$predicted / $simulated}]] $verdict]
     }
     return [list $rows $checkRows]
@@ -191,7 +196,7 @@ proc arlen::char::make {out base {workers {}}} {
     set outputs [arlen::ngspice::run $jobs $workers]
 
     set notes [list cox_f_per_m2 $cox vds_v [dict get $noise vds] flicker_band_hz [dict get $noise flicker_band] \
-        check_hz [dict get $noise check_frequency] check_tolerance [dict get $noise check_tolerance]]
+        peak_fractions [dict get $noise peak_fractions] check_hz [dict get $noise check_frequency] check_tolerance [dict get $noise check_tolerance]]
     foreach type {nmos pmos} {
         set kfRows {}
         set checkRows {}

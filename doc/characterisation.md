@@ -11,13 +11,13 @@ from that run.
 | table | contents |
 |---|---|
 | gmid_TYPE_CORNER_TEMP.tsv | gm/ID sweep of one type at one corner and temperature |
-| kf_TYPE.tsv | KF_eq and gamma_eff per bin, point and gm/ID |
+| kf_TYPE.tsv | KF_eq and gamma_eff per bin, corner, temperature and fit point, with gm/ID and ID/(W/L) |
 | kf_check_TYPE.tsv | prediction of a second device in each bin against its own .noise run |
 | rppd.tsv | rppd sheet resistance and head resistance |
 
 ## gm/ID tables
 
-Each deck holds devices of W = 10 um at the lengths 0.13, 0.187, 0.268, 0.385, 0.553, 0.794, 1.14, 1.64, 2.35, 3.38, 4.85, 6.97, 10 um and the drain voltages 0.2, 0.4, 0.6 V,
+Each deck holds devices of W = 10 um at the lengths 0.13, 0.187, 0.268, 0.385, 0.553, 0.794, 1.14, 1.64, 2.35, 3.38, 4.85, 6.97, 10 um and the drain voltages 0.05, 0.1, 0.15, 0.2, 0.4, 0.6 V,
 all on one gate sweep from 0 to 1.2 V in 25 mV steps. The source and bulk are grounded. A
 PMOS row gives VSG, VSD and magnitudes, so both types read alike. The columns are gm/ID, ID/(W/L),
 gds/ID, the saturation voltage of the model (vdss), Cgg/(W L) and fT = gm / (2 pi Cgg), where Cgg
@@ -25,9 +25,17 @@ includes both overlap capacitances. Points below threshold where leakage leaves 
 below zero are dropped at the start of a sweep.
 
 The look-up in lib/arlen/tables.tcl takes a type, corner, temperature, drain voltage, length and
-gm/ID. It interpolates linearly in gm/ID on the strong-inversion side of the curve's peak and in
-log L between the two nearest lengths. A length outside the grid, a gm/ID beyond the curve and a
-drain voltage that the table does not hold are refused with the figure named.
+either a gm/ID or a current density ID/(W/L). A gm/ID is read linearly on the strong-inversion
+side of the curve's peak. A current density rises with VGS over the whole sweep, so it is read in
+log density on both sides of the peak, and the weak-inversion side is reached without inverting
+the flat top of the curve. Between the two nearest lengths the look-up blends in log L, and
+between the two nearest drain voltages linearly in VDS (in log for gds/ID, ID/(W/L), Cgg/(W L) and
+fT). A length outside the grid, a gm/ID beyond the curve, a density outside the sweep and a drain
+voltage below the lowest or above the highest of the table are refused with the figure named.
+
+The drain voltages from 0.05 to 0.15 V serve the devices of a high-swing mirror, which sit at
+about 0.09 to 0.2 V at the edge of the output range. There gds/ID is set by exp(-VDS/UT) and is
+read at its own voltage instead of at the 0.2 V edge of the grid.
 
 ## Flicker and white noise
 
@@ -48,17 +56,32 @@ bin also has a check device between its sample and one edge.
 | width | 100-inf | 200 | 140 | document |
 
 Each device sits at |VDS| = 0.4 V with its gate set, from a 2 mV sweep in the same deck, to
-gm/ID of 8, 15, 22 S/A. A CCVS of 1 ohm in the drain turns the drain current noise into a
-noiseless voltage for .noise from 1 Hz to 1 GHz. With Svg = Sid / gm^2,
+gm/ID of 8, 15, 22 S/A and to 90, 95, 98, 100 % of the device's own peak gm/ID (the points p90 to
+p100). The peak is the greatest gm/ID of the sweep from 0 V, p100 sits at its VGS, and the other
+fractions are read on the strong-inversion side. Fractions of the device's own peak are used
+instead of fixed gm/ID or density targets, because the peak moves with type, corner and
+temperature (about 26 S/A for sg13_lv_pmos at 85 C, 38 S/A for sg13_lv_nmos at -20 C), so a fixed
+target would fall beyond the curve at one point and far below the peak at another. Every row
+carries its own ID/(W/L), which the look-ups use as their axis. A CCVS of 1 ohm in the drain turns
+the drain current noise into a noiseless voltage for .noise from 1 Hz to 1 GHz. With
+Svg = Sid / gm^2,
 
-    KF_eq     = mean over 1 to 10 Hz of Svg f Cox W L
+    KF_eq     = mean over 1 to 10 Hz of (Svg - Swhite / gm^2) f Cox W L
     gamma_eff = Swhite / (4 k T gm)
 
 where Swhite is the least of Sid - A/f over the frequencies at which the 1/f part A/f is at most
-10 % of Sid, so the floor is read above the corner frequency. The fit and the equation core use
-one Cox, 1.5413e-2 F/m2 (3.9 eps0 over the 2.2404 nm oxide of sg13_lv_nmos). sg13_lv_pmos has a
+10 % of Sid, so the floor is read above the corner frequency. A first pass finds A without the
+floor and the second takes the floor off. Near the peak of gm/ID the corner frequency of a large
+device falls to about 10 Hz, and without the second pass the white floor would raise KF_eq there
+by about a quarter. The fit and the equation core use one Cox, 1.5413e-2 F/m2 (3.9 eps0 over the 2.2404 nm oxide of sg13_lv_nmos). sg13_lv_pmos has a
 thinner oxide, but KF_eq / (Cox W L) gives back the simulated Svg for either type as long as both
 sides use the same value.
+
+The KF look-up takes a bin, a corner, a temperature and either a gm/ID or a current density. The
+bin's rows are ordered by density, along which gm/ID falls, and the look-up blends between two
+rows in log density, a gm/ID being placed on that axis linearly between its two rows. It accepts
+every point from 8 S/A up to the highest fitted point (p100) and refuses beyond with the figure
+named.
 
 ### At the working bias of the input pair
 
@@ -66,37 +89,49 @@ The input pair of fc_ota (L = 8 um, W = 80 um in the sizes file) lies in the len
 5-inf um and the width bin 15-100 um. The greatest figure over the nine corner and
 temperature points is given with its point.
 
-| device | gm/ID (S/A) | KF_eq at tt 27 C (V2 F) | greatest KF_eq (V2 F) | gamma_eff at tt 27 C | greatest gamma_eff |
-|---|---|---|---|---|---|
-| sg13_lv_nmos | 8 | 4.3229e-24 | 5.5968e-24 (ss 85 C) | 0.76445 | 0.76986 (ss 85 C) |
-| sg13_lv_nmos | 15 | 3.7553e-24 | 4.7856e-24 (ss 85 C) | 0.72979 | 0.73437 (ss -20 C) |
-| sg13_lv_nmos | 22 | 3.3231e-24 | 4.0863e-24 (ss 85 C) | 0.68013 | 0.69906 (ss -20 C) |
-| sg13_lv_pmos | 8 | 1.2112e-23 | 1.4859e-23 (ss 85 C) | 1.4579 | 1.4697 (ff -20 C) |
-| sg13_lv_pmos | 15 | 9.3739e-24 | 1.1735e-23 (ss 85 C) | 1.3678 | 1.3867 (ff -20 C) |
-| sg13_lv_pmos | 22 | 8.6281e-24 | 1.0998e-23 (ss 85 C) | 1.282 | 1.3148 (ff -20 C) |
+| device | point | gm/ID at tt 27 C (S/A) | ID/(W/L) at tt 27 C (A) | KF_eq at tt 27 C (V2 F) | greatest KF_eq (V2 F) | gamma_eff at tt 27 C | greatest gamma_eff |
+|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | 8 | 8 | 9.9077e-06 | 4.3219e-24 | 5.5949e-24 (ss 85 C) | 0.76447 | 0.76989 (ss 85 C) |
+| sg13_lv_nmos | 15 | 15 | 1.9574e-06 | 3.7527e-24 | 4.78e-24 (ss 85 C) | 0.72984 | 0.7344 (ss -20 C) |
+| sg13_lv_nmos | 22 | 22 | 5.3194e-07 | 3.3171e-24 | 4.0683e-24 (ss 85 C) | 0.68024 | 0.69913 (ss -20 C) |
+| sg13_lv_nmos | p90 | 28.708 | 1.0816e-07 | 2.9319e-24 | 3.8826e-24 (ss 85 C) | 0.62249 | 0.63863 (ff 85 C) |
+| sg13_lv_nmos | p95 | 30.303 | 5.2752e-08 | 2.8468e-24 | 3.7538e-24 (ss 85 C) | 0.60838 | 0.62445 (ff 85 C) |
+| sg13_lv_nmos | p98 | 31.26 | 2.3689e-08 | 2.8002e-24 | 3.682e-24 (ss 85 C) | 0.60017 | 0.61603 (ff 85 C) |
+| sg13_lv_nmos | p100 | 31.897 | 2.1644e-09 | 2.8095e-24 | 3.648e-24 (ss 85 C) | 0.59579 | 0.61059 (ff 85 C) |
+| sg13_lv_pmos | 8 | 8 | 2.2191e-06 | 1.2103e-23 | 1.4846e-23 (ss 85 C) | 1.458 | 1.4698 (ff -20 C) |
+| sg13_lv_pmos | 15 | 15 | 4.6544e-07 | 9.3536e-24 | 1.1698e-23 (ss 85 C) | 1.3681 | 1.3869 (ff -20 C) |
+| sg13_lv_pmos | 22 | 22 | 1.3019e-07 | 8.5816e-24 | 1.0878e-23 (ss 85 C) | 1.2826 | 1.3152 (ff -20 C) |
+| sg13_lv_pmos | p90 | 28.778 | 2.652e-08 | 8.2894e-24 | 1.0783e-23 (ss 85 C) | 1.1968 | 1.2174 (ff 85 C) |
+| sg13_lv_pmos | p95 | 30.377 | 1.3009e-08 | 8.2632e-24 | 1.0732e-23 (ss 85 C) | 1.1768 | 1.1976 (ff 85 C) |
+| sg13_lv_pmos | p98 | 31.336 | 5.9027e-09 | 8.2574e-24 | 1.0713e-23 (ss 85 C) | 1.1653 | 1.1874 (ff 85 C) |
+| sg13_lv_pmos | p100 | 31.975 | 5.8069e-10 | 8.516e-24 | 1.0889e-23 (ss 85 C) | 1.1584 | 1.1952 (ff 85 C) |
 
 PSP gives gamma_eff near the weak-inversion value n/2 for sg13_lv_nmos and well above 1 for
-sg13_lv_pmos. KF_eq falls as gm/ID rises, so the fit at one bias is not a constant of the device.
+sg13_lv_pmos. KF_eq falls as gm/ID rises and levels off in weak inversion, so the fit at one bias
+is not a constant of the device.
 
 ### Input type
 
-Over every bin, point and gm/ID, KF_eq of sg13_lv_pmos divided by that of sg13_lv_nmos is at
-least 2.45 (ss 85 C, L 5-inf um, W 100-inf um, gm/ID 15 S/A) and at most 3.85 (tt 85 C, L 0.13-2 um, W 0.15-1.5 um, gm/ID 22 S/A). The tables therefore favour sg13_lv_nmos as the
+Over every bin, corner, temperature and fit point, KF_eq of sg13_lv_pmos divided by that of sg13_lv_nmos is at
+least 2.45 (ss 85 C, L 5-inf um, W 100-inf um, point 15) and at most 4.96 (ss -20 C, L 0.13-2 um, W 1.5-4.5 um, point p100). The tables therefore favour sg13_lv_nmos as the
 input type. This agrees with the single-device comparison in "fc_ota hand sizing", section "Input
 type". The document's Tables 1 and 2 give the PMOS device the lower coefficient, which does not
 hold for the SG13G2 models.
 
 ### Second simulation
 
-For each bin, point and gm/ID, the fit of the sample device predicts the gate-referred density at
-100 Hz of the check device, KF_eq / (Cox W L f) + 4 k T gamma_eff / gm with gm from the check
-device's own run, and the prediction is compared with the check device's .noise. A ratio within
-20 % in power is a pass.
+For each bin, corner, temperature and fit point, the fit of the sample device predicts the
+gate-referred density at 100 Hz of the check device, KF_eq / (Cox W L f) + 4 k T gamma_eff / gm
+with gm from the check device's own run, and the prediction is compared with the check device's
+.noise. The check device sits at the same fit point of its own curve (a pNN row at NN % of its own
+peak). A ratio within 20 % in power is a pass.
 
 | device | rows | misses | least ratio | greatest ratio |
 |---|---|---|---|---|
-| sg13_lv_nmos | 405 | 0 | 0.8324 (tt 85 C, L 1.16 um, W 0.238 um, gm/ID 22 S/A) | 1.0604 (ff -20 C, L 7 um, W 0.238 um, gm/ID 8 S/A) |
-| sg13_lv_pmos | 405 | 0 | 0.8834 (ff -20 C, L 1.16 um, W 0.238 um, gm/ID 22 S/A) | 1.0128 (ff 85 C, L 7 um, W 140 um, gm/ID 22 S/A) |
+| sg13_lv_nmos | 945 | 14 | 0.7752 (ss -20 C, L 1.16 um, W 0.238 um, point p98) | 1.0602 (ff -20 C, L 7 um, W 0.238 um, point 8) |
+| sg13_lv_pmos | 945 | 0 | 0.8834 (ff -20 C, L 1.16 um, W 0.238 um, point 22) | 1.0045 (ff -20 C, L 7 um, W 140 um, point 22) |
+
+sg13_lv_nmos misses 14 rows, all in the bin L 0.13-2 um, W 0.15-1.5 um (check device W 0.238 um, L 1.16 um) at the points p95, p98, with ratios from 0.7752 (ss -20 C, p98) to 0.7989 (ff -20 C, p95). sg13_lv_pmos has no miss.
 
 ## rppd
 
@@ -120,7 +155,9 @@ The sheet resistance is highest at res_wcs 85 C and lowest at res_bcs -20 C, a r
 
 ## Limits
 
-The gm/ID targets end at 22 S/A. The input pair of the hand-sized fc_ota works at higher gm/ID (see
-"fc_ota hand sizing", section "Currents and transconductance"), so the look-up refuses its working
-point. This stands in signoff/pending for the equation core and the sizer. The noise decks hold
-|VDS| at one value, and the fit carries no drain-voltage dependence.
+The noise decks hold |VDS| at one value, and the fit carries no drain-voltage dependence. In the
+width bin below 1.5 um the check device of 0.238 um is noisier near the peak of gm/ID than the
+sample of 0.474 um predicts, and these rows stand as misses of the second simulation
+(arlen:char:narrow-check in signoff/pending). Between two drain voltages of the gm/ID table,
+gds/ID is blended in log VDS, which is within 3 % of a run at 0.3 V for sg13_lv_nmos at 15 S/A but
+not for sg13_lv_pmos (tests/char.test, char-vds-between-pmos, a listed miss).

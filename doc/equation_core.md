@@ -133,63 +133,102 @@ PMOS by its rule "lower predicted noise".
 
 ## SG13G2 tables
 
-On the characterised tables the core uses the general form of Eq. (8). KF1, KF3 and KF8 come from the
-KF tables at the gm/ID of each device, and each mobility is the effective value
+On the characterised tables the core uses the general form of Eq. (8). KF3 and KF8 come from the
+KF tables at the gm/ID of M3 and M8, and each mobility is the effective value
 mu = gm^2 / (2 Cox (W/L) ID) = (gm/ID)^2 ID/(W/L) / (2 Cox) from the gm/ID tables. M3 and M8 are held
-at their gm/ID and current, and their widths follow. M1 has a fixed W1 and ID1, so its gm/ID
-follows from ID1 L1 / W1 and changes with L1. The closed form is therefore solved again with the
+at their gm/ID and current, and their widths follow. M1 has a fixed W1 and ID1, so its current
+density ID1 L1 / W1 changes with L1, and its gm/ID and KF1 are both read at that density, which
+stays a good key up to the peak of gm/ID. The closed form is therefore solved again with the
 values at the new L1 until L1 moves by less than 1e-4 of itself, in at most 10 passes. The
 passes of a bin start at its middle (the lower edge for the open last bin), or at another point of
-the bin where the tables refuse that one. A length above 10 um is a series stack as in the
-netlist and is looked up at its segment length.
+the bin where the tables refuse that one. In weak inversion mu1 grows about as L1, so each plain
+pass only halves the distance to the solution. Where two passes move L1 the same way and the second
+moves it less, the next pass is taken at the secant of the last two in log L, the fixed point of a
+closed form that goes as a power of L1, and a point there that the tables refuse is replaced by
+the plain pass. A length above 10 um is a series stack as in the netlist and is looked up at
+its segment length.
 
-The example runs at tt, 27 C and f = 10 Hz with Cox = 1.5413e-2 F/m2.
+The example runs at tt, 27 C and f = 10 Hz with Cox = 1.5413e-2 F/m2. M1 has the
+width of fc_ota's input pair and half the current of its tail of 15 units. M3 and M8 carry their
+nominal currents (11 units and the difference) at the gm/ID that the gm/ID tables give the hand
+design's devices at those currents.
 
 | device | type | L (um) | W (um) | ID (A) | gm/ID (S/A) | VDS (V) |
 |---|---|---|---|---|---|---|
-| M1 | NMOS | L1 | 20 | 3e-6 | follows | 0.4 |
-| M3 | PMOS | 20 | 88.6 | 3.75e-6 | 12 | 0.4 |
-| M8 | NMOS | 8 | 1.68 | 0.75e-6 | 12 | 0.2 |
+| M1 | NMOS | L1 | 80 | 1.5e-6 | follows | 0.4 |
+| M3 | PMOS | 20 | 98.1 | 2.2e-6 | 15.2 | 0.4 |
+| M8 | NMOS | 8 | 2.38 | 0.7e-6 | 14 | 0.2 |
 
-The core returns the stationary result L1 = 11.4 um in the bin from 5 um after 7 passes.
-There M1 works at gm/ID = 15.7 S/A with KF1 = 3.71e-24 V2 F, and mu3/mu1 = 0.291 and
-mu8/mu1 = 1.23.
+The core returns the stationary result L1 = 1.999 um in the bin 0.13 to 2 um after 5 passes.
+There M1 works at gm/ID = 30.6 S/A with KF1 = 1.86e-24 V2 F, and mu3/mu1 = 2.94 and
+mu8/mu1 = 13.1.
 
 | kind | bin (um) | L1 (um) | v2 / v2 of winner | remark |
 |---|---|---|---|---|
-| stationary (winner) | from 5 | 11.4 | 1.000 |  |
-| edge | 2 to 5 | 5 | 1.312 | side below |
-| unevaluated | 0.13 to 2 | 0.51 | - | tables: gm/ID 28.64 S/A outside the fitted range 8 to 22 S/A |
-| outside-bin | 2 to 5 | 11.2 | - |  |
-| unevaluated | 0.13 to 2 | 0.13 | - | tables: gm/ID 27.18 S/A outside the fitted range 8 to 22 S/A |
-| unevaluated | 0.13 to 2 | 2 | - | tables: gm/ID 24.65 S/A outside the fitted range 8 to 22 S/A |
+| stationary (winner) | 0.13 to 2 | 2 | 1.000 |  |
+| stationary | 2 to 5 | 2.73 | 1.026 |  |
+| edge | 0.13 to 2 | 2 | 1.000 | side below |
+| edge | 2 to 5 | 5 | 0.847 | side below |
+| outside-bin | from 5 | 2.97 | - |  |
 
 The predicted density at that L1 adds the flicker and thermal terms of each device, referred to the
 input by 2 (gm / gm1)^2.
 
 | device | flicker (V2/Hz) | thermal (V2/Hz) | share of v2 |
 |---|---|---|---|
-| M1 | 2.12e-13 | 5.12e-16 | 0.499 |
-| M3 | 7.1e-14 | 9.51e-16 | 0.169 |
-| M8 | 1.41e-13 | 1.01e-16 | 0.331 |
-| sum | 4.23e-13 | 1.56e-15 | 1.000 |
+| M1 | 1.51e-13 | 4.36e-16 | 0.499 |
+| M3 | 3.26e-14 | 7.16e-16 | 0.110 |
+| M8 | 1.18e-13 | 1.14e-16 | 0.390 |
+| sum | 3.01e-13 | 1.27e-15 | 1.000 |
 
-The predicted curve is evaluated from 5 to 30 um on a geometric grid of 2 %
-steps (91 points), and its least point is compared with the closed form.
+The predicted curve is evaluated from 1 to 30 um on a geometric grid of 2 %
+steps (172 points), and its least point is compared with the closed form.
 
 | quantity | closed form | curve minimum | ratio |
 |---|---|---|---|
-| L1 (um) | 11.4 | 13.7 | 0.830 |
-| v2 (V2/Hz) | 4.25e-13 | 4.2e-13 | 1.0115 |
-| noise (nV/rtHz) | 652 | 648 | 1.0057 |
-| gm/ID of M1 (S/A) | 15.7 | 14.7 | 1.064 |
-| mu1 (cm2/Vs) | 136 | 145 | 0.940 |
+| L1 (um) | 2 | 9.01 | 0.222 |
+| v2 (V2/Hz) | 3.03e-13 | 2.48e-13 | 1.2194 |
+| noise (nV/rtHz) | 550 | 498 | 1.1042 |
+| gm/ID of M1 (S/A) | 30.6 | 27.2 | 1.128 |
+| mu1 (cm2/Vs) | 11.4 | 40.4 | 0.283 |
 
 The closed form lands below the curve's minimum. Each pass holds mu1 and KF1 at their values at the current L1, while in weak and moderate inversion the effective mobility of M1 grows with L1, which the derivative behind Eq. (9) does not see.
 
+## Predicted against simulated noise
+
+The core's predicted input noise of the hand-sized fc_ota is compared with the noise bench on its
+schematic netlist. M1, M3 and M8 take their W and L from design/fc_ota.sizes.tcl, and their
+currents and drain voltages from the operating point of the same run, so gm/ID, KF_eq and
+gamma_eff of each device are read at its own current density. The run is the noise bench of
+benches/templates/noise.sp at vcm with the kit's corner sections, and `bin/arlen core` runs it
+at each point. The pair's drain sits near 0.7 V, above the highest drain voltage of the gm/ID
+tables (0.6 V), and is read at 0.6 V. The predicted density holds the terms of M1, M3 and M8 only.
+A ratio in power outside 1/1.5 to 1.5 is a miss.
+
+| point | f (Hz) | predicted (nV/rtHz) | simulated (nV/rtHz) | ratio in power | verdict |
+|---|---|---|---|---|---|
+| tt 27 C | 10 | 427.7 | 423.58 | 1.020 | within |
+| tt 27 C | 1000 | 55.98 | 55.317 | 1.024 | within |
+| ss 85 C | 10 | 493.8 | 490.51 | 1.014 | within |
+| ss 85 C | 1000 | 65.03 | 64.385 | 1.020 | within |
+| ff -20 C | 10 | 364.3 | 362.42 | 1.011 | within |
+| ff -20 C | 1000 | 47.48 | 47.192 | 1.012 | within |
+
+Every ratio lies within 1/1.5 to 1.5, from 1.011 to 1.024.
+
+The input pair at its own bias, from the same runs:
+
+| point | ID1 (uA) | ID/(W/L) (A) | gm/ID (S/A) | KF_eq (V2 F) | gamma_eff |
+|---|---|---|---|---|---|
+| tt 27 C | 1.632 | 1.632e-07 | 27.38 | 3.031e-24 | 0.6374 |
+| ss 85 C | 1.781 | 1.781e-07 | 22.51 | 4.028e-24 | 0.6497 |
+| ff -20 C | 1.544 | 1.544e-07 | 32.84 | 2.298e-24 | 0.6273 |
+| ss -20 C | 1.162 | 1.162e-07 | 33.57 | 2.618e-24 | 0.623 |
+
 ## Limits
 
-The KF and gamma_eff fits cover gm/ID from 8 to 22 S/A only. The core notes a
-length at which M1 leaves them as unevaluated, as in the rows above, and fails where no length of
-the pair lies inside the fits. A weakly inverted input pair therefore cannot be sized on these
-tables yet. This is an open item (arlen:char:weak-inversion in signoff/pending).
+The KF and gamma_eff fits cover gm/ID from 8 S/A up to the peak of gm/ID of each device
+(38.7 S/A at most). A pair whose current density lies below that of the peak row at every
+length still fails with the figures. In weak inversion the closed form lies well below the
+minimum of the predicted curve, because the derivative behind Eq. (9) holds mu1 fixed, so the
+curve minimum is the figure to size on there.

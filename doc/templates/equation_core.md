@@ -100,17 +100,25 @@ The polarity proc evaluates case C3 with either input type at its own optimum an
 
 ## SG13G2 tables
 
-On the characterised tables the core uses the general form of Eq. (8). KF1, KF3 and KF8 come from the
-KF tables at the gm/ID of each device, and each mobility is the effective value
+On the characterised tables the core uses the general form of Eq. (8). KF3 and KF8 come from the
+KF tables at the gm/ID of M3 and M8, and each mobility is the effective value
 mu = gm^2 / (2 Cox (W/L) ID) = (gm/ID)^2 ID/(W/L) / (2 Cox) from the gm/ID tables. M3 and M8 are held
-at their gm/ID and current, and their widths follow. M1 has a fixed W1 and ID1, so its gm/ID
-follows from ID1 L1 / W1 and changes with L1. The closed form is therefore solved again with the
+at their gm/ID and current, and their widths follow. M1 has a fixed W1 and ID1, so its current
+density ID1 L1 / W1 changes with L1, and its gm/ID and KF1 are both read at that density, which
+stays a good key up to the peak of gm/ID. The closed form is therefore solved again with the
 values at the new L1 until L1 moves by less than @SETTLE@ of itself, in at most @PASSES@ passes. The
 passes of a bin start at its middle (the lower edge for the open last bin), or at another point of
-the bin where the tables refuse that one. A length above @SEGMENT@ um is a series stack as in the
-netlist and is looked up at its segment length.
+the bin where the tables refuse that one. In weak inversion mu1 grows about as L1, so each plain
+pass only halves the distance to the solution. Where two passes move L1 the same way and the second
+moves it less, the next pass is taken at the secant of the last two in log L, the fixed point of a
+closed form that goes as a power of L1, and a point there that the tables refuse is replaced by
+the plain pass. A length above @SEGMENT@ um is a series stack as in the netlist and is looked up at
+its segment length.
 
-The example runs at @KIT_CORNER@, @KIT_TEMP@ C and f = @KIT_F@ Hz with Cox = @KIT_COX@ F/m2.
+The example runs at @KIT_CORNER@, @KIT_TEMP@ C and f = @KIT_F@ Hz with Cox = @KIT_COX@ F/m2. M1 has the
+width of fc_ota's input pair and half the current of its tail of 15 units. M3 and M8 carry their
+nominal currents (11 units and the difference) at the gm/ID that the gm/ID tables give the hand
+design's devices at those currents.
 
 @KIT_DEVICES@
 
@@ -132,9 +140,29 @@ steps (@KIT_POINTS@ points), and its least point is compared with the closed for
 
 @KIT_WHY@
 
+## Predicted against simulated noise
+
+The core's predicted input noise of the hand-sized fc_ota is compared with the noise bench on its
+schematic netlist. M1, M3 and M8 take their W and L from design/fc_ota.sizes.tcl, and their
+currents and drain voltages from the operating point of the same run, so gm/ID, KF_eq and
+gamma_eff of each device are read at its own current density. The run is the noise bench of
+benches/templates/noise.sp at vcm with the kit's corner sections, and `bin/arlen core` runs it
+at each point. The pair's drain sits near 0.7 V, above the highest drain voltage of the gm/ID
+tables (0.6 V), and is read at 0.6 V. The predicted density holds the terms of M1, M3 and M8 only.
+A ratio in power outside 1/@CHECK_LIMIT@ to @CHECK_LIMIT@ is a miss.
+
+@CHECK@
+
+@CHECK_VERDICT@
+
+The input pair at its own bias, from the same runs:
+
+@PAIR_BIAS@
+
 ## Limits
 
-The KF and gamma_eff fits cover gm/ID from @FIT_LOW@ to @FIT_HIGH@ S/A only. The core notes a
-length at which M1 leaves them as unevaluated, as in the rows above, and fails where no length of
-the pair lies inside the fits. A weakly inverted input pair therefore cannot be sized on these
-tables yet. This is an open item (arlen:char:weak-inversion in signoff/pending).
+The KF and gamma_eff fits cover gm/ID from @FIT_LOW@ S/A up to the peak of gm/ID of each device
+(@FIT_HIGH@ S/A at most). A pair whose current density lies below that of the peak row at every
+length still fails with the figures. In weak inversion the closed form lies well below the
+minimum of the predicted curve, because the derivative behind Eq. (9) holds mu1 fixed, so the
+curve minimum is the figure to size on there.
