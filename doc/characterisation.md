@@ -159,5 +159,5 @@ The noise decks hold |VDS| at one value, and the fit carries no drain-voltage de
 width bin below 1.5 um the check device of 0.238 um is noisier near the peak of gm/ID than the
 sample of 0.474 um predicts, and these rows stand as misses of the second simulation
 (arlen:char:narrow-check in signoff/pending). Between two drain voltages of the gm/ID table,
-gds/ID is blended in log VDS, which is within 3 % of a run at 0.3 V for sg13_lv_nmos at 15 S/A but
-not for sg13_lv_pmos (tests/char.test, char-vds-between-pmos, a listed miss).
+gds/ID is blended in log with a weight linear in VDS, which is within 3 % of a run at 0.3 V for
+sg13_lv_nmos at 15 S/A but 15 % high for sg13_lv_pmos (tests/char.test, char-vds-between-pmos, a listed miss).
