@@ -510,17 +510,12 @@ proc arlen::noise::predicted {params l1} {
     positive [dict create l1 $l1] l1
     lassign [kit_devices $params] m3 m8
     lassign [values $params {corner temp vds1 w1 id1 f}] corner temp vds1 w1 id1 f
-    set m1 [input_device $type $corner $temp $vds1 $l1 $w1 $id1]
-    set fit [arlen::tables::kf $type $corner $temp $l1 $w1 [dict get $m1 density] density]
-    dict set m1 kf [dict get $fit kf]
-    dict set m1 gamma [dict get $fit gamma]
-    sum_terms $m1 $m3 $m8 $temp $f
+    sum_terms [fixed_device $type $corner $temp $vds1 $l1 $w1 $id1] $m3 $m8 $temp $f
 }
 
 # a device of a drawn design: its W, L, current and VDS fix its density, and gm/ID, KF_eq and
 # gamma_eff are all read at that density
 proc arlen::noise::fixed_device {type corner temp vds l w id} {
-    positive [dict create l $l w $w id $id vds $vds] {l w id vds}
     set device [input_device $type $corner $temp $vds $l $w $id]
     set fit [arlen::tables::kf $type $corner $temp $l $w [dict get $device density] density]
     dict set device kf [dict get $fit kf]

@@ -14,7 +14,8 @@ namespace eval arlen::noise {
         {ss ss wcs -20}
     }
     variable compared 3
-    variable checkFrequencies {10 1000}
+    # frequency in Hz and the noise bench's figure there
+    variable checkFrequencies {10 vn_10_nv 1000 vn_1k_nv}
     variable checkLimit 1.5
     variable checkVds 0.6
     variable checkNames {id1 id3 id8 vds1 vds3 vds8 vn_10_nv vn_1k_nv}
@@ -114,8 +115,8 @@ proc arlen::noise::check_rows {sizes runs} {
         lassign $point name - - temp
         set run [dict get $runs $name/$temp]
         set devices [check_devices $sizes $run]
-        foreach f $checkFrequencies {
-            set simulated [dict get $run [expr {$f == 10 ? "vn_10_nv" : "vn_1k_nv"}]]
+        foreach {f figure} $checkFrequencies {
+            set simulated [dict get $run $figure]
             set predicted [expr {sqrt([dict get [design_noise $name $temp $f $devices] v2]) * 1e9}]
             set ratio [expr {($predicted / $simulated) ** 2}]
             lappend rows [list $name $temp $f $predicted $simulated $ratio [check_verdict $ratio]]

@@ -71,7 +71,7 @@ proc arlen::char::working {lengthBin widthBin} {
     return $rows
 }
 
-# the second simulation's misses: their bins and points, and the ratio furthest from 1
+# the second simulation's misses: their bins and points, and their least and greatest ratio
 proc arlen::char::check_misses {} {
     set r [arlen::tables::index kf_check ratio]
     set text {}
