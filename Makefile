@@ -24,7 +24,7 @@ test:
 	$(TCLSH) tests/all.tcl
 	$(MAKE) mirror
 	$(MAKE) signoff
-	$(TCLSH) lib/arlen/figures.tcl check build/signoff/fc_ota doc/signoff_figures.md
+	$(TCLSH) lib/arlen/figures.tcl check build/signoff/fc_ota doc/signoff_figures.md signoff/pending
 
 char:
 	bin/arlen char
@@ -51,7 +51,7 @@ crossings: netlist
 	design/crossings.sh 4
 
 figures:
-	$(TCLSH) lib/arlen/figures.tcl write build/signoff/fc_ota doc/signoff_figures.md
+	$(TCLSH) lib/arlen/figures.tcl write build/signoff/fc_ota doc/signoff_figures.md signoff/pending
 
 mirror: netlist
 	design/mirror.sh 4 $(SIZES) $(sort $(wildcard design/mirror/attempt*.tcl))

@@ -6,28 +6,33 @@ workers=${1:-2}
 source design/study.sh
 study_folder crossings
 
+# one row for each bench: the run, then every "name = value" line of its output
 point() {
     local mos=$1 res=$2 temp=$3
-    local line="$mos res_$res $temp"
-    for bench in op ac noise; do
-        local dir=$out/${mos}_${res}_${temp}_$bench
+    local bench dir
+    for bench in op ac stb noise; do
+        dir=$out/${mos}_${res}_${temp}_$bench
         mkdir -p "$dir"
-        { deck_header "crossing $mos $res $temp C $bench" "$mos" "$res" "$temp"; template_body "$bench"; } > "$dir/deck.sp"
-        run_deck "$dir" || { echo "$line $bench: ngspice failed"; return 1; }
-        local figures
-        figures=$(awk '$2 == "=" && $1 ~ /^(idd_ua|gain_db|ugb_hz|vn_1k_nv)$/ {printf " %s=%s", $1, $3}' "$dir/run.txt")
-        [ -n "$figures" ] || { echo "$line $bench: no figure"; return 1; }
-        line="$line$figures"
+        { deck_header "crossing $mos $res $temp C $bench" "$mos" "${res#res_}" "$temp"; template_body "$bench"; } > "$dir/deck.sp"
+        if run_deck "$dir"; then
+            echo "$mos $res $temp $bench$(awk '$2 == "=" && $1 ~ /^[a-z][a-z0-9_]*$/ {printf " %s=%s", $1, $3}' "$dir/run.txt")"
+        else
+            echo "$mos $res $temp $bench ngspice failed"
+        fi
     done
-    echo "$line"
 }
 export -f point
 export out
 
 for mos in sf fs; do
-    for res in bcs wcs; do
+    for res in res_bcs res_wcs; do
         for temp in -20 85; do
             echo "$mos $res $temp"
         done
     done
-done | xargs -P "$workers" -L 1 bash -c 'point "$@"' _ | sort
+done > "$out/runs.txt"
+
+# a failed bench prints a row of its own, which the check names
+xargs -P "$workers" -L 1 bash -c 'point "$@"' _ < "$out/runs.txt" > "$out/figures.txt" || true
+
+tclsh lib/arlen/study.tcl crossings "$out/runs.txt" < "$out/figures.txt"

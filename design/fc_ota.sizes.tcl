@@ -29,9 +29,13 @@ devices {
     MSC {type pmos w 4    l 4   ng 1  count 1 role {start-up coupling capacitor}}
 }
 branches {
-    core_unit    {devices {MB1 MB3} tt_ua 0.200 worst_ua 0.290 worst {ff 85}}
-    core_k       {devices {MB2 MB4 RB1} tt_ua 0.201 worst_ua 0.284 worst {ff 85}}
-    cascode_bias {devices {MB7 MB8} tt_ua 0.100 worst_ua 0.158 worst {ff 85}}
-    start_up     {devices {MS1 MS2 MS3 MSC} tt_ua 0.001 worst_ua 0.017 worst {ff 85}}
+    core_unit    {devices {MB1 MB3} tt_ua 0.200 worst_ua 0.290 worst {ff 85} run {make points}}
+    core_k       {devices {MB2 MB4 RB1} tt_ua 0.201 worst_ua 0.284 worst {ff 85} run {make points}}
+    cascode_bias {devices {MB7 MB8} tt_ua 0.100 worst_ua 0.158 worst {ff 85} run {make points}}
+    start_up     {devices {MS1 MS2 MS3 MSC} tt_ua 0.001 worst_ua 0.017 worst {ff 85} run {make points}}
 }
-figures {source {make points, make window} gm1_highest_r_us 39.7 idd_lowest_r_85_ua 7.08 window_v {0.40 0.86}}
+figures {
+    gm1_highest_r_us   {value 39.7 point {ss -20} run {make points}}
+    idd_lowest_r_85_ua {value 7.08 point {ff 85} run {make points}}
+    window_v           {value {0.398 0.857} point {vcm 0.55} run {make window}}
+}

@@ -38,6 +38,9 @@ DECK
 export -f point
 export out
 
-echo "point temp ib_ua ibk_ua ibias_casc_ua istart_ua id1_ua gm1_us id3_ua gm3_us id8_ua gm8_us cgg8_ff pole8_mhz vsd3_mv vsdsat3_mv idd_ua"
-fifteen | xargs -P "$workers" -L 1 bash -c 'point "$@"' _ | sort -k1,1 -k2,2n \
-    | awk '{ printf "%-9s %4s", $1, $2; for (i = 3; i <= NF; i++) printf " %7.3f", $i; print "" }'
+fifteen > "$out/runs.txt"
+
+# a failed point prints a row of its own, which the check names
+xargs -P "$workers" -L 1 bash -c 'point "$@"' _ < "$out/runs.txt" > "$out/figures.txt" || true
+
+tclsh lib/arlen/study.tcl points "$out/runs.txt" < "$out/figures.txt"

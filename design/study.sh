@@ -4,8 +4,9 @@ root=$PWD
 kit=$PDK_ROOT/ihp-sg13g2
 vcm=$(tclsh <<< "source lib/arlen/sizes.tcl; puts [dict get [arlen::sizes::read design/fc_ota.sizes.tcl] vcm]")
 
+# ARLEN_STUDY_RUN moves the run folders, so that the tests of the studies leave make's own alone
 study_folder() {
-    out=$root/build/run/$1
+    out=${ARLEN_STUDY_RUN:-$root/build/run}/$1
     rm -rf "$out"
     mkdir -p "$out"
 }

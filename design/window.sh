@@ -23,6 +23,9 @@ fifteen | while read -r line; do
     for level in 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90; do
         echo "$line $level"
     done
-done | xargs -P "$workers" -L 1 bash -c 'point "$@"' _ > "$out/gain.txt"
+done > "$out/runs.txt"
 
-tclsh lib/arlen/study.tcl < "$out/gain.txt"
+# a failed point prints a line of its own, which the check names
+xargs -P "$workers" -L 1 bash -c 'point "$@"' _ < "$out/runs.txt" > "$out/gain.txt" || true
+
+tclsh lib/arlen/study.tcl window "$vcm" 15 < "$out/gain.txt"

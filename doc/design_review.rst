@@ -4,10 +4,11 @@ Design review findings
 The findings R1 to R10 come from the review of the design plan, and R14 from the review of the first
 block. The cases C1 to C3 come from a second reading of the plan and the specification, and C4 from a
 probe of the output range of the schematic.
-Each was checked here with the shortest simulation that would show it where a part exists to
-simulate. "Covered by" names the test or run that guards the
-finding today, or the part that will guard it once it is built. Parts not built yet stand in
-signoff/pending under arlen keys.
+Each finding whose part exists was checked with the shortest simulation that would show it. A
+finding whose part is not built yet was not checked, and its "covered by" entry says "not built
+yet" with the key under which the part stands in signoff/pending. "Covered by" names the test or run
+that guards the finding today, and says where that run is outside CI. Figures are given once, in the
+fc_ota hand sizing note, and the entries name its section.
 
 .. list-table::
    :header-rows: 1
@@ -22,21 +23,22 @@ signoff/pending under arlen keys.
      - A beta multiplier moves gm and current together. With rhigh the current at the lowest R and
        85 C is about 3 times the current that just meets 1 MHz at the highest R and -20 C.
      - high
-     - rppd reference (14 segments, 291 kohm). gm1 is set at the point of highest R (ss, -20 C:
-       37.1 uS) and the current checked at the lowest R and 85 C (ff: 6.58 uA). Every bias branch
-       and its worst-point current is listed in doc/hand_sizing.md.
+     - rppd reference of 52 segments. gm1 is set at the point of highest R (ss, -20 C) and the
+       supply current checked at the point of lowest R and 85 C (ff). Both figures, the resistor
+       and every bias branch with its worst-point current are in the hand sizing note, Currents and
+       transconductance (``make points``).
      - op bench at all 15 points; planted fault tests/faults/bias_mirror_doubled.patch; the rppd
        table of ``make char``, one point of it run again in tests/char.test; the sizer's rhigh stop
-       (arlen:sizer:rhigh-stop, not built)
+       (not built yet, arlen:sizer:rhigh-stop)
    * - R2
      - One voltage sets input and output DC in every buffer bench, and with the folding sources in
        strong inversion the common-mode window closes.
      - high
-     - M3 and M4 at gm/ID 18.8 S/A at tt and 27 C in weak inversion, held just inside saturation
-       by the cascode bias MB8 (see C4). ``make window`` gives 0.40 to 0.86 V with at least 60 dB at
-       all 15 points. vcm stays at 0.55 V, 0.15 V above the lower edge; the sizer is to centre it.
-     - ``make window``; ac and stb at all 15 points; the sizer's window stop
-       (arlen:sizer:window-stop, not built)
+     - M3 and M4 in weak inversion, held just inside saturation by the cascode bias MB8 (see C4).
+       The window with at least 60 dB at all 15 points and the place of vcm in it are in the hand
+       sizing note, Common-mode window (``make window``). The sizer is to centre vcm.
+     - ``make window``, which CI does not run; ac and stb at all 15 points in ``signoff run``; the
+       sizer's window stop (not built yet, arlen:sizer:window-stop)
    * - R3
      - The VDD source current reads negative, and a start-up time taken against the run's own final
        value passes a dead core.
@@ -61,40 +63,44 @@ signoff/pending under arlen keys.
      - In weak inversion the closed-form L1 lands about 1.6 times below the minimum of the noise
        curve.
      - medium
-     - I3 run twice, the second miss listed. The core gives both figures, the closed-form L1 with
-       effective mobilities solved in at most ten passes and the minimum of the predicted curve.
-       With the pair's own width and current (80 um, 1.5 uA) the closed form gives 1.999 um and the
-       curve 9.01 um (``bin/arlen core``), so the gap is wider in deep weak inversion.
-     - tests/noise.test (noise-kit-fixed-point, noise-kit-grid); arlen:I3, arlen:sweep (not built)
+     - The core gives both figures, the closed-form L1 with effective mobilities solved in at most
+       ten passes and the minimum of the predicted curve. With the pair's own width and current
+       (80 um, 1.5 uA) the closed form gives 1.999 um and the curve 9.01 um (``bin/arlen core``),
+       so the gap is wider in deep weak inversion. I3 against an ngspice sweep, run twice with the
+       second miss listed, is not built yet.
+     - tests/noise.test (noise-kit-fixed-point, noise-kit-grid); I3 and the sweep (not built yet,
+       arlen:I3 and arlen:sweep)
    * - R6
      - A textbook thermal factor and a KF from tt 27 C alone underestimate the noise at 85 C.
      - high
-     - The hand estimate uses gamma from the single-device runs (0.70 NMOS, 1.3 PMOS) and the
-       noise bench is judged at all 15 points (worst 66.1 nV/rtHz at ss, 85 C before extraction).
-       The per-bin fit is part of the characterisation.
+     - The hand estimate uses gamma from the single-device runs (0.70 NMOS, 1.3 PMOS), and the
+       noise bench is judged at all 15 points. Its worst point before extraction is in the hand
+       sizing note, Figures, and after extraction in the sign-off figures note. The per-bin fit is
+       part of the characterisation.
      - noise bench; KF_eq and gamma_eff per bin at nine points up to the peak of gm/ID
        (``make char``, tests/char.test); the hand design's predicted noise against .noise at tt
-       27 C, ss 85 C and ff -20 C (tests/core_report.test, core-report-hand-noise); arlen:I4 for
-       the sizer's design (not built)
+       27 C, ss 85 C and ff -20 C (tests/core_report.test, core-report-hand-noise); the same for
+       the sizer's design (not built yet, arlen:I4)
    * - R7
      - The mirror pole of a long M8 is set by its fT and can fall below the unity-gain frequency.
      - high
-     - L8 = 8 um. The pole at ss and 85 C is 4.83 MHz against 3 UGB = 3.25 MHz, so the limit for
-       this mirror is 9.8 um. A first choice of 10 um gave 3.16 MHz and was shortened.
-     - stb at all 15 points; the sizer's L8 stop (arlen:sizer:l8-limit, not built)
+     - L8 = 8 um, below the limit of this mirror that the hand sizing note derives from the pole
+       at ss and 85 C (Lengths, ``make points`` and the ac bench on the schematic). A first choice
+       of 3 um by 10 um put the pole below three times the unity-gain bandwidth and was shortened.
+     - stb at all 15 points; the sizer's L8 stop (not built yet, arlen:sizer:l8-limit)
    * - R8
      - The planted "M8 length cut to the minimum" need not drop the gain below 60 dB.
      - medium
      - The entry aims at dc_gain as the brief states and a second one at noise_1k; a miss is listed
        with its figure.
-     - arlen:fault:m8-cut (not built)
+     - not built yet (arlen:fault:m8-cut)
    * - R9
      - A datasheet that names its commit differs on every regeneration, and committed tables can
        drift.
      - medium
      - Figures name the command that made them. CI regenerates one characterisation bin.
      - tests/char.test runs one KF bin, one gm/ID length and one rppd point again against the
-       committed tables; arlen:datasheet (not built)
+       committed tables; the datasheet (not built yet, arlen:datasheet)
    * - R10
      - The LV model is valid up to L = 10 um, and the plan drew 20 um devices.
      - medium
@@ -105,19 +111,22 @@ signoff/pending under arlen keys.
      - ID8 = ID3 - ID1 is a small difference of two mirrors of opposite type, and binding rows run
        without mismatch.
      - high
-     - ID8/ID1 is 0.28 to 0.41 over the 15 points. The core and tail units were enlarged to
-       4 um by 8 um after 40 samples at tt showed a sigma of 7.4 % in the unity-gain bandwidth.
-       Project rows repeat gain, bandwidth, phase margin, noise and supply current over 40
-       fixed-seed mismatch samples at tt, and 40 samples each at ss and ff at 85 C were run once
-       on the schematic (least bandwidth 1.10 MHz, least phase margin 72.4 deg). A floor for ID8
-       from the 3-sigma mirror error is a rule of the sizer.
-     - rows mc_* of signoff/fc_ota.toml; arlen:sizer:id8-floor (not built)
+     - The range of ID8/ID1 over the 15 points is in the hand sizing note, Currents and
+       transconductance (``make points``). The core and tail units were enlarged to 4 um by 8 um
+       after 40 samples at tt showed a sigma of 7.4 % in the unity-gain bandwidth. Project rows
+       repeat gain, bandwidth, phase margin, noise and supply current over 40 fixed-seed mismatch
+       samples at tt. 40 samples at ss and at ff, 85 C, on the schematic (``signoff sim
+       signoff/fc_ota.toml ac|stb --schematic --corner ss|ff --at temp=85 --samples 40``) gave a
+       least bandwidth of 1.108 MHz (ss) and a least phase margin of 69.1 deg (ff). A floor for
+       ID8 from the 3-sigma mirror error is a rule of the sizer.
+     - rows mc_* of signoff/fc_ota.toml; the sizer's ID8 floor (not built yet,
+       arlen:sizer:id8-floor)
    * - C2
      - The sizer's first remedy for excess noise (M3 and M4 towards moderate inversion) raises the
        white noise of the folding sources.
      - medium
      - A sizer step is accepted only if the predicted worst-point noise falls.
-     - arlen:sizer:remedy-order (not built)
+     - not built yet (arlen:sizer:remedy-order)
    * - C3
      - With the document's tables, L3 = 20 um, L8 = 1.2 um, ID3/ID1 = 1.25 and ID8/ID1 = 0.25, no
        bin holds its own solution of Eq. (9).

@@ -48,6 +48,10 @@ test compare-split {quieter at 10 Hz but not at 1 kHz is no choice} -body {
     arlen::compare::quieter [arlen::compare::parse [string map {"nmos_vn1k_nv = 23.0" "nmos_vn1k_nv = 39.5"} $sample]]
 } -returnCodes error -match glob -result {*no type is quieter*}
 
+test compare-split-reversed {quieter at 1 kHz but not at 10 Hz is no choice} -body {
+    arlen::compare::quieter [arlen::compare::parse [string map {"nmos_vn10_nv = 169" "nmos_vn10_nv = 300"} $sample]]
+} -returnCodes error -match glob -result {*no type is quieter*(pmos nmos)*}
+
 test compare-tie {equal figures are no choice} -body {
     arlen::compare::quieter [arlen::compare::parse [string map {"nmos_vn10_nv = 169" "nmos_vn10_nv = 296" "nmos_vn1k_nv = 23.0" "nmos_vn1k_nv = 39.0"} $sample]]
 } -returnCodes error -match glob -result {*no type is quieter*}
@@ -59,6 +63,10 @@ test compare-missing {a missing figure fails} -body {
 test compare-garbled {a garbled figure fails} -body {
     arlen::compare::parse [string map {"nmos_gm_us = 42.8" "nmos_gm_us = nan"} $sample]
 } -returnCodes error -match glob -result {*nmos_gm_us has the garbled value*}
+
+test compare-duplicate {a figure printed twice fails} -body {
+    arlen::compare::parse "$sample\nnmos_vn1k_nv = 23.0"
+} -returnCodes error -result {compare: nmos_vn1k_nv printed twice}
 
 test compare-empty {empty ngspice output fails} -body {
     arlen::compare::parse ""

@@ -107,6 +107,87 @@ test netlist-finger-range {a finger wider than the model range fails} -body {
     arlen::sizes::parse $sizes
 } -returnCodes error -match glob -result {*device M1: finger width 20 um is outside*}
 
+test sizes-nan {NaN as a value fails and names the key} -body {
+    set sizes [sizesCase sizes_n.tcl]
+    dict set sizes devices M1 l NaN
+    arlen::sizes::parse $sizes
+} -returnCodes error -match glob -result {*device M1: 'l' has the garbled value 'NaN'*}
+
+test sizes-inf {Inf as a value fails and names the key} -body {
+    set sizes [sizesCase sizes_n.tcl]
+    dict set sizes vdd Inf
+    arlen::sizes::parse $sizes
+} -returnCodes error -match glob -result {*'vdd' has the garbled value 'Inf'*}
+
+test sizes-nan-load {a load capacitance of nan fails} -body {
+    set sizes [sizesCase sizes_n.tcl]
+    dict set sizes cl_pf nan
+    arlen::sizes::parse $sizes
+} -returnCodes error -match glob -result {*'cl_pf' has the garbled value 'nan'*}
+
+test sizes-unknown-key {an unknown key at the top of a sizes file fails and names it} -body {
+    set sizes [sizesCase sizes_n.tcl]
+    dict set sizes vcn 0.6
+    arlen::sizes::parse $sizes
+} -returnCodes error -match glob -result {*unknown key 'vcn'*}
+
+test sizes-polarity {a polarity other than n or p fails} -body {
+    set sizes [sizesCase sizes_n.tcl]
+    dict set sizes polarity np
+    arlen::sizes::parse $sizes
+} -returnCodes error -match glob -result {*polarity 'np' is neither n nor p*}
+
+test sizes-vcm-at-vdd {vcm equal to vdd fails} -body {
+    set sizes [sizesCase sizes_n.tcl]
+    dict set sizes vcm 1.2
+    arlen::sizes::parse $sizes
+} -returnCodes error -match glob -result {*vcm 1.2 is not below vdd 1.2*}
+
+test sizes-vcm-above-vdd {vcm above vdd fails} -body {
+    set sizes [sizesCase sizes_n.tcl]
+    dict set sizes vcm 1.3
+    arlen::sizes::parse $sizes
+} -returnCodes error -match glob -result {*vcm 1.3 is not below vdd 1.2*}
+
+test sizes-vcm-below-vdd {vcm just below vdd is read} -body {
+    set sizes [sizesCase sizes_n.tcl]
+    dict set sizes vcm 1.199
+    dict get [arlen::sizes::parse $sizes] vcm
+} -result 1.199
+
+test sizes-whole-numbers {ng, count and segments of zero, a fraction or a word fail} -body {
+    set base [sizesCase sizes_n.tcl]
+    set messages {}
+    foreach {device key value} {M1 ng 0 M3 count 1.5 RB1 segments two M11 ng -4} {
+        set sizes $base
+        dict set sizes devices $device $key $value
+        catch {arlen::sizes::parse $sizes} message
+        lappend messages [string match "*device $device: '$key' must be a whole number of at least 1, not '$value'*" $message]
+    }
+    set messages
+} -result {1 1 1 1}
+
+test sizes-length-floor {L just below 0.13 um fails and 0.13 um is read} -body {
+    set sizes [sizesCase sizes_n.tcl]
+    dict set sizes devices MS3 l 0.129
+    set below [catch {arlen::sizes::parse $sizes} message]
+    dict set sizes devices MS3 l 0.13
+    list $below [string match {*device MS3: length 0.129 um is below the model range*} $message] \
+        [dict get [arlen::sizes::parse $sizes] devices MS3 l]
+} -result {1 1 0.13}
+
+test sizes-finger-ends {a finger just inside each end of 0.15 to 10 um is read, just outside fails} -body {
+    set base [sizesCase sizes_n.tcl]
+    set result {}
+    foreach w {0.15 0.149 10 10.01} {
+        set sizes $base
+        dict set sizes devices M7 w $w
+        dict set sizes devices M7 ng 1
+        lappend result [catch {arlen::sizes::parse $sizes}]
+    }
+    set result
+} -result {0 1 0 1}
+
 test netlist-mirror-self {the self-biased mirror: M7 and M8 diodes, M10 on x1, M9 on y1} -body {
     set lines [instanceLines [arlen::write::netlist [sizesCase sizes_n.tcl]]]
     lmap name {XM7 XM8 XM9 XM10} {lrange [lsearch -inline $lines "$name *"] 1 4}

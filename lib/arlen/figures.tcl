@@ -1,7 +1,10 @@
 package require json
+package require csv
 
 namespace eval arlen::figures {
     variable header {Row Limit Worst Unit Where Least Greatest Status}
+    variable columns {row where value unit netlist}
+    variable source {copied by make figures from signoff run signoff/fc_ota.toml}
 }
 
 proc arlen::figures::fail {message} {
@@ -63,6 +66,85 @@ proc arlen::figures::note {verdict rows} {
     return "[join $lines \n]\n"
 }
 
+# spec/values.csv: one figure of one row at one point each, after extraction where netlist is layout
+proc arlen::figures::values {text} {
+    variable columns
+    set lines [lmap line [split [string trim $text] \n] {
+        if {[string trim $line] eq ""} continue
+        set line
+    }]
+    if {[llength $lines] < 2 || [csv::split [lindex $lines 0]] ne $columns} {
+        fail "values.csv has no header '[join $columns ,]'"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[catch {csv::split $line} fields] || [llength $fields] != [llength $columns]} {
+            fail "values.csv: unparsed line '$line'"
+        }
+        lassign $fields row where value unit netlist
+        if {$row eq "" || ![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            fail "values.csv: unparsed line '$line'"
+        }
+        lappend rows $fields
+    }
+    return $rows
+}
+
+# the greatest or least figure of one row after extraction, the first point on a tie
+proc arlen::figures::extreme {values row sense} {
+    if {$sense ni {greatest least}} {
+        fail "no sense '$sense'; greatest or least"
+    }
+    set best {}
+    foreach fields $values {
+        lassign $fields name where value unit netlist
+        if {$name ne $row || $netlist ne "layout"} continue
+        if {$best eq "" || ($sense eq "greatest" && $value > [lindex $best 0])
+                || ($sense eq "least" && $value < [lindex $best 0])} {
+            set best [list $value $unit $where]
+        }
+    }
+    if {$best eq ""} {
+        fail "values.csv holds no figure of row $row after extraction"
+    }
+    return $best
+}
+
+# pending rows keyed NAME:spec:ROW carry their figure in one phrase that this copier writes
+proc arlen::figures::pending {text values} {
+    variable source
+    set pattern "^(\\S+:spec:(\\S+)\\s.*)(greatest|least) figure \\S+ \\S+ at \[^(\]+ \\($source\\)(.*)$"
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp $pattern $line - head row sense tail]} {
+            lassign [extreme $values $row $sense] value unit where
+            set line "$head$sense figure $value $unit at $where ($source)$tail"
+        } elseif {[string first $source $line] >= 0} {
+            fail "pending: unparsed figure in '$line'"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+proc arlen::figures::read_file {path} {
+    if {![file readable $path]} {
+        fail "$path not found"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+proc arlen::figures::fresh_pending {folder pending} {
+    set csv [file join $folder spec values.csv]
+    if {![file readable $csv]} {
+        fail "$csv not found; run signoff run signoff/fc_ota.toml first"
+    }
+    return [pending [read_file $pending] [values [read_file $csv]]]
+}
+
 proc arlen::figures::fresh {folder} {
     foreach name {spec/table.md report.json} {
         if {![file readable [file join $folder $name]]} {
@@ -78,16 +160,29 @@ proc arlen::figures::fresh {folder} {
     return [note $verdict $rows]
 }
 
-proc arlen::figures::write {folder output} {
+proc arlen::figures::write {folder output {pending ""}} {
     set text [fresh $folder]
-    set channel [open $output w]
+    if {$pending ne ""} {
+        set rows [fresh_pending $folder $pending]
+    }
+    save $output $text
+    if {$pending ne ""} {
+        save $pending $rows
+    }
+}
+
+proc arlen::figures::save {path text} {
+    set channel [open $path w]
     fconfigure $channel -translation lf
     puts -nonewline $channel $text
     close $channel
 }
 
 # the committed note against the one the last run gives
-proc arlen::figures::check {folder committed} {
+proc arlen::figures::check {folder committed {pending ""}} {
+    if {$pending ne "" && [read_file $pending] ne [fresh_pending $folder $pending]} {
+        fail "the figures in $pending differ from the last signoff run; run make figures and commit it"
+    }
     set text [fresh $folder]
     if {![file readable $committed]} {
         fail "$committed not found"
@@ -101,8 +196,8 @@ proc arlen::figures::check {folder committed} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh lib/arlen/figures.tcl write|check SIGNOFF_FOLDER NOTE"
-    if {[llength $::argv] != 3 || [lindex $::argv 0] ni {write check}} {
+    set usage "usage: tclsh lib/arlen/figures.tcl write|check SIGNOFF_FOLDER NOTE ?PENDING?"
+    if {[llength $::argv] ni {3 4} || [lindex $::argv 0] ni {write check}} {
         puts stderr $usage
         exit 2
     }

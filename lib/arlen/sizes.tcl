@@ -1,5 +1,6 @@
 namespace eval arlen::sizes {
     variable required {cell polarity vdd vcm devices}
+    variable known {cell origin polarity vdd vcm cl_pf mirror devices branches figures}
     variable types {nmos pmos rppd}
     variable mosKeys {type w l ng count role}
     variable resKeys {type w l segments role}
@@ -21,6 +22,7 @@ proc arlen::sizes::read {path} {
 
 proc arlen::sizes::parse {text {where sizes}} {
     variable required
+    variable known
     if {[catch {dict size $text}]} {
         fail $where "not a Tcl dict"
     }
@@ -29,12 +31,19 @@ proc arlen::sizes::parse {text {where sizes}} {
             fail $where "missing key '$key'"
         }
     }
+    foreach key [dict keys $text] {
+        if {$key ni $known} {
+            fail $where "unknown key '$key'"
+        }
+    }
     set polarity [dict get $text polarity]
     if {$polarity ni {n p}} {
         fail $where "polarity '$polarity' is neither n nor p"
     }
-    foreach key {vdd vcm} {
-        positive $where $key [dict get $text $key]
+    foreach key {vdd vcm cl_pf} {
+        if {[dict exists $text $key]} {
+            positive $where $key [dict get $text $key]
+        }
     }
     if {[dict get $text vcm] >= [dict get $text vdd]} {
         fail $where "vcm [dict get $text vcm] is not below vdd [dict get $text vdd]"
@@ -89,8 +98,9 @@ proc arlen::sizes::read_variant {base_path path} {
     return [variant [read $base_path] $text $path]
 }
 
+# tcl reads nan and inf as doubles
 proc arlen::sizes::positive {where key value} {
-    if {![string is double -strict $value]} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
         fail $where "'$key' has the garbled value '$value'"
     }
     if {$value <= 0} {

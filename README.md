@@ -7,7 +7,7 @@ plain decks and Magic through Tcl. The input-pair length comes from the flicker-
 and Lau, Microelectronics Journal, Sections 2 and 3).
 
 The first block is `fc_ota`, a folded cascode with a self-biased cascode mirror and its bias inside
-the cell, sized from hand calculations and single-device runs until the sizer exists (doc/hand_sizing.md). Every view is written from one sizes file, design/fc_ota.sizes.tcl.
+the cell, sized from hand calculations and single-device runs until the sizer exists (fc_ota hand sizing). Every view is written from one sizes file, design/fc_ota.sizes.tcl.
 
 | port | direction | function |
 |---|---|---|
@@ -23,7 +23,10 @@ the cell, sized from hand calculations and single-device runs until the sizer ex
     make test     # the tcltest suite, the mirror study, then the whole build and `signoff run signoff/fc_ota.toml`
 
 `make test` is the project's test command, and .ci/run calls it. After the sign-off it checks that
-doc/signoff_figures.md is what `make figures` makes of that run. Other targets run parts on their own.
+doc/signoff_figures.md and the figures in signoff/pending are what `make figures` makes of that run.
+Signed-off figures are never typed by hand. A pending row carries its figure in one phrase,
+"greatest figure VALUE UNIT at POINT (copied by make figures ...)", which `make figures` rewrites from
+spec/values.csv. Other targets run parts on their own.
 CI uses the committed tables and runs one KF bin, one gm/ID length and one rppd point again, which
 must agree with the committed rows within 1 %. The full `make char` runs outside CI. A test named in
 tests/misses is a listed miss: it runs and is printed, but does not fail the suite, and it also
@@ -38,11 +41,11 @@ stands in signoff/pending. `tclsh tests/all.tcl noise -match noise-I1` runs one 
 | `make char` | `bin/arlen char` and `bin/arlen report`: the tables under char/sg13g2 and doc/characterisation.md |
 | `make core` | `bin/arlen core`: doc/equation_core.md from the equation core, with the core's predicted input noise of fc_ota against the noise bench on its schematic at tt 27 C, ss 85 C and ff -20 C |
 | `make compare` | the single-device noise comparison that chose the input type |
-| `make window` | open-loop gain against vcm at the 15 points |
-| `make points` | operating points and branch currents at the 15 points |
-| `make crossings` | op, ac and noise at sf and fs against both resistor extremes |
+| `make window` | open-loop gain against vcm at the 15 points, and the window with at least 60 dB about vcm |
+| `make points` | operating points, branch currents and ID8/ID1 at the 15 points |
+| `make crossings` | op, ac, stb and noise at sf and fs against both resistor extremes, with the worst of each figure |
 | `make mirror` | saturation margins of the cascode mirror at the 15 points, for the design and the three low-voltage attempts in design/mirror |
-| `make figures` | doc/signoff_figures.md, copied from the spec table of the last `signoff run` |
+| `make figures` | doc/signoff_figures.md from the spec table of the last `signoff run`, and the figures of the pending rows from its spec/values.csv |
 
 ## Tools
 
@@ -55,6 +58,15 @@ everything that failed is listed in signoff/pending with its reason. The project
 output_low and output_high (the swing bench, whose post script is lib/arlen/swing.tcl) sit in
 signoff/fc_ota.toml, and output_low is out of reach with this mirror, so the block ends in
 SIGNOFF OPEN until a mirror that reaches it is found.
+
+## Checks that are not run
+
+| check | reason |
+|---|---|
+| the kit's antenna deck | signoff does not check antennas on a drawn layout, and the project does not run the deck yet; it stands in signoff/pending as arlen:layout:antenna until the layout rule script runs it |
+| density and fill rules | fc_ota is not a finished tile, so its configuration does not ask signoff for them |
+| gain across the output range in the dc_gain row | the ac bench reads dc_gain with OUT at vcm; the swing bench reads the open-loop gain over the output range for the rows output_low and output_high |
+| `make window`, `make points`, `make crossings`, `make core` and the full `make char` | design studies run by hand. CI runs the three study scripts on a stand-in ngspice (tests/study.test), the core's noise check, one characterisation bin again, the compare deck and `make mirror` in full |
 
 ## Layout of the repository
 

@@ -64,9 +64,10 @@ at the point of lowest R and 85 C (ff, res bcs), where 2 x 3.16 + 0.29 + 0.28 + 
 7.07 uA against 7.08 uA from `make points` and the limit of 8 uA.
 
 ID8 = ID3 - ID1 is the difference of two mirrors of opposite type. It is 0.54 uA at tt and 27 C but
-moves from 0.38 to 0.77 uA over the 15 points, and ID8/ID1 from 0.29 to 0.41, because the PMOS and
-NMOS mirrors drift apart over corners. Mismatch adds to this, which the mc rows of the sign-off
-configuration cover (case C1 of doc/design_review.rst).
+moves from 0.38 to 0.77 uA over the 15 points, and ID8/ID1 from 0.271 (ff_rhigh, 85 C) to 0.407
+(ss_rlow, -20 C) in the column id8_id1 of `make points`, because the PMOS and NMOS mirrors drift
+apart over corners. Mismatch adds to this, which the mc rows of the sign-off
+configuration cover (case C1 of the design review findings).
 
 ## Common-mode window
 
@@ -82,8 +83,9 @@ against vcm at the 15 points:
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | least gain (dB) | 49.3 | 60.4 | 69.7 | 73.0 | 73.6 | 74.0 | 74.4 | 74.5 | 74.1 | 71.8 | 62.1 | 47.3 |
 
-The window with at least 60 dB runs from 0.40 to 0.86 V between the interpolated edges (0.46 V,
-against 0.40 to 0.73 V before the output stage was reworked). vcm stays at 0.55 V, where the
+`make window` interpolates the edges in dB between the last level inside and the first outside, and
+gives a window with at least 60 dB from 0.398 to 0.857 V about vcm (0.46 V wide, against 0.40 to
+0.73 V before the output stage was reworked). vcm stays at 0.55 V, where the
 charge amplifier sits, 0.15 V above the lower edge. The sizer is to put vcm at the centre (R2).
 
 ## Cascode mirror
@@ -117,7 +119,8 @@ sign-off.
 
 ## Output swing
 
-The swing bench (benches/templates/swing.sp) holds OUT with the LC servo of the ac bench at 51 levels
+The dc_gain row is read by the ac bench with OUT at vcm. The swing bench
+(benches/templates/swing.sp) reads the gain across the output range instead. It holds OUT with the LC servo of the ac bench at 51 levels
 from 0.10 to 1.10 V, shifted from vcm by a source in the servo, and reads the open-loop gain at 1 Hz
 at each. The post script lib/arlen/swing.tcl takes the run of levels at or above 60 dB that holds
 vcm and interpolates its edges in dB. The rows output_low (at most 0.30 V) and output_high (at least
@@ -203,11 +206,18 @@ thermal term, which grows with gm3, is now the larger part.
 ## Crossings
 
 The specification's corners pair the resistor extremes with ss and ff. `make crossings`
-(design/crossings.sh) runs the op, ac and noise benches on the schematic at sf and fs against both
-resistor extremes at -20 and 85 C. All eight points meet the rows that these benches measure: the
-least gain is 73.9 dB (sf, res bcs, 85 C), the least unity-gain bandwidth 1.13 MHz (sf, res wcs,
--20 C), the most noise at 1 kHz 62.7 nV/rtHz (sf, res wcs, 85 C) and the most supply current
-6.85 uA (fs, res bcs, 85 C). Phase margin, start-up and swing are not run at the crossings.
+(design/crossings.sh) runs the op, ac, stb and noise benches on the schematic at sf and fs against
+both resistor extremes at -20 and 85 C, and prints the worst of each figure:
+
+| figure | worst at the eight crossings | point |
+|---|---|---|
+| open-loop gain | 73.92 dB | sf, res bcs, 85 C |
+| unity-gain bandwidth | 1.126 MHz | sf, res wcs, -20 C |
+| phase margin | 71.2 deg | fs, res bcs, 85 C |
+| input noise at 1 kHz | 62.66 nV/rtHz | sf, res wcs, 85 C |
+| supply current | 6.847 uA | fs, res bcs, 85 C |
+
+All five meet their rows. The start-up, swing and stretch benches are not run at the crossings.
 
 ## Figures
 
@@ -218,11 +228,14 @@ the spec table that `signoff run signoff/fc_ota.toml` leaves. Before extraction
 points`), 0.378 V and 0.871 V for the output edges (ss_rlow, -20 C and 85 C), and 0 us of start-up at
 every point.
 
+The kit's antenna deck and the density and fill rules are not run on fc_ota (ARLEN README, Checks
+that are not run).
+
 The unity-gain bandwidth and the upper output edge have the least margin among the rows that are
 met, and they trade against each other through VSD3. The lower output edge is out of reach with this
 mirror (see Output swing).
 
-The stretch row of the charge amplifier misses its bound at 5 of 15 points after extraction. Its
+The stretch row of the charge amplifier misses its bound after extraction (sign-off figures note). Its
 noise gain is not 11 but 1 + (10 pF + Cin) / 1 pF. On the schematic of the hand sizing at tt and
 27 C the output noise was 13.9 times the input noise, which puts Cin at about 2.9 pF, and an ngspice
 breakdown of the noise contributions in the chargeamp deck put the largest terms on the gate current
