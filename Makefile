@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 NGSPICE ?= ngspice
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all netlist benches gds signoff test char core compare window points crossings mirror figures FORCE
+.PHONY: all netlist benches gds signoff test char core compare window points crossings mirror figures mc loopbreak FORCE
 
 all: signoff
 
@@ -55,3 +55,9 @@ figures:
 
 mirror: netlist
 	design/mirror.sh 4 $(SIZES) $(sort $(wildcard design/mirror/attempt*.tcl))
+
+mc: netlist benches gds
+	design/mc.sh 500 offset
+
+loopbreak: netlist
+	design/loopbreak.sh 4

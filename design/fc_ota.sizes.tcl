@@ -23,19 +23,19 @@ devices {
     MB4 {type pmos w 9    l 20  ng 1  count 1 role {beta multiplier diode, unit of M3 and M4}}
     MB7 {type nmos w 2    l 8   ng 1  count 1 role {cascode bias sink, half unit}}
     MB8 {type pmos w 0.3  l 5   ng 1  count 1 role {cascode bias diode, moderate inversion, VSD3 = VSG(MB8) - VSG5}}
-    MS1 {type nmos w 1    l 0.5 ng 1  count 1 role {start-up injector}}
-    MS2 {type nmos w 1    l 2   ng 1  count 1 role {start-up release}}
-    MS3 {type pmos w 4    l 0.13 ng 1 count 1 role {start-up hold, off-state leakage}}
+    MS1 {type nmos w 0.3  l 4   ng 1  count 1 role {start-up injector, narrow and long for little off-state leakage into vbo}}
+    MS2 {type nmos w 4    l 1   ng 1  count 1 role {start-up release, holds ns low against MS3}}
+    MS3 {type pmos w 0.3  l 100 ng 1  count 1 role {start-up pull-up on vbi, weaker once the core runs}}
     MSC {type pmos w 4    l 4   ng 1  count 1 role {start-up coupling capacitor}}
 }
 branches {
-    core_unit    {devices {MB1 MB3} tt_ua 0.200 worst_ua 0.290 worst {ff 85} run {make points}}
-    core_k       {devices {MB2 MB4 RB1} tt_ua 0.201 worst_ua 0.284 worst {ff 85} run {make points}}
-    cascode_bias {devices {MB7 MB8} tt_ua 0.100 worst_ua 0.158 worst {ff 85} run {make points}}
-    start_up     {devices {MS1 MS2 MS3 MSC} tt_ua 0.001 worst_ua 0.017 worst {ff 85} run {make points}}
+    core_unit    {devices {MB1 MB3} tt_ua 0.201 worst_ua 0.278 worst {ff 85} run {make points}}
+    core_k       {devices {MB2 MB4 RB1} tt_ua 0.202 worst_ua 0.279 worst {ff 85} run {make points}}
+    cascode_bias {devices {MB7 MB8} tt_ua 0.100 worst_ua 0.152 worst {ff 85} run {make points}}
+    start_up     {devices {MS1 MS2 MS3 MSC} tt_ua 0.067 worst_ua 0.092 worst {ff_rhigh -20} run {make points}}
 }
 figures {
     gm1_highest_r_us   {value 39.7 point {ss -20} run {make points}}
-    idd_lowest_r_85_ua {value 7.08 point {ff 85} run {make points}}
+    idd_lowest_r_85_ua {value 6.81 point {ff 85} run {make points}}
     window_v           {value {0.398 0.857} point {vcm 0.55} run {make window}}
 }

@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The findings R1 to R10 come from the review of the design plan, and R14 from the review of the first
-block. The cases C1 to C3 come from a second reading of the plan and the specification, and C4 from a
+The findings R1 to R10 come from the review of the design plan, and R14 and R15 from the review of
+the first block. The cases C1 to C3 come from a second reading of the plan and the specification, and C4 from a
 probe of the output range of the schematic.
 Each finding whose part exists was checked with the shortest simulation that would show it. A
 finding whose part is not built yet was not checked, and its "covered by" entry says "not built
@@ -115,12 +115,10 @@ fc_ota hand sizing note, and the entries name its section.
        transconductance (``make points``). The core and tail units were enlarged to 4 um by 8 um
        after 40 samples at tt showed a sigma of 7.4 % in the unity-gain bandwidth. Project rows
        repeat gain, bandwidth, phase margin, noise and supply current over 40 fixed-seed mismatch
-       samples at tt. 40 samples at ss and at ff, 85 C, on the schematic (``signoff sim
-       signoff/fc_ota.toml ac|stb --schematic --corner ss|ff --at temp=85 --samples 40``) gave a
-       least bandwidth of 1.108 MHz (ss) and a least phase margin of 69.1 deg (ff). A floor for
-       ID8 from the 3-sigma mirror error is a rule of the sizer.
-     - rows mc_* of signoff/fc_ota.toml; the sizer's ID8 floor (not built yet,
-       arlen:sizer:id8-floor)
+       samples at tt, and again at the point where each row is worst after extraction (hand sizing
+       note, Mismatch). A floor for ID8 from the 3-sigma mirror error is a rule of the sizer.
+     - rows mc_* and mc_*_worst of signoff/fc_ota.toml; ``make mc`` for longer draws, outside CI;
+       the sizer's ID8 floor (not built yet, arlen:sizer:id8-floor)
    * - C2
      - The sizer's first remedy for excess noise (M3 and M4 towards moderate inversion) raises the
        white noise of the folding sources.
@@ -163,3 +161,17 @@ fc_ota hand sizing note, and the entries name its section.
        exp(-VDS/UT) and the table's Early slope), char-low-vds-refused, char-vds-between-nmos
        (a run at 0.3 V, within 3 %) and char-vds-between-pmos (a listed miss, gds/ID 15 % high);
        tests/tables.test: tables-gmid-between-vds, tables-gmid-vds
+   * - R15
+     - The start-up node rose only through the off-state leakage of a PMOS. A core held off through
+       the operating point and then released took 300 us at ss and -20 C, against the start-up
+       row's limit of 100 us, and the injector's own leakage raised every current at ff and 85 C.
+     - high
+     - MS3 became a pull-up with its gate on vbi, MS2 was widened to hold the node down against it,
+       and MS1 was made narrow and long (hand sizing note, Start-up). The core now starts within the
+       limit after a 1 ms ramp, after a dip to 0.3 V and after release from the held-off state at
+       every point. ``make loopbreak`` finds one operating point of the cut loop at ten points and
+       at tt and 27 C, with and without the start-up devices.
+     - rows start_up, start_up_ramp_1ms, start_up_dip and start_up_release of
+       signoff/fc_ota.toml; planted fault tests/faults/startup_removed.patch; ``make loopbreak``,
+       which CI does not run, with its parser and script tested on a stand-in ngspice in
+       tests/loopbreak.test

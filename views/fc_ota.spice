@@ -73,8 +73,17 @@ XMB4_s1 vbo vbo mb4_n1 VDD sg13_lv_pmos w=9u l=10u ng=1
 XMB4_s2 mb4_n1 vbo VDD VDD sg13_lv_pmos w=9u l=10u ng=1
 XMB7 vbc vbi VSS VSS sg13_lv_nmos w=2u l=8u ng=1
 XMB8 vbc vbc VDD VDD sg13_lv_pmos w=0.3u l=5u ng=1
-XMS1 vbo ns VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
-XMS2 ns vbi VSS VSS sg13_lv_nmos w=1u l=2u ng=1
-XMS3 ns VDD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMS1 vbo ns VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1
+XMS2 ns vbi VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMS3_s1 ns vbi ms3_n1 VDD sg13_lv_pmos w=0.3u l=10u ng=1
+XMS3_s2 ms3_n1 vbi ms3_n2 VDD sg13_lv_pmos w=0.3u l=10u ng=1
+XMS3_s3 ms3_n2 vbi ms3_n3 VDD sg13_lv_pmos w=0.3u l=10u ng=1
+XMS3_s4 ms3_n3 vbi ms3_n4 VDD sg13_lv_pmos w=0.3u l=10u ng=1
+XMS3_s5 ms3_n4 vbi ms3_n5 VDD sg13_lv_pmos w=0.3u l=10u ng=1
+XMS3_s6 ms3_n5 vbi ms3_n6 VDD sg13_lv_pmos w=0.3u l=10u ng=1
+XMS3_s7 ms3_n6 vbi ms3_n7 VDD sg13_lv_pmos w=0.3u l=10u ng=1
+XMS3_s8 ms3_n7 vbi ms3_n8 VDD sg13_lv_pmos w=0.3u l=10u ng=1
+XMS3_s9 ms3_n8 vbi ms3_n9 VDD sg13_lv_pmos w=0.3u l=10u ng=1
+XMS3_s10 ms3_n9 vbi VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
 XMSC VDD ns VDD VDD sg13_lv_pmos w=4u l=4u ng=1
 .ends fc_ota

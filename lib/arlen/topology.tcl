@@ -25,7 +25,7 @@ namespace eval arlen::topology {
         MB8 {kind o row bias   pins {vbc vbc far}}
         MS1 {kind i row bias   pins {vbo ns near}}
         MS2 {kind i row bias   pins {ns vbi near}}
-        MS3 {kind o row bias   pins {ns far far}}
+        MS3 {kind o row bias   pins {ns vbi far}}
         MSC {kind o row bias   pins {far ns far}}
     }
 

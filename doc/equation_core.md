@@ -207,23 +207,23 @@ A ratio in power outside 1/1.5 to 1.5 is a miss.
 
 | point | f (Hz) | predicted (nV/rtHz) | simulated (nV/rtHz) | ratio in power | verdict |
 |---|---|---|---|---|---|
-| tt 27 C | 10 | 427.7 | 423.58 | 1.020 | within |
-| tt 27 C | 1000 | 55.98 | 55.317 | 1.024 | within |
-| ss 85 C | 10 | 493.8 | 490.51 | 1.014 | within |
-| ss 85 C | 1000 | 65.03 | 64.385 | 1.020 | within |
-| ff -20 C | 10 | 364.3 | 362.42 | 1.011 | within |
-| ff -20 C | 1000 | 47.48 | 47.192 | 1.012 | within |
+| tt 27 C | 10 | 426.2 | 421.96 | 1.020 | within |
+| tt 27 C | 1000 | 55.81 | 55.143 | 1.024 | within |
+| ss 85 C | 10 | 493.1 | 489.79 | 1.014 | within |
+| ss 85 C | 1000 | 64.99 | 64.336 | 1.020 | within |
+| ff -20 C | 10 | 361.8 | 359.69 | 1.012 | within |
+| ff -20 C | 1000 | 47.19 | 46.887 | 1.013 | within |
 
-Every ratio lies within 1/1.5 to 1.5, from 1.011 to 1.024.
+Every ratio lies within 1/1.5 to 1.5, from 1.012 to 1.024.
 
 The input pair at its own bias, from the same runs:
 
 | point | ID1 (uA) | ID/(W/L) (A) | gm/ID (S/A) | KF_eq (V2 F) | gamma_eff |
 |---|---|---|---|---|---|
-| tt 27 C | 1.632 | 1.632e-07 | 27.38 | 3.031e-24 | 0.6374 |
-| ss 85 C | 1.781 | 1.781e-07 | 22.51 | 4.028e-24 | 0.6497 |
-| ff -20 C | 1.544 | 1.544e-07 | 32.84 | 2.298e-24 | 0.6273 |
-| ss -20 C | 1.162 | 1.162e-07 | 33.57 | 2.618e-24 | 0.623 |
+| tt 27 C | 1.638 | 1.638e-07 | 27.37 | 3.032e-24 | 0.6375 |
+| ss 85 C | 1.779 | 1.779e-07 | 22.51 | 4.027e-24 | 0.6496 |
+| ff -20 C | 1.555 | 1.555e-07 | 32.82 | 2.3e-24 | 0.6276 |
+| ss -20 C | 1.164 | 1.164e-07 | 33.56 | 2.618e-24 | 0.6231 |
 
 ## Limits
 

@@ -39,12 +39,12 @@ current is a ratio of the core current Ib.
 
 | branch | devices | ratio | tt, 27 C (uA) | worst point (uA) |
 |---|---|---|---|---|
-| core, unit side | MB1, MB3 | 1 | 0.200 | 0.290 (ff, 85 C) |
-| core, K side | MB2, MB4, RB1 | 1 | 0.201 | 0.284 (ff, 85 C) |
-| cascode bias | MB7, MB8 | 0.5 NMOS unit | 0.100 | 0.158 (ff, 85 C) |
-| start-up | MS1, MS2, MS3, MSC | off when running | 0.001 | 0.017 (ff and ff_rhigh, 85 C) |
-| tail | M11 | 15 | 3.26 | 4.89 (ff, 85 C) |
-| folding sources | M3, M4 | 11 PMOS units each | 2.18 | 3.16 (ff, 85 C) |
+| core, unit side | MB1, MB3 | 1 | 0.201 | 0.278 (ff, 85 C) |
+| core, K side | MB2, MB4, RB1 | 1 | 0.202 | 0.279 (ff, 85 C) |
+| cascode bias | MB7, MB8 | 0.5 NMOS unit | 0.100 | 0.152 (ff, 85 C) |
+| start-up pull-up | MS3 into MS2 | not a ratio (see Start-up) | 0.067 | 0.092 (ff_rhigh, -20 C) |
+| tail | M11 | 15 | 3.28 | 4.71 (ff, 85 C) |
+| folding sources | M3, M4 | 11 PMOS units each | 2.18 | 3.01 (ff, 85 C) |
 
 The unit devices of the core are large because a threshold difference between MB1 and MB2 adds
 directly to n UT ln K, which is only about 52 mV. The PMOS unit MB4 (and MB3) is 9 um by 20 um, so
@@ -60,28 +60,28 @@ UGB = 39.7 uS / (2 pi 5.2 pF) = 1.21 MHz, and the ac bench reads 1.14 MHz there
 (`signoff sim signoff/fc_ota.toml ac --schematic`). Part of the difference is signal current lost
 in the output conductance of M3, which sits just inside saturation at -20 C: every lower VSD3 tried
 for the output swing lowered this figure. The supply current is 2 ID3 plus the bias. It is largest
-at the point of lowest R and 85 C (ff, res bcs), where 2 x 3.16 + 0.29 + 0.28 + 0.16 + 0.02 =
-7.07 uA against 7.08 uA from `make points` and the limit of 8 uA.
+at the point of lowest R and 85 C (ff, res bcs), where 2 x 3.01 + 0.28 + 0.28 + 0.15 + 0.09 =
+6.82 uA against 6.81 uA from `make points` and the limit of 8 uA.
 
 ID8 = ID3 - ID1 is the difference of two mirrors of opposite type. It is 0.54 uA at tt and 27 C but
-moves from 0.38 to 0.77 uA over the 15 points, and ID8/ID1 from 0.271 (ff_rhigh, 85 C) to 0.407
+moves from 0.38 to 0.77 uA over the 15 points, and ID8/ID1 from 0.255 (ff_rhigh, 85 C) to 0.406
 (ss_rlow, -20 C) in the column id8_id1 of `make points`, because the PMOS and NMOS mirrors drift
 apart over corners. Mismatch adds to this, which the mc rows of the sign-off
-configuration cover (case C1 of the design review findings).
+configuration cover (case C1 of the design review findings, and Mismatch below).
 
 ## Common-mode window
 
 The buffer benches put INP, INN and OUT at one voltage. The lower edge is set by the output branch of
 the mirror (VGS8 + VDSsat10) and by VGS1 + VDSsat11, the upper edge by VDD - VSD3 - VSDsat6, so the
 window is the output swing of the next section intersected with the input range. M3 and M4 sit at
-gm/ID of 18.8 S/A at tt and 27 C (15.0 at ff and 85 C, 23.2 at ff_rhigh and -20 C, `make points`),
+gm/ID of 18.8 S/A at tt and 27 C (15.3 at ff and 85 C, 23.2 at ff_rhigh and -20 C, `make points`),
 weaker than the 10 to 14 S/A of review finding R2, because the PMOS cascode bias now holds VSD3 just
 above VDSsat3 at every point. `make window` (design/window.sh) reads the open-loop gain at 1 Hz
 against vcm at the 15 points:
 
 | vcm (V) | 0.35 | 0.40 | 0.45 | 0.50 | 0.55 | 0.60 | 0.65 | 0.70 | 0.75 | 0.80 | 0.85 | 0.90 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| least gain (dB) | 49.3 | 60.4 | 69.7 | 73.0 | 73.6 | 74.0 | 74.4 | 74.5 | 74.1 | 71.8 | 62.1 | 47.3 |
+| least gain (dB) | 49.3 | 60.5 | 69.7 | 73.0 | 73.6 | 74.0 | 74.4 | 74.5 | 74.1 | 71.8 | 62.1 | 47.3 |
 
 `make window` interpolates the edges in dB between the last level inside and the first outside, and
 gives a window with at least 60 dB from 0.398 to 0.857 V about vcm (0.46 V wide, against 0.40 to
@@ -105,15 +105,15 @@ record of its own (Output swing, attempt 1 to 3).
 
 | attempt | M8, M9 | M7, M10 | bias of M7 and M10 | least window (mV) | least width (mV) |
 |---|---|---|---|---|---|
-| 1 | 2.4 um by 8 um | 8 um by 2 um | MB6 0.75 um by 8 um | -42.4 (ss_rlow, 85 C) | -72.3 (ff_rhigh, 85 C) |
-| 2 | 0.5 um by 8 um | 16 um by 1 um | MB6 0.2 um by 8 um | -14.0 (ff, -20 C) | -7.0 (ff_rhigh, 85 C) |
-| 3 | 0.5 um by 8 um | 16 um by 1 um | MB6 0.45 um by 8 um on 52 rppd segments | -26.9 (ff_rhigh, 85 C) | -7.2 (ff_rhigh, 85 C) |
+| 1 | 2.4 um by 8 um | 8 um by 2 um | MB6 0.75 um by 8 um | -47.7 (ff_rhigh, 85 C) | -76.7 (ff_rhigh, 85 C) |
+| 2 | 0.5 um by 8 um | 16 um by 1 um | MB6 0.2 um by 8 um | -24.3 (ff_rhigh, 85 C) | -12.7 (ff_rhigh, 85 C) |
+| 3 | 0.5 um by 8 um | 16 um by 1 um | MB6 0.45 um by 8 um on 52 rppd segments | -35.1 (ff_rhigh, 85 C) | -12.9 (ff_rhigh, 85 C) |
 
 The window is the lesser of the M8 and M7 margins at a point, and the width is VGS8 - VDSsat8 -
 VDSsat7. No attempt holds the window at every point, so the self-biased form stays and the lower
 output edge stays at VGS8 + VDSsat10. For the signed-off mirror `make mirror` prints the same
 margins (the window column does not apply). Its M7 margin is below zero at ff_rhigh and 85 C
-(-12.3 mV), because the VGS of a diode in weak inversion is smaller than that saturation voltage. The diode still
+(-17.1 mV), because the VGS of a diode in weak inversion is smaller than that saturation voltage. The diode still
 sets its own current, so this is no fault of the mirror. `make test` runs `make mirror` before the
 sign-off.
 
@@ -132,8 +132,8 @@ grew with temperature about twice as fast as the saturation voltage of M3, which
 saturation at 85 C, where the upper edge is lowest. MB8 is now 0.3 um by 5 um in moderate inversion,
 at half a unit current from MB7. M3 and M4 were widened from 33 um to 99 um, and M5 and M6 from 8 um
 to 32 um, so that both sit in weak inversion with their VDSsat near its floor. `make points` gives
-VSD3 from 127 mV (ff_rhigh, -20 C) to 218 mV (ss_rlow, 85 C) against a VDSsat of the drain-side M3
-device from 103 to 151 mV, a margin of 25 to 34 mV at -20 C and 58 to 67 mV at 85 C.
+VSD3 from 128 mV (ff_rhigh, -20 C) to 218 mV (ss_rlow, 85 C) against a VDSsat of the drain-side M3
+device from 103 to 151 mV, a margin of 26 to 34 mV at -20 C and 59 to 67 mV at 85 C.
 
 The cascode bias was chosen against two figures that pull apart: the upper edge at 85 C falls as VSD3
 grows, and the unity-gain bandwidth at ss and -20 C falls as VSD3 shrinks and M3 leaves saturation.
@@ -146,7 +146,7 @@ at 96 segments made every run of the extracted block about ten times slower, so 
 | figure | hand sizing | now |
 |---|---|---|
 | lower edge, worst of 15 points | 0.379 V (ss_rlow, -20 C) | 0.378 V (ss_rlow, -20 C) |
-| upper edge, worst of 15 points | 0.739 V (ff, 85 C) | 0.871 V (ss_rlow, 85 C) |
+| upper edge, worst of 15 points | 0.739 V (ff, 85 C) | 0.8715 V (ss_rlow, 85 C) |
 | least range | 0.372 V | 0.494 V |
 
 Both columns are on the schematic (`signoff sim signoff/fc_ota.toml swing --schematic`, the hand
@@ -155,11 +155,11 @@ and 0.7396 V at the same points (`signoff sim signoff/fc_ota.toml swing` at e255
 the present block after extraction are in the sign-off figures note.
 
 At tt and 27 C, tests/swing_hand.test compares the edges with the saturation edges from the
-operating point: the lower edge 0.328 V against VDS9 + VDSsat10 = 0.400 V, and the upper edge
-0.943 V against VDD - VSD3 - VSDsat6 = 0.926 V. The gain edge lies beyond the saturation edge,
+operating point: the lower edge 0.327 V against VDS9 + VDSsat10 = 0.400 V, and the upper edge
+0.942 V against VDD - VSD3 - VSDsat6 = 0.925 V. The gain edge lies beyond the saturation edge,
 because the gain falls by 14 dB before the row is missed. The same test holds the mirror study's
 M8 and M7 margins to 25 mV of a hand estimate, VDSsat = 2 UT sqrt(IC + 0.25) + 3 UT with IC from the
-operating point's gm/ID and n = 1.3 (M8: 143.2 mV against 134.1 mV, M7: 97.8 mV against 102.6 mV).
+operating point's gm/ID and n = 1.3 (M8: 143.0 mV against 133.9 mV, M7: 97.6 mV against 102.4 mV).
 
 The lower edge misses its row by 78 mV on the schematic and stays in signoff/pending as out of
 reach, with the three attempts of the previous section as its records.
@@ -176,11 +176,11 @@ reach, with the three attempts of the previous section as its records.
 | M11, MB1, MB2, MB7 | 8 | matching of the core and the tail mirror |
 
 L8 limit (review finding R7). The mirror pole gm8 / (2 pi 2 cgg8) at ss and 85 C must stay above
-three times the unity-gain bandwidth there (3 x 1.157 MHz = 3.47 MHz, ac bench on the schematic).
+three times the unity-gain bandwidth there (3 x 1.156 MHz = 3.47 MHz, ac bench on the schematic).
 M8 at 3 um by 10 um gave 3.16 MHz in an earlier sizing, so M8 and M9 are 2.4 um by 8 um at the same
-W/L. At 0.595 uA `make points` gives gm8 = 7.26 uS, cgg8 = 115 fF and a pole of 5.04 MHz. At fixed
+W/L. At 0.592 uA `make points` gives gm8 = 7.24 uS, cgg8 = 115 fF and a pole of 5.02 MHz. At fixed
 gm/ID and current the pole scales with 1 / L8 squared, so the limit for this NMOS mirror is
-8 um x (5.04 / 3.47)^0.5 = 9.6 um.
+8 um x (5.02 / 3.47)^0.5 = 9.6 um.
 
 No device is longer than 10 um. The writer turns the 20 um of M3, M4, MB3 and MB4 into two 10 um
 devices in series with their gates joined.
@@ -190,18 +190,113 @@ devices in series with their gates joined.
 Hand estimate at tt and 27 C from the single-device runs above. Flicker density scales with 1 / (W L)
 at equal bias, so the NMOS device gives 279 nV2/Hz x 640 um2 and the PMOS device 860 nV2/Hz x 640 um2
 of flicker power at 1 kHz. Thermal terms are 4 k T gamma / gm with gamma 0.7 for NMOS and 1.3 for
-PMOS, and gm from `make points` (gm1 = 45.6 uS, gm3 = 41.1 uS, gm8 = 8.27 uS).
+PMOS, and gm from `make points` (gm1 = 45.7 uS, gm3 = 41.1 uS, gm8 = 8.23 uS).
 
 | term | device density (nV2/Hz) | gain to input | input (nV2/Hz) |
 |---|---|---|---|
 | M1, M2 | 279 + 255 = 534 each | 1 | 1067 |
-| M3, M4 | 278 + 525 = 803 each | (gm3/gm1)^2 = 0.812 | 1304 |
-| M8, M9 | 9302 + 1404 = 10706 each | (gm8/gm1)^2 = 0.033 | 704 |
-| total | | | 3076, so 55.5 nV/rtHz |
+| M3, M4 | 278 + 525 = 803 each | (gm3/gm1)^2 = 0.809 | 1299 |
+| M8, M9 | 9302 + 1404 = 10706 each | (gm8/gm1)^2 = 0.0325 | 696 |
+| total | | | 3062, so 55.3 nV/rtHz |
 
-The noise bench reads 55.3 nV/rtHz at tt and 27 C on the schematic. The folding sources are the
+The noise bench reads 55.1 nV/rtHz at tt and 27 C on the schematic. The folding sources are the
 largest term. Widening them from 33 um to 99 um cut their flicker density to a third, and their
 thermal term, which grows with gm3, is now the larger part.
+
+## Start-up
+
+The start-up branch wakes the beta multiplier from the state with no current. While its node ns is
+high, MS1 pulls vbo down, so MB3 and MB4 conduct and the loop takes over. MS3, a PMOS of 0.3 um by
+100 um (ten 10 um devices in series) with its gate on vbi, pulls ns up. Once the core runs, MS2
+(4 um by 1 um, gate on vbi) holds ns near ground and MS1 is off. MSC couples a VDD ramp onto ns.
+MS3 sees the full VDD as VSG while vbi is at ground, so it pulls harder while the core is off than
+once it runs, when it draws the 0.049 to 0.092 uA of `make points` (istart_ua) through MS2.
+
+The earlier branch held ns up only through the off-state leakage of a 4 um by 0.13 um PMOS with its
+gate at VDD. A core held off through the operating point and then released took 300 us (the bench's
+lower bound) at ss and ss_rlow, -20 C, and more than 100 us at 7 of the 15 points (the release bench
+on the schematic of commit da0b26a, `signoff sim signoff/fc_ota.toml startup_release --schematic`
+with the bench added). Three forms were run on copies of the sizes file with the release bench and
+the operating point on the schematic, before the present one.
+
+| form | outcome |
+|---|---|
+| MS3 0.15 um by 30 um on vbi, MS2 1 um by 2 um | MS2 cannot hold ns down, ns stays at 0.2 to 0.3 V, MS1 keeps injecting and the supply current reaches 8.7 uA |
+| MS2 4 um by 1 um, MS3 0.15 um by 30 um and then by 50 um | ns below 35 mV and release within 6 us, but a 0.15 um finger is below the 0.3 um that the layout draws |
+| MS3 0.3 um by 100 um, MS1 1 um by 0.5 um | release within 6 us, but MS1 leaks 11 nA into vbo at ff and 85 C, which raises the supply current there by 0.35 uA |
+
+MS1 is now 0.3 um by 4 um, which cuts that leakage to about 2.7 nA. The project rows start_up_ramp_1ms,
+start_up_dip and start_up_release hold the start-up row's limit of 100 us at the 15 points. The
+benches are benches/templates/startup_slow.sp (a 1 ms ramp, then a dip to 0.3 V for 20 us) and
+startup_release.sp (.ic holds vbi and ns at 0 and vbo and vbc at VDD through the operating point).
+Both integrate with gear and reltol 1e-4, because the default run stalled on the start-up edge at
+some corners, and both fail a run that stops early.
+
+| row | worst on the schematic | point |
+|---|---|---|
+| start_up, 10 us ramp | 13.2 us | ff_rhigh, 85 C |
+| start_up_ramp_1ms | 0 us | every point |
+| start_up_dip | 15.9 us | ss, 85 C |
+| start_up_release | 7.06 us | ff_rhigh, 85 C |
+
+The figures come from `signoff sim signoff/fc_ota.toml BENCH --schematic`, and after extraction from
+the sign-off figures note.
+
+## Operating point
+
+`make loopbreak` (design/loopbreak.sh) cuts the beta multiplier's loop at the gates of MB3, drives
+them from a source VF swept from 0 to VDD in 1 mV steps, and reads the returned voltage at vbo, set by
+the diode MB4, with the amplifier as a buffer at vcm. It runs at the five corners at -20 and 85 C and
+at tt and 27 C, with and without MS1, MS2, MS3 and MSC, and fails on any count of crossings of the
+returned with the forced voltage other than one. Every one of the 22 sweeps crosses once. At tt and
+27 C the crossing lies at 0.7732 V and 4.929 uA of supply, against 0.7733 V at vbo and 4.926 uA in
+the operating point of the uncut buffer (limits 5 mV and 2 %).
+
+Without the start-up devices no second crossing appears near VDD, so in the DC model the state with
+no current is not a solution of the cut loop. The transient still needs the start-up: the planted
+fault startup_removed fails the start_up row. With the start-up devices the crossing draws 0.24 uA
+more supply at ff and 85 C (6.824 against 6.589 uA), the pull-up of MS3 and the leakage of MS1.
+
+## Step response
+
+The step bench steps the buffer by 0.2 V up and back and gives the 10-90 % rate and the 1 % settling
+time of each edge. The locked rows take the slower rate and the longer settling time, and the project
+rows slew_rise, slew_fall, settle_rise and settle_fall give both edges at the 15 points. On the
+schematic (`signoff sim signoff/fc_ota.toml step --schematic`) the rising edge is the slower at every
+point, from 0.124 V/us and 2.01 us at ff_rhigh and -20 C to 0.238 V/us at ss_rlow and 85 C, and the
+falling edge runs from 0.167 to 0.292 V/us.
+
+Neither edge reaches ID3 / CL (0.32 to 0.63 V/us), because the folding sources carry less than the
+tail (ID3/ID11 is 0.66 to 0.74). On the rising edge M5 turns off, f1 collapses and M1 can take only
+what M3 supplies, so the surplus ID11 - ID3 flows in M2 and is taken from M6. On the falling edge M6
+turns off and the surplus stays in M1 and is taken from M5, which the mirror passes to M10. On both
+edges the current into OUT is about ID3 + ID4 - ID11, and the load is CL plus about 1 pF of M2's gate,
+because INN is tied to OUT. At tt and 27 C the rising edge gives 1.05 uA / 6.0 pF = 0.175 V/us against
+0.172 V/us, and the falling edge 1.30 uA / 6.0 pF = 0.216 V/us against 0.222 V/us. The rising edge is
+the slower one because the tail node follows INP up and the output conductance of M11 adds about
+0.25 uA to the surplus. The branch currents were read from the drain currents of M1 to M11, averaged
+over each edge's 10-90 % window, in a probe of the step bench on the schematic of commit da0b26a at
+seven points. A stand-in in tests/benches.test that slews fully reads I / CL on both edges.
+
+## Mismatch
+
+Besides the rows at tt, the sign-off configuration repeats every binding row over 40 fixed-seed
+samples at the point where that row is worst after extraction: the gain at ss_rlow and 85 C, the
+unity-gain bandwidth at ss and -20 C, the phase margin and the supply current at ff and 85 C, and the
+noise at ss and 85 C. On the schematic (`signoff sim signoff/fc_ota.toml BENCH --schematic`) these
+gave a least gain of 72.89 dB, a least bandwidth of 1.050 MHz, a least phase margin of 69.16 deg, a
+greatest noise of 67.28 nV/rtHz and a greatest supply current of 7.018 uA. The figures after
+extraction are in the sign-off figures note. The bandwidth at ss and -20 C has the least margin,
+because the mismatch of MB1 and MB2 adds to n UT ln K, which is smallest at -20 C.
+
+`make mc` (design/mc.sh) runs the offset bench over 500 fixed-seed samples at tt on the extracted
+block and gives the spread and the yield of every row it measures.
+
+| row | samples | mean | sigma | mean - 3 sigma | mean + 3 sigma | yield |
+|---|---|---|---|---|---|---|
+| mc_offset (each sample within 6 mV either way) | 500 | -0.108 mV | 0.342 mV | -1.135 mV | 0.919 mV | 100 % |
+
+`design/mc.sh 300 ac` and the like run other benches the same way, at every point of their mc rows.
 
 ## Crossings
 
@@ -211,11 +306,11 @@ both resistor extremes at -20 and 85 C, and prints the worst of each figure:
 
 | figure | worst at the eight crossings | point |
 |---|---|---|
-| open-loop gain | 73.92 dB | sf, res bcs, 85 C |
-| unity-gain bandwidth | 1.126 MHz | sf, res wcs, -20 C |
-| phase margin | 71.2 deg | fs, res bcs, 85 C |
-| input noise at 1 kHz | 62.66 nV/rtHz | sf, res wcs, 85 C |
-| supply current | 6.847 uA | fs, res bcs, 85 C |
+| open-loop gain | 74.01 dB | sf, res bcs, 85 C |
+| unity-gain bandwidth | 1.133 MHz | sf, res wcs, -20 C |
+| phase margin | 71.3 deg | fs, res bcs, 85 C |
+| input noise at 1 kHz | 62.36 nV/rtHz | sf, res wcs, 85 C |
+| supply current | 6.755 uA | fs, res bcs, 85 C |
 
 All five meet their rows. The start-up, swing and stretch benches are not run at the crossings.
 
@@ -224,9 +319,9 @@ All five meet their rows. The start-up, swing and stretch benches are not run at
 The figures after RC extraction are in the sign-off figures note, which `make figures` copies from
 the spec table that `signoff run signoff/fc_ota.toml` leaves. Before extraction
 (`signoff sim signoff/fc_ota.toml BENCH --schematic`) the worst points are 73.6 dB (ss_rlow, 85 C),
-1.136 MHz (ss, -20 C), 70.2 deg (ff, 85 C), 64.4 nV/rtHz (ss, 85 C), 7.08 uA (ff, 85 C, `make
-points`), 0.378 V and 0.871 V for the output edges (ss_rlow, -20 C and 85 C), and 0 us of start-up at
-every point.
+1.138 MHz (ss, -20 C), 70.3 deg (ff, 85 C), 64.3 nV/rtHz (ss, 85 C), 6.81 uA (ff, 85 C), 0.378 V and
+0.8715 V for the output edges (ss_rlow, -20 C and 85 C), and 13.2 us of start-up after the 10 us
+ramp (ff_rhigh, 85 C).
 
 The kit's antenna deck and the density and fill rules are not run on fc_ota (ARLEN README, Checks
 that are not run).

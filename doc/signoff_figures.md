@@ -5,26 +5,39 @@ Rows of the specification after RC extraction, worst over the corners and temper
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| open-loop DC gain, CL = 5 pF | at least 60 | 73.448 | dB | ss_rlow temp=85 | 73.448 | 77.811 | met |
-| open-loop unity-gain bandwidth, CL = 5 pF | at least 1000000 | 1.1045e+06 | Hz | ss temp=-20 | 1.1045e+06 | 1.447e+06 | met |
-| phase margin of the unity-gain loop, loop gain by a probe, CL = 5 pF | at least 60 | 67.809 | deg | ff temp=85 | 67.809 | 71.852 | met |
-| input-referred noise density at 1 kHz | at most 80 | 64.778 | nV/rtHz | ss temp=85 | 47.571 | 64.778 | met |
-| total supply current, bias included | at most 8 | 7.0607 | uA | ff temp=85 | 3.5966 | 7.0607 | met |
-| layout area, bounding box (0.02 mm2) | at most 20000 | 15820 | um2 | the bounding box of fc_ota | 15820 | 15820 | met |
-| time after the end of a 10 us VDD ramp until the unity-gain buffer's output stays within 1 % of its input; a core that never starts fails the run | at most 100 | 0 | us | tt temp=-20 | 0 | 0 | met |
-| input-referred noise density at 10 Hz, in the flicker region (reported) | no limit | 397.42 | nV/rtHz | tt temp=-20 | 365.58 | 494.87 | measured (stretch) |
-| input offset, three sigma about the mean, fixed-seed mismatch | at most 6 | 0.75338 | mV | tt, 3sigma of 40 samples | -1.0644 | 0.75338 | met (stretch) |
-| common-mode rejection at 1 kHz | at least 60 | 91.439 | dB | ss_rlow temp=-20 | 91.439 | 107.76 | met (stretch) |
-| rejection of the positive supply at 1 kHz | at least 60 | 91.006 | dB | ss_rlow temp=-20 | 91.006 | 103.53 | met (stretch) |
-| rejection of the ground supply at 1 kHz | at least 60 | 71.818 | dB | ss_rlow temp=85 | 71.818 | 77.752 | met (stretch) |
-| output noise density at 1 kHz of the charge amplifier, 10 pF sensor, 1 pF cap_cmim feedback; bound: the input-noise row times the noise gain 1 + 10 pF / 1 pF | at most 880 | 1216.1 | nV/rtHz | ff temp=85 | 654.03 | 1216.1 | missed (stretch) |
-| slew rate of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.32866 | V/us | tt | 0.29435 | 0.36741 | measured (stretch) |
-| settling time to 1% of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 1.5929 | us | tt | 1.3351 | 1.9106 | measured (stretch) |
-| lower edge of the output range with open-loop DC gain of at least 60 dB, CL = 5 pF | at most 0.3 | 0.3791 | V | ss_rlow temp=-20 | 0.2823 | 0.3791 | missed |
-| upper edge of the output range with open-loop DC gain of at least 60 dB, CL = 5 pF | at least 0.85 | 0.8717 | V | ss_rlow temp=85 | 0.8717 | 0.9956 | met |
-| output range with open-loop DC gain of at least 60 dB (reported) | no limit | 0.6551 | V | tt temp=-20 | 0.4925 | 0.7073 | measured (stretch) |
-| open-loop DC gain under mismatch | at least 60 | 75.149 | dB | tt sample 15 | 75.149 | 76.635 | met |
-| unity-gain bandwidth under mismatch | at least 1000000 | 1.2029e+06 | Hz | tt sample 15 | 1.2029e+06 | 1.3083e+06 | met |
-| phase margin under mismatch | at least 60 | 68.935 | deg | tt sample 18 | 68.935 | 70.803 | met |
-| input noise at 1 kHz under mismatch | at most 80 | 57.637 | nV/rtHz | tt sample 15 | 53.3 | 57.637 | met |
-| supply current under mismatch | at most 8 | 4.989 | uA | tt sample 19 | 4.7066 | 4.989 | met |
+| open-loop DC gain, CL = 5 pF | at least 60 | 73.456 | dB | ss_rlow temp=85 | 73.456 | 77.979 | met |
+| open-loop unity-gain bandwidth, CL = 5 pF | at least 1000000 | 1.1054e+06 | Hz | ss temp=-20 | 1.1054e+06 | 1.396e+06 | met |
+| phase margin of the unity-gain loop, loop gain by a probe, CL = 5 pF | at least 60 | 67.57 | deg | ff temp=85 | 67.57 | 71.709 | met |
+| input-referred noise density at 1 kHz | at most 80 | 64.761 | nV/rtHz | ss temp=85 | 47.298 | 64.761 | met |
+| total supply current, bias included | at most 8 | 6.7968 | uA | ff temp=85 | 3.6508 | 6.7968 | met |
+| layout area, bounding box (0.02 mm2) | at most 20000 | 16159 | um2 | the bounding box of fc_ota | 16159 | 16159 | met |
+| time after the end of a 10 us VDD ramp until the unity-gain buffer's output stays within 1 % of its input; a core that never starts fails the run | at most 100 | 14.329 | us | ff_rhigh temp=85 | 1.2203 | 14.329 | met |
+| input-referred noise density at 10 Hz, in the flicker region (reported) | no limit | 396.28 | nV/rtHz | tt temp=-20 | 363.17 | 494.68 | measured (stretch) |
+| input offset, three sigma about the mean, fixed-seed mismatch | at most 6 | 0.73553 | mV | tt, 3sigma of 40 samples | -1.0136 | 0.73553 | met (stretch) |
+| common-mode rejection at 1 kHz | at least 60 | 91.568 | dB | ss_rlow temp=-20 | 91.568 | 107.42 | met (stretch) |
+| rejection of the positive supply at 1 kHz | at least 60 | 89.792 | dB | ss_rlow temp=-20 | 89.792 | 102.89 | met (stretch) |
+| rejection of the ground supply at 1 kHz | at least 60 | 71.718 | dB | ss_rlow temp=85 | 71.718 | 77.577 | met (stretch) |
+| output noise density at 1 kHz of the charge amplifier, 10 pF sensor, 1 pF cap_cmim feedback; bound: the input-noise row times the noise gain 1 + 10 pF / 1 pF | at most 880 | 1204.8 | nV/rtHz | ff temp=85 | 653.53 | 1204.8 | missed (stretch) |
+| slew rate of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.17163 | V/us | tt | 0.13627 | 0.21313 | measured (stretch) |
+| settling time to 1% of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 1.5875 | us | tt | 1.327 | 1.9326 | measured (stretch) |
+| lower edge of the output range with open-loop DC gain of at least 60 dB, CL = 5 pF | at most 0.3 | 0.3791 | V | ss_rlow temp=-20 | 0.2741 | 0.3791 | missed |
+| upper edge of the output range with open-loop DC gain of at least 60 dB, CL = 5 pF | at least 0.85 | 0.8717 | V | ss_rlow temp=85 | 0.8717 | 0.9953 | met |
+| output range with open-loop DC gain of at least 60 dB (reported) | no limit | 0.6553 | V | tt temp=-20 | 0.4929 | 0.7081 | measured (stretch) |
+| open-loop DC gain under mismatch | at least 60 | 74.622 | dB | tt sample 22 | 74.622 | 76.608 | met |
+| unity-gain bandwidth under mismatch | at least 1000000 | 1.1672e+06 | Hz | tt sample 22 | 1.1672e+06 | 1.3117e+06 | met |
+| phase margin under mismatch | at least 60 | 68.641 | deg | tt sample 39 | 68.641 | 71.216 | met |
+| input noise at 1 kHz under mismatch | at most 80 | 59.589 | nV/rtHz | tt sample 22 | 53.301 | 59.589 | met |
+| supply current under mismatch | at most 8 | 5.0307 | uA | tt sample 18 | 4.701 | 5.0307 | met |
+| open-loop DC gain under mismatch at ss_rlow and 85 C | at least 60 | 72.696 | dB | ss_rlow temp=85 sample 22 | 72.696 | 73.977 | met |
+| unity-gain bandwidth under mismatch at ss and -20 C | at least 1000000 | 1.002e+06 | Hz | ss temp=-20 sample 22 | 1.002e+06 | 1.182e+06 | met |
+| phase margin under mismatch at ff and 85 C | at least 60 | 66.6 | deg | ff temp=85 sample 39 | 66.6 | 68.797 | met |
+| input noise at 1 kHz under mismatch at ss and 85 C | at most 80 | 68.323 | nV/rtHz | ss temp=85 sample 22 | 62.69 | 68.323 | met |
+| supply current under mismatch at ff and 85 C | at most 8 | 6.9184 | uA | ff temp=85 sample 18 | 6.5927 | 6.9184 | met |
+| input offset of each mismatch sample, at most 6 mV either way (reported) | at least -6, at most 6 | -0.72034 | mV | tt sample 15 | -0.72034 | 0.44208 | met (stretch) |
+| 10-90 % rate of the rising edge of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.15605 | V/us | tt temp=-20 | 0.12429 | 0.236 | measured (stretch) |
+| 10-90 % rate of the falling edge of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.22391 | V/us | tt temp=-20 | 0.18403 | 0.3136 | measured (stretch) |
+| settling time to 1 % after the rising edge of the unity-gain buffer, 0.2 V step (reported) | no limit | 1.7474 | us | tt temp=-20 | 1.207 | 2.1282 | measured (stretch) |
+| settling time to 1 % after the falling edge of the unity-gain buffer, 0.2 V step (reported) | no limit | 1.2611 | us | tt temp=-20 | 0.69596 | 1.5082 | measured (stretch) |
+| time after the end of a 1 ms VDD ramp until the unity-gain buffer's output stays within 1 % of its input | at most 100 | 0 | us | tt temp=-20 | 0 | 0 | met |
+| time after VDD returns from a 20 us dip to 0.3 V until the buffer's output stays within 1 % of its input | at most 100 | 17.424 | us | ss temp=85 | 6.3764 | 17.424 | met |
+| time after the core is released from the off state, held through the operating point, until the buffer's output stays within 1 % of its input | at most 100 | 7.3338 | us | ff_rhigh temp=85 | 3.8877 | 7.3338 | met |

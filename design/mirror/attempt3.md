@@ -9,9 +9,13 @@ Variant: design/mirror/attempt3.tcl. Run: `make mirror`.
 
 | figure | value | point |
 |---|---|---|
-| least window, the lesser of VDS8 - VDSsat8 and VDS7 - VDSsat7 | -26.9 mV | ff_rhigh, 85 C |
-| least VGS8 - VDSsat8 - VDSsat7 | -7.2 mV | ff_rhigh, 85 C |
+| least window, the lesser of VDS8 - VDSsat8 and VDS7 - VDSsat7 | -35.1 mV | ff_rhigh, 85 C |
+| least VGS8 - VDSsat8 - VDSsat7 | -12.9 mV | ff_rhigh, 85 C |
 
-Outcome: the margin of M8 spans -15.9 to 19.6 mV over the 15 points against -14.0 to 24.0 mV in
+Outcome: the margin of M8 spans -15.8 to 22.2 mV over the 15 points against -12.9 to 24.3 mV in
 attempt 2, so the tracking drop gives no narrower spread here. The window itself is set by the
 devices and is below zero at ff_rhigh and 85 C as in attempt 2.
+
+The table holds `make mirror` with the start-up of the repaired bias core (a pull-up on vbi in place of
+the leakage hold, see the fc_ota hand sizing note, Start-up). The first run of this attempt, with the
+earlier start-up, gave -26.9 mV and -7.2 mV, with M8 from -15.9 to 19.6 mV.
