@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 NGSPICE ?= ngspice
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all netlist benches gds signoff test char core compare window points crossings mirror figures mc loopbreak FORCE
+.PHONY: all netlist benches gds signoff test char core compare window points crossings mirror figures mc loopbreak share FORCE
 
 all: signoff
 
@@ -61,3 +61,7 @@ mc: netlist benches gds
 
 loopbreak: netlist
 	design/loopbreak.sh 4
+
+share: netlist
+	design/share.sh 100 4
+	design/core_sigma.sh 4

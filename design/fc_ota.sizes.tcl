@@ -16,9 +16,9 @@ devices {
     M10 {type nmos w 8    l 2   ng 1  count 1 role {mirror cascode, output side}}
     M8  {type nmos w 2.4  l 8   ng 1  count 1 role {mirror, diode side}}
     M9  {type nmos w 2.4  l 8   ng 1  count 1 role {mirror, output side}}
-    MB1 {type nmos w 4    l 8   ng 1  count 1 role {beta multiplier, unit device}}
-    MB2 {type nmos w 16   l 8   ng 4  count 1 role {beta multiplier, K = 4}}
-    RB1 {type rppd w 0.5  l 520 segments 52 role {beta multiplier resistor}}
+    MB1 {type nmos w 8    l 16  ng 2  count 1 role {beta multiplier, unit device, W/L of the tail unit at four times its area}}
+    MB2 {type nmos w 32   l 16  ng 8  count 1 role {beta multiplier, K = 4}}
+    RB1 {type rppd w 0.5  l 470 segments 47 role {beta multiplier resistor}}
     MB3 {type pmos w 9    l 20  ng 1  count 1 role {beta multiplier mirror}}
     MB4 {type pmos w 9    l 20  ng 1  count 1 role {beta multiplier diode, unit of M3 and M4}}
     MB7 {type nmos w 2    l 8   ng 1  count 1 role {cascode bias sink, half unit}}
@@ -29,13 +29,13 @@ devices {
     MSC {type pmos w 4    l 4   ng 1  count 1 role {start-up coupling capacitor}}
 }
 branches {
-    core_unit    {devices {MB1 MB3} tt_ua 0.201 worst_ua 0.278 worst {ff 85} run {make points}}
-    core_k       {devices {MB2 MB4 RB1} tt_ua 0.202 worst_ua 0.279 worst {ff 85} run {make points}}
-    cascode_bias {devices {MB7 MB8} tt_ua 0.100 worst_ua 0.152 worst {ff 85} run {make points}}
+    core_unit    {devices {MB1 MB3} tt_ua 0.204 worst_ua 0.283 worst {ff 85} run {make points}}
+    core_k       {devices {MB2 MB4 RB1} tt_ua 0.205 worst_ua 0.284 worst {ff 85} run {make points}}
+    cascode_bias {devices {MB7 MB8} tt_ua 0.105 worst_ua 0.156 worst {ff 85} run {make points}}
     start_up     {devices {MS1 MS2 MS3 MSC} tt_ua 0.067 worst_ua 0.092 worst {ff_rhigh -20} run {make points}}
 }
 figures {
-    gm1_highest_r_us   {value 39.7 point {ss -20} run {make points}}
-    idd_lowest_r_85_ua {value 6.81 point {ff 85} run {make points}}
-    window_v           {value {0.398 0.857} point {vcm 0.55} run {make window}}
+    gm1_highest_r_us   {value 42.4 point {ss -20} run {make points}}
+    idd_lowest_r_85_ua {value 6.95 point {ff 85} run {make points}}
+    window_v           {value {0.394 0.851} point {vcm 0.55} run {make window}}
 }

@@ -13,9 +13,9 @@ point() {
         deck_header "points $corner $temp C" "$mos" "$res" "$temp"
         buffer_op "$vcm"
         cat <<DECK
-let ib=@n.xdut.xmb1.nsg13_lv_nmos[ids]*1e6
-let ibk=@n.xdut.xmb2.nsg13_lv_nmos[ids]*1e6
-let ibc=@n.xdut.xmb7.nsg13_lv_nmos[ids]*1e6
+let ib=@n.xdut.$(instance MB1).nsg13_lv_nmos[ids]*1e6
+let ibk=@n.xdut.$(instance MB2).nsg13_lv_nmos[ids]*1e6
+let ibc=@n.xdut.$(instance MB7).nsg13_lv_nmos[ids]*1e6
 let ist=@n.xdut.xms2.nsg13_lv_nmos[ids]*1e6
 let id1=@n.xdut.xm1.nsg13_lv_nmos[ids]*1e6
 let gm1=@n.xdut.xm1.nsg13_lv_nmos[gm]*1e6

@@ -30,6 +30,15 @@ deck_header() {
     echo ".include ${netlist:-$root/views/fc_ota.spice}"
 }
 
+# the instance that carries a device's current: the device, or the first of its series stack
+instance() {
+    if grep -qi "^X$1_s1 " "${netlist:-$root/views/fc_ota.spice}"; then
+        echo "x${1,,}_s1"
+    else
+        echo "x${1,,}"
+    fi
+}
+
 # a bench template after its title line, with vcm in place
 template_body() {
     tail -n +2 "$root/benches/templates/$1.sp" | sed "s/@VCM@/${2:-$vcm}/g"
@@ -47,6 +56,25 @@ buffer_op() {
         ".control" "set num_threads=1" "op"
 }
 
+# gm/ID of MB2 and M11 in the buffer at vcm, for the hand figure of the bias core's mismatch; folder,
+# then corner, MOS section, resistor section and temperature
+core_gmid() {
+    local dir=$1 corner=$2 mos=$3 res=$4 temp=$5
+    mkdir -p "$dir"
+    {
+        deck_header "core gm/ID $corner $temp C" "$mos" "$res" "$temp"
+        buffer_op "$vcm"
+        cat <<DECK
+let gmid2=@n.xdut.$(instance MB2).nsg13_lv_nmos[gm]/@n.xdut.$(instance MB2).nsg13_lv_nmos[ids]
+let gmid11=@n.xdut.$(instance M11).nsg13_lv_nmos[gm]/@n.xdut.$(instance M11).nsg13_lv_nmos[ids]
+echo "figures \$&gmid2 \$&gmid11"
+.endc
+.end
+DECK
+    } > "$dir/deck.sp"
+    figures_of "$dir" "$corner" "$temp"
+}
+
 # runs deck.sp in its folder and prints the labels given and its line of figures
 figures_of() {
     local dir=$1
@@ -58,4 +86,4 @@ figures_of() {
 }
 
 export root kit vcm
-export -f deck_header template_body run_deck buffer_op figures_of
+export -f deck_header template_body run_deck buffer_op figures_of instance core_gmid

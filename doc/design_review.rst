@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The findings R1 to R10 come from the review of the design plan, and R14 and R15 from the review of
-the first block. The cases C1 to C3 come from a second reading of the plan and the specification, and C4 from a
+The findings R1 to R10 come from the review of the design plan, and R12, R14 and R15 from the review
+of the first block. The cases C1 to C3 come from a second reading of the plan and the specification, and C4 from a
 probe of the output range of the schematic.
 Each finding whose part exists was checked with the shortest simulation that would show it. A
 finding whose part is not built yet was not checked, and its "covered by" entry says "not built
@@ -23,7 +23,7 @@ fc_ota hand sizing note, and the entries name its section.
      - A beta multiplier moves gm and current together. With rhigh the current at the lowest R and
        85 C is about 3 times the current that just meets 1 MHz at the highest R and -20 C.
      - high
-     - rppd reference of 52 segments. gm1 is set at the point of highest R (ss, -20 C) and the
+     - rppd reference of 47 segments. gm1 is set at the point of highest R (ss, -20 C) and the
        supply current checked at the point of lowest R and 85 C (ff). Both figures, the resistor
        and every bias branch with its worst-point current are in the hand sizing note, Currents and
        transconductance (``make points``).
@@ -113,7 +113,8 @@ fc_ota hand sizing note, and the entries name its section.
      - high
      - The range of ID8/ID1 over the 15 points is in the hand sizing note, Currents and
        transconductance (``make points``). The core and tail units were enlarged to 4 um by 8 um
-       after 40 samples at tt showed a sigma of 7.4 % in the unity-gain bandwidth. Project rows
+       after 40 samples at tt showed a sigma of 7.4 % in the unity-gain bandwidth, and the core
+       units to 8 um by 16 um for R12. Project rows
        repeat gain, bandwidth, phase margin, noise and supply current over 40 fixed-seed mismatch
        samples at tt, and again at the point where each row is worst after extraction (hand sizing
        note, Mismatch). A floor for ID8 from the 3-sigma mirror error is a rule of the sizer.
@@ -175,3 +176,17 @@ fc_ota hand sizing note, and the entries name its section.
        signoff/fc_ota.toml; planted fault tests/faults/startup_removed.patch; ``make loopbreak``,
        which CI does not run, with its parser and script tested on a stand-in ngspice in
        tests/loopbreak.test
+   * - R12
+     - The threshold mismatch of MB1 and MB2 adds to n UT ln K, which is smallest at -20 C, and MB1's
+       own step also reaches the tail through M11. A 300-sample draw at ss and -20 C on the extracted
+       block had a sigma of 3.05 % in the unity-gain bandwidth and 3.1 sigma of margin to 1 MHz, its
+       least sample at 1.004 MHz.
+     - high
+     - The core units went to 8 um by 16 um at the same W/L (four times the area, two 8 um devices in
+       series), and RB1 to 47 segments to keep the core current. The same draw gives 1.85 % and
+       7.7 sigma (hand sizing note, Mismatch). The sizer's margin on gm1 includes this term at its
+       largest point.
+     - row mc_unity_gain_bw_worst (40 samples at ss and -20 C); ``make share`` with its hand figure
+       and ``design/core_sigma.sh`` at the 15 points, outside CI; tests/share.test (the largest
+       share in both orders, the hand figure at one point, and the core alone over 100 samples
+       against the hand figure)

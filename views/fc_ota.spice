@@ -13,8 +13,10 @@ XM7 x1 x1 y1 VSS sg13_lv_nmos w=8u l=2u ng=1
 XM10 OUT x1 y2 VSS sg13_lv_nmos w=8u l=2u ng=1
 XM8 y1 y1 VSS VSS sg13_lv_nmos w=2.4u l=8u ng=1
 XM9 y2 y1 VSS VSS sg13_lv_nmos w=2.4u l=8u ng=1
-XMB1 vbi vbi VSS VSS sg13_lv_nmos w=4u l=8u ng=1
-XMB2 vbo vbi nr VSS sg13_lv_nmos w=16u l=8u ng=4
+XMB1_s1 vbi vbi mb1_n1 VSS sg13_lv_nmos w=8u l=8u ng=2
+XMB1_s2 mb1_n1 vbi VSS VSS sg13_lv_nmos w=8u l=8u ng=2
+XMB2_s1 vbo vbi mb2_n1 VSS sg13_lv_nmos w=32u l=8u ng=8
+XMB2_s2 mb2_n1 vbi nr VSS sg13_lv_nmos w=32u l=8u ng=8
 XRB1_s1 nr rb1_n1 VSS rppd w=0.5u l=10u b=0
 XRB1_s2 rb1_n1 rb1_n2 VSS rppd w=0.5u l=10u b=0
 XRB1_s3 rb1_n2 rb1_n3 VSS rppd w=0.5u l=10u b=0
@@ -61,12 +63,7 @@ XRB1_s43 rb1_n42 rb1_n43 VSS rppd w=0.5u l=10u b=0
 XRB1_s44 rb1_n43 rb1_n44 VSS rppd w=0.5u l=10u b=0
 XRB1_s45 rb1_n44 rb1_n45 VSS rppd w=0.5u l=10u b=0
 XRB1_s46 rb1_n45 rb1_n46 VSS rppd w=0.5u l=10u b=0
-XRB1_s47 rb1_n46 rb1_n47 VSS rppd w=0.5u l=10u b=0
-XRB1_s48 rb1_n47 rb1_n48 VSS rppd w=0.5u l=10u b=0
-XRB1_s49 rb1_n48 rb1_n49 VSS rppd w=0.5u l=10u b=0
-XRB1_s50 rb1_n49 rb1_n50 VSS rppd w=0.5u l=10u b=0
-XRB1_s51 rb1_n50 rb1_n51 VSS rppd w=0.5u l=10u b=0
-XRB1_s52 rb1_n51 VSS VSS rppd w=0.5u l=10u b=0
+XRB1_s47 rb1_n46 VSS VSS rppd w=0.5u l=10u b=0
 XMB3_s1 vbi vbo mb3_n1 VDD sg13_lv_pmos w=9u l=10u ng=1
 XMB3_s2 mb3_n1 vbo VDD VDD sg13_lv_pmos w=9u l=10u ng=1
 XMB4_s1 vbo vbo mb4_n1 VDD sg13_lv_pmos w=9u l=10u ng=1

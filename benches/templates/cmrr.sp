@@ -10,8 +10,18 @@ CL out 0 5p
 Lservo out inn 1e9
 Cservo inn cm 1e9
 
+* OUT starts at vcm, because without the hint the operating point of some mismatch samples
+* falls back to a transient op, which the servo's 1e9 elements leave far from the buffer's point;
+* INN takes no hint, because the servo shorts it to OUT at DC and two hints make the matrix singular
+.nodeset v(out)=@VCM@
+
 .control
 set num_threads=1
+op
+let held = abs(v(out) - @VCM@)
+if held > 0.05
+  echo "Error: cmrr: OUT is not within 50 mV of vcm at the operating point"
+end
 
 * differential gain
 ac lin 1 1k 1k

@@ -22,11 +22,15 @@ if error[final] > band
   echo "startup: OUT is not within 1 % of vcm at the end of the run, t_on_us is a lower bound"
   echo "t_on_us = $&t_on_us"
 else
-  * measure only when a crossing exists, because a failed measure voids the run
+  * the exit is interpolated between the last point outside the band and the next one, because a
+  * measure from the ramp's end misses a crossing among the first points of its window
   let outside = vecmax((time ge ramp_end) * (error gt band))
   if outside > 0
-    meas tran t_settled when error=band cross=last from=10e-6
-    let t_on_us = (t_settled - ramp_end) * 1e6
+    let points = vector(length(time))
+    let last = vecmax((time ge ramp_end) * (error gt band) * points)
+    let next = last + 1
+    let t_exit = time[last] + (time[next] - time[last]) * (error[last] - band) / (error[last] - error[next])
+    let t_on_us = (t_exit - ramp_end) * 1e6
   else
     let t_on_us = 0
   end

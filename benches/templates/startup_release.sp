@@ -19,20 +19,25 @@ let vcm = @VCM@
 let band = 0.01 * vcm
 let error = abs(v(out) - vcm)
 let index = length(time) - 1
+let points = vector(length(time))
 if time[index] < 300e-6 - 1e-9
   echo "Error: startup: the transient stopped early"
 end
-let outside = vecmax(error gt band)
-let last = vecmax((error gt band) * time)
 
-* a core that is still off at the end of the run gives the run's length as a lower bound
+* the exit from the band is interpolated between the last point outside it and the next one, and a
+* core that is still off at the end of the run gives the run's length as a lower bound
 let t_release_us = 0
-if outside > 0
-  let t_release_us = last * 1e6
-end
+let out_of_band = error gt band
 if error[index] > band
   let t_release_us = time[index] * 1e6
   echo "startup: OUT is not within 1 % of vcm at the end of the run, t_release_us is a lower bound"
+else
+  if vecmax(out_of_band) > 0
+    let last = vecmax(out_of_band * points)
+    let next = last + 1
+    let t_exit = time[last] + (time[next] - time[last]) * (error[last] - band) / (error[last] - error[next])
+    let t_release_us = t_exit * 1e6
+  end
 end
 echo "t_release_us = $&t_release_us"
 .endc

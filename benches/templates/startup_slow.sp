@@ -17,38 +17,46 @@ let vcm = @VCM@
 let band = 0.01 * vcm
 let error = abs(v(out) - vcm)
 
-* each event is judged up to the start of the next one, as in the start-up bench: the last exit
-* from the band after the event, 0 when OUT stays inside, and the time to the end of the window as
-* a lower bound when OUT is still outside there
+* each event is judged up to the start of the next one, as in the start-up bench: the exit from the
+* band is interpolated between the last point outside it and the next one, 0 when OUT stays inside,
+* and the time to the end of the window is a lower bound when OUT is still outside there
 let ramp_end = 1e-3
 let dip_start = 1.3e-3
 let dip_end = 1.322e-3
 let run_end = 1.622e-3
-
-let ramp_window = (time ge ramp_end) * (time lt dip_start)
-let ramp_outside = vecmax(ramp_window * (error gt band))
-let ramp_last = vecmax(ramp_window * (error gt band) * time)
-let dip_window = time ge dip_end
-let dip_outside = vecmax(dip_window * (error gt band))
-let dip_last = vecmax(dip_window * (error gt band) * time)
+let points = vector(length(time))
 let index = length(time) - 1
 if time[index] < run_end - 1e-9
   echo "Error: startup: the transient stopped early"
 end
 
 let t_ramp_1ms_us = 0
-if ramp_outside > 0
-  let t_ramp_1ms_us = (ramp_last - ramp_end) * 1e6
+let ramp_out = (time ge ramp_end) * (time lt dip_start - 1e-9) * (error gt band)
+if vecmax(ramp_out) > 0
+  let last = vecmax(ramp_out * points)
+  let next = last + 1
+  if time[next] ge dip_start - 1e-9
+    let t_ramp_1ms_us = (dip_start - ramp_end) * 1e6
+    echo "startup: OUT is not within 1 % of vcm when the dip starts, t_ramp_1ms_us is a lower bound"
+  else
+    let t_exit = time[last] + (time[next] - time[last]) * (error[last] - band) / (error[last] - error[next])
+    let t_ramp_1ms_us = (t_exit - ramp_end) * 1e6
+  end
 end
 echo "t_ramp_1ms_us = $&t_ramp_1ms_us"
 
 let t_dip_us = 0
-if dip_outside > 0
-  let t_dip_us = (dip_last - dip_end) * 1e6
-end
+let dip_out = (time ge dip_end) * (error gt band)
 if error[index] > band
   let t_dip_us = (run_end - dip_end) * 1e6
   echo "startup: OUT is not within 1 % of vcm at the end of the run, t_dip_us is a lower bound"
+else
+  if vecmax(dip_out) > 0
+    let last = vecmax(dip_out * points)
+    let next = last + 1
+    let t_exit = time[last] + (time[next] - time[last]) * (error[last] - band) / (error[last] - error[next])
+    let t_dip_us = (t_exit - dip_end) * 1e6
+  end
 end
 echo "t_dip_us = $&t_dip_us"
 .endc

@@ -207,23 +207,23 @@ A ratio in power outside 1/1.5 to 1.5 is a miss.
 
 | point | f (Hz) | predicted (nV/rtHz) | simulated (nV/rtHz) | ratio in power | verdict |
 |---|---|---|---|---|---|
-| tt 27 C | 10 | 426.2 | 421.96 | 1.020 | within |
-| tt 27 C | 1000 | 55.81 | 55.143 | 1.024 | within |
-| ss 85 C | 10 | 493.1 | 489.79 | 1.014 | within |
-| ss 85 C | 1000 | 64.99 | 64.336 | 1.020 | within |
-| ff -20 C | 10 | 361.8 | 359.69 | 1.012 | within |
-| ff -20 C | 1000 | 47.19 | 46.887 | 1.013 | within |
+| tt 27 C | 10 | 408.9 | 404.14 | 1.023 | within |
+| tt 27 C | 1000 | 53.84 | 53.147 | 1.026 | within |
+| ss 85 C | 10 | 477.9 | 474.36 | 1.015 | within |
+| ss 85 C | 1000 | 63.14 | 62.484 | 1.021 | within |
+| ff -20 C | 10 | 345.3 | 341.84 | 1.020 | within |
+| ff -20 C | 1000 | 45.4 | 44.966 | 1.019 | within |
 
-Every ratio lies within 1/1.5 to 1.5, from 1.012 to 1.024.
+Every ratio lies within 1/1.5 to 1.5, from 1.015 to 1.026.
 
 The input pair at its own bias, from the same runs:
 
 | point | ID1 (uA) | ID/(W/L) (A) | gm/ID (S/A) | KF_eq (V2 F) | gamma_eff |
 |---|---|---|---|---|---|
-| tt 27 C | 1.638 | 1.638e-07 | 27.37 | 3.032e-24 | 0.6375 |
-| ss 85 C | 1.779 | 1.779e-07 | 22.51 | 4.027e-24 | 0.6496 |
-| ff -20 C | 1.555 | 1.555e-07 | 32.82 | 2.3e-24 | 0.6276 |
-| ss -20 C | 1.164 | 1.164e-07 | 33.56 | 2.618e-24 | 0.6231 |
+| tt 27 C | 1.709 | 1.709e-07 | 27.23 | 3.043e-24 | 0.6391 |
+| ss 85 C | 1.856 | 1.856e-07 | 22.37 | 4.04e-24 | 0.651 |
+| ff -20 C | 1.62 | 1.62e-07 | 32.68 | 2.307e-24 | 0.6291 |
+| ss -20 C | 1.252 | 1.252e-07 | 33.27 | 2.635e-24 | 0.6257 |
 
 ## Limits
 

@@ -32,39 +32,40 @@ inversion: n = 1 / (UT gm/ID) = 1.40, gamma = 0.70, which gives 16.5 nV/rtHz aga
 
 ## Currents and transconductance
 
-The beta multiplier has a unit NMOS MB1 of 4 um by 8 um, MB2 of K = 4 units and 52 series rppd
-segments of 0.5 um by 10 um (270 kohm of body at 260 ohm/sq). Its current is n UT ln K / R, and the
+The beta multiplier has a unit NMOS MB1 of 8 um by 16 um (two 4 um fingers, two 8 um devices in
+series), MB2 of K = 4 units and 47 series rppd segments of 0.5 um by 10 um (244 kohm of body at
+260 ohm/sq). Its current is n UT ln K / R, and the
 input pair's gm is ID1 / (n UT), so gm1 follows 1 / R and hardly moves with temperature. Every
 current is a ratio of the core current Ib.
 
 | branch | devices | ratio | tt, 27 C (uA) | worst point (uA) |
 |---|---|---|---|---|
-| core, unit side | MB1, MB3 | 1 | 0.201 | 0.278 (ff, 85 C) |
-| core, K side | MB2, MB4, RB1 | 1 | 0.202 | 0.279 (ff, 85 C) |
-| cascode bias | MB7, MB8 | 0.5 NMOS unit | 0.100 | 0.152 (ff, 85 C) |
+| core, unit side | MB1, MB3 | 1 | 0.204 | 0.283 (ff, 85 C) |
+| core, K side | MB2, MB4, RB1 | 1 | 0.205 | 0.284 (ff, 85 C) |
+| cascode bias | MB7, MB8 | 0.5 NMOS unit | 0.105 | 0.156 (ff, 85 C) |
 | start-up pull-up | MS3 into MS2 | not a ratio (see Start-up) | 0.067 | 0.092 (ff_rhigh, -20 C) |
-| tail | M11 | 15 | 3.28 | 4.71 (ff, 85 C) |
-| folding sources | M3, M4 | 11 PMOS units each | 2.18 | 3.01 (ff, 85 C) |
+| tail | M11 | 15 | 3.42 | 4.84 (ff, 85 C) |
+| folding sources | M3, M4 | 11 PMOS units each | 2.22 | 3.07 (ff, 85 C) |
 
 The unit devices of the core are large because a threshold difference between MB1 and MB2 adds
-directly to n UT ln K, which is only about 52 mV. The PMOS unit MB4 (and MB3) is 9 um by 20 um, so
+directly to n UT ln K, which is only about 38 mV at ss and -20 C (`make share`). The PMOS unit MB4 (and MB3) is 9 um by 20 um, so
 that M3 and M4, 11 units each, sit in weak to moderate inversion (see Output swing). With units of 1 um by 2 um, 40 mismatch samples at
 tt (`signoff sim signoff/fc_ota.toml ac --schematic --corner tt --samples 40`) gave a sigma of 7.4 %
 in the unity-gain bandwidth and 5.4 % in the supply current. With 4 um by 8 um the same run gave
-2.1 % and 1.5 %.
+2.1 % and 1.5 %. The unit is now 8 um by 16 um, for the spread at ss and -20 C (see Mismatch).
 
 The unity-gain bandwidth needs gm1 = 2 pi 1 MHz (5 pF + about 0.2 pF) = 32.7 uS, and 36 uS with a
-10 % margin, at the point of highest R. At ss, res wcs and -20 C, Ib is 0.150 uA and ID1 is 1.16 uA
-(7.7 Ib, because the tail sits at a larger VDS than MB1). gm1 is 39.7 uS at gm/ID 34.1, so
-UGB = 39.7 uS / (2 pi 5.2 pF) = 1.21 MHz, and the ac bench reads 1.14 MHz there
+10 % margin, at the point of highest R. At ss, res wcs and -20 C, Ib is 0.154 uA and ID1 is 1.25 uA
+(8.1 Ib, because the tail sits at a larger VDS than MB1 and MB1 is a series stack). gm1 is 42.4 uS
+at gm/ID 33.8, so UGB = 42.4 uS / (2 pi 5.2 pF) = 1.30 MHz, and the ac bench reads 1.21 MHz there
 (`signoff sim signoff/fc_ota.toml ac --schematic`). Part of the difference is signal current lost
 in the output conductance of M3, which sits just inside saturation at -20 C: every lower VSD3 tried
 for the output swing lowered this figure. The supply current is 2 ID3 plus the bias. It is largest
-at the point of lowest R and 85 C (ff, res bcs), where 2 x 3.01 + 0.28 + 0.28 + 0.15 + 0.09 =
-6.82 uA against 6.81 uA from `make points` and the limit of 8 uA.
+at the point of lowest R and 85 C (ff, res bcs), where 2 x 3.07 + 0.28 + 0.28 + 0.16 + 0.08 =
+6.94 uA against 6.95 uA from `make points` and the limit of 8 uA.
 
-ID8 = ID3 - ID1 is the difference of two mirrors of opposite type. It is 0.54 uA at tt and 27 C but
-moves from 0.38 to 0.77 uA over the 15 points, and ID8/ID1 from 0.255 (ff_rhigh, 85 C) to 0.406
+ID8 = ID3 - ID1 is the difference of two mirrors of opposite type. It is 0.51 uA at tt and 27 C but
+moves from 0.35 to 0.75 uA over the 15 points, and ID8/ID1 from 0.243 (ff_rhigh, 85 C) to 0.343
 (ss_rlow, -20 C) in the column id8_id1 of `make points`, because the PMOS and NMOS mirrors drift
 apart over corners. Mismatch adds to this, which the mc rows of the sign-off
 configuration cover (case C1 of the design review findings, and Mismatch below).
@@ -74,19 +75,19 @@ configuration cover (case C1 of the design review findings, and Mismatch below).
 The buffer benches put INP, INN and OUT at one voltage. The lower edge is set by the output branch of
 the mirror (VGS8 + VDSsat10) and by VGS1 + VDSsat11, the upper edge by VDD - VSD3 - VSDsat6, so the
 window is the output swing of the next section intersected with the input range. M3 and M4 sit at
-gm/ID of 18.8 S/A at tt and 27 C (15.3 at ff and 85 C, 23.2 at ff_rhigh and -20 C, `make points`),
+gm/ID of 18.8 S/A at tt and 27 C (15.2 at ff and 85 C, 23.2 at ff_rhigh and -20 C, `make points`),
 weaker than the 10 to 14 S/A of review finding R2, because the PMOS cascode bias now holds VSD3 just
 above VDSsat3 at every point. `make window` (design/window.sh) reads the open-loop gain at 1 Hz
 against vcm at the 15 points:
 
 | vcm (V) | 0.35 | 0.40 | 0.45 | 0.50 | 0.55 | 0.60 | 0.65 | 0.70 | 0.75 | 0.80 | 0.85 | 0.90 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| least gain (dB) | 49.3 | 60.5 | 69.7 | 73.0 | 73.6 | 74.0 | 74.4 | 74.5 | 74.1 | 71.8 | 62.1 | 47.3 |
+| least gain (dB) | 50.8 | 61.2 | 70.4 | 73.5 | 74.0 | 74.5 | 74.8 | 74.9 | 74.4 | 71.5 | 60.4 | 45.8 |
 
 `make window` interpolates the edges in dB between the last level inside and the first outside, and
-gives a window with at least 60 dB from 0.398 to 0.857 V about vcm (0.46 V wide, against 0.40 to
+gives a window with at least 60 dB from 0.394 to 0.851 V about vcm (0.46 V wide, against 0.40 to
 0.73 V before the output stage was reworked). vcm stays at 0.55 V, where the
-charge amplifier sits, 0.15 V above the lower edge. The sizer is to put vcm at the centre (R2).
+charge amplifier sits, 0.16 V above the lower edge. The sizer is to put vcm at the centre (R2).
 
 ## Cascode mirror
 
@@ -105,15 +106,15 @@ record of its own (Output swing, attempt 1 to 3).
 
 | attempt | M8, M9 | M7, M10 | bias of M7 and M10 | least window (mV) | least width (mV) |
 |---|---|---|---|---|---|
-| 1 | 2.4 um by 8 um | 8 um by 2 um | MB6 0.75 um by 8 um | -47.7 (ff_rhigh, 85 C) | -76.7 (ff_rhigh, 85 C) |
-| 2 | 0.5 um by 8 um | 16 um by 1 um | MB6 0.2 um by 8 um | -24.3 (ff_rhigh, 85 C) | -12.7 (ff_rhigh, 85 C) |
-| 3 | 0.5 um by 8 um | 16 um by 1 um | MB6 0.45 um by 8 um on 52 rppd segments | -35.1 (ff_rhigh, 85 C) | -12.9 (ff_rhigh, 85 C) |
+| 1 | 2.4 um by 8 um | 8 um by 2 um | MB6 0.75 um by 8 um | -51.5 (ff_rhigh, 85 C) | -78.0 (ff_rhigh, 85 C) |
+| 2 | 0.5 um by 8 um | 16 um by 1 um | MB6 0.2 um by 8 um | -30.3 (ff_rhigh, 85 C) | -14.2 (ff_rhigh, 85 C) |
+| 3 | 0.5 um by 8 um | 16 um by 1 um | MB6 0.45 um by 8 um on 52 rppd segments | -41.4 (ff_rhigh, 85 C) | -14.4 (ff_rhigh, 85 C) |
 
 The window is the lesser of the M8 and M7 margins at a point, and the width is VGS8 - VDSsat8 -
 VDSsat7. No attempt holds the window at every point, so the self-biased form stays and the lower
 output edge stays at VGS8 + VDSsat10. For the signed-off mirror `make mirror` prints the same
 margins (the window column does not apply). Its M7 margin is below zero at ff_rhigh and 85 C
-(-17.1 mV), because the VGS of a diode in weak inversion is smaller than that saturation voltage. The diode still
+(-18.3 mV), because the VGS of a diode in weak inversion is smaller than that saturation voltage. The diode still
 sets its own current, so this is no fault of the mirror. `make test` runs `make mirror` before the
 sign-off.
 
@@ -132,8 +133,8 @@ grew with temperature about twice as fast as the saturation voltage of M3, which
 saturation at 85 C, where the upper edge is lowest. MB8 is now 0.3 um by 5 um in moderate inversion,
 at half a unit current from MB7. M3 and M4 were widened from 33 um to 99 um, and M5 and M6 from 8 um
 to 32 um, so that both sit in weak inversion with their VDSsat near its floor. `make points` gives
-VSD3 from 128 mV (ff_rhigh, -20 C) to 218 mV (ss_rlow, 85 C) against a VDSsat of the drain-side M3
-device from 103 to 151 mV, a margin of 26 to 34 mV at -20 C and 59 to 67 mV at 85 C.
+VSD3 from 133 mV (ff_rhigh, -20 C) to 224 mV (ss_rlow, 85 C) against a VDSsat of the drain-side M3
+device from 103 to 152 mV, a margin of 30 to 42 mV at -20 C and 62 to 72 mV at 85 C.
 
 The cascode bias was chosen against two figures that pull apart: the upper edge at 85 C falls as VSD3
 grows, and the unity-gain bandwidth at ss and -20 C falls as VSD3 shrinks and M3 leaves saturation.
@@ -145,9 +146,9 @@ at 96 segments made every run of the extracted block about ten times slower, so 
 
 | figure | hand sizing | now |
 |---|---|---|
-| lower edge, worst of 15 points | 0.379 V (ss_rlow, -20 C) | 0.378 V (ss_rlow, -20 C) |
-| upper edge, worst of 15 points | 0.739 V (ff, 85 C) | 0.8715 V (ss_rlow, 85 C) |
-| least range | 0.372 V | 0.494 V |
+| lower edge, worst of 15 points | 0.379 V (ss_rlow, -20 C) | 0.372 V (ss_rlow, 85 C) |
+| upper edge, worst of 15 points | 0.739 V (ff, 85 C) | 0.867 V (ss_rlow, 85 C) |
+| least range | 0.372 V | 0.495 V |
 
 Both columns are on the schematic (`signoff sim signoff/fc_ota.toml swing --schematic`, the hand
 sizing at commit e255413 with the swing bench added). After extraction the hand sizing gave 0.3788 V
@@ -155,13 +156,13 @@ and 0.7396 V at the same points (`signoff sim signoff/fc_ota.toml swing` at e255
 the present block after extraction are in the sign-off figures note.
 
 At tt and 27 C, tests/swing_hand.test compares the edges with the saturation edges from the
-operating point: the lower edge 0.327 V against VDS9 + VDSsat10 = 0.400 V, and the upper edge
-0.942 V against VDD - VSD3 - VSDsat6 = 0.925 V. The gain edge lies beyond the saturation edge,
+operating point: the lower edge 0.320 V against VDS9 + VDSsat10 = 0.395 V, and the upper edge
+0.939 V against VDD - VSD3 - VSDsat6 = 0.920 V. The gain edge lies beyond the saturation edge,
 because the gain falls by 14 dB before the row is missed. The same test holds the mirror study's
 M8 and M7 margins to 25 mV of a hand estimate, VDSsat = 2 UT sqrt(IC + 0.25) + 3 UT with IC from the
-operating point's gm/ID and n = 1.3 (M8: 143.0 mV against 133.9 mV, M7: 97.6 mV against 102.4 mV).
+operating point's gm/ID and n = 1.3 (M8: 140.7 mV against 132.0 mV, M7: 95.2 mV against 100.2 mV).
 
-The lower edge misses its row by 78 mV on the schematic and stays in signoff/pending as out of
+The lower edge misses its row by 72 mV on the schematic and stays in signoff/pending as out of
 reach, with the three attempts of the previous section as its records.
 
 ## Lengths
@@ -170,17 +171,18 @@ reach, with the three attempts of the previous section as its records.
 |---|---|---|
 | M1, M2 | 8 | flicker area, see the noise terms below |
 | M3, M4 | 20 | two 10 um devices in series, flicker of the folding sources |
-| M8, M9 | 8 | flicker, below the L8 limit of 9.6 um |
+| M8, M9 | 8 | flicker, below the L8 limit of 9.4 um |
 | M5, M6, M7, M10 | 2 | output resistance of the cascodes |
 | MB8 | 5 | moderate inversion at half a unit current, sets VSD3 |
-| M11, MB1, MB2, MB7 | 8 | matching of the core and the tail mirror |
+| M11, MB7 | 8 | matching of the tail mirror and the cascode bias |
+| MB1, MB2 | 16 | two 8 um devices in series, spread of the core current (see Mismatch) |
 
 L8 limit (review finding R7). The mirror pole gm8 / (2 pi 2 cgg8) at ss and 85 C must stay above
-three times the unity-gain bandwidth there (3 x 1.156 MHz = 3.47 MHz, ac bench on the schematic).
+three times the unity-gain bandwidth there (3 x 1.192 MHz = 3.58 MHz, ac bench on the schematic).
 M8 at 3 um by 10 um gave 3.16 MHz in an earlier sizing, so M8 and M9 are 2.4 um by 8 um at the same
-W/L. At 0.592 uA `make points` gives gm8 = 7.24 uS, cgg8 = 115 fF and a pole of 5.02 MHz. At fixed
+W/L. At 0.570 uA `make points` gives gm8 = 7.06 uS, cgg8 = 114 fF and a pole of 4.94 MHz. At fixed
 gm/ID and current the pole scales with 1 / L8 squared, so the limit for this NMOS mirror is
-8 um x (5.02 / 3.47)^0.5 = 9.6 um.
+8 um x (4.94 / 3.58)^0.5 = 9.4 um.
 
 No device is longer than 10 um. The writer turns the 20 um of M3, M4, MB3 and MB4 into two 10 um
 devices in series with their gates joined.
@@ -190,16 +192,16 @@ devices in series with their gates joined.
 Hand estimate at tt and 27 C from the single-device runs above. Flicker density scales with 1 / (W L)
 at equal bias, so the NMOS device gives 279 nV2/Hz x 640 um2 and the PMOS device 860 nV2/Hz x 640 um2
 of flicker power at 1 kHz. Thermal terms are 4 k T gamma / gm with gamma 0.7 for NMOS and 1.3 for
-PMOS, and gm from `make points` (gm1 = 45.7 uS, gm3 = 41.1 uS, gm8 = 8.23 uS).
+PMOS, and gm from `make points` (gm1 = 47.4 uS, gm3 = 41.7 uS, gm8 = 7.89 uS).
 
 | term | device density (nV2/Hz) | gain to input | input (nV2/Hz) |
 |---|---|---|---|
-| M1, M2 | 279 + 255 = 534 each | 1 | 1067 |
-| M3, M4 | 278 + 525 = 803 each | (gm3/gm1)^2 = 0.809 | 1299 |
-| M8, M9 | 9302 + 1404 = 10706 each | (gm8/gm1)^2 = 0.0325 | 696 |
-| total | | | 3062, so 55.3 nV/rtHz |
+| M1, M2 | 279 + 244 = 523 each | 1 | 1046 |
+| M3, M4 | 278 + 516 = 794 each | (gm3/gm1)^2 = 0.773 | 1228 |
+| M8, M9 | 9302 + 1469 = 10771 each | (gm8/gm1)^2 = 0.0277 | 597 |
+| total | | | 2871, so 53.6 nV/rtHz |
 
-The noise bench reads 55.1 nV/rtHz at tt and 27 C on the schematic. The folding sources are the
+The noise bench reads 53.1 nV/rtHz at tt and 27 C on the schematic. The folding sources are the
 largest term. Widening them from 33 um to 99 um cut their flicker density to a third, and their
 thermal term, which grows with gm3, is now the larger part.
 
@@ -234,10 +236,10 @@ some corners, and both fail a run that stops early.
 
 | row | worst on the schematic | point |
 |---|---|---|
-| start_up, 10 us ramp | 13.2 us | ff_rhigh, 85 C |
+| start_up, 10 us ramp | 12.7 us | ff_rhigh, 85 C |
 | start_up_ramp_1ms | 0 us | every point |
-| start_up_dip | 15.9 us | ss, 85 C |
-| start_up_release | 7.06 us | ff_rhigh, 85 C |
+| start_up_dip | 17.5 us | ss, 85 C |
+| start_up_release | 6.14 us | ff_rhigh, 85 C |
 
 The figures come from `signoff sim signoff/fc_ota.toml BENCH --schematic`, and after extraction from
 the sign-off figures note.
@@ -249,13 +251,13 @@ them from a source VF swept from 0 to VDD in 1 mV steps, and reads the returned 
 the diode MB4, with the amplifier as a buffer at vcm. It runs at the five corners at -20 and 85 C and
 at tt and 27 C, with and without MS1, MS2, MS3 and MSC, and fails on any count of crossings of the
 returned with the forced voltage other than one. Every one of the 22 sweeps crosses once. At tt and
-27 C the crossing lies at 0.7732 V and 4.929 uA of supply, against 0.7733 V at vbo and 4.926 uA in
+27 C the crossing lies at 0.7721 V and 5.018 uA of supply, against 0.7722 V at vbo and 5.014 uA in
 the operating point of the uncut buffer (limits 5 mV and 2 %).
 
 Without the start-up devices no second crossing appears near VDD, so in the DC model the state with
 no current is not a solution of the cut loop. The transient still needs the start-up: the planted
 fault startup_removed fails the start_up row. With the start-up devices the crossing draws 0.24 uA
-more supply at ff and 85 C (6.824 against 6.589 uA), the pull-up of MS3 and the leakage of MS1.
+more supply at ff and 85 C (6.957 against 6.712 uA), the pull-up of MS3 and the leakage of MS1.
 
 ## Step response
 
@@ -263,16 +265,17 @@ The step bench steps the buffer by 0.2 V up and back and gives the 10-90 % rate 
 time of each edge. The locked rows take the slower rate and the longer settling time, and the project
 rows slew_rise, slew_fall, settle_rise and settle_fall give both edges at the 15 points. On the
 schematic (`signoff sim signoff/fc_ota.toml step --schematic`) the rising edge is the slower at every
-point, from 0.124 V/us and 2.01 us at ff_rhigh and -20 C to 0.238 V/us at ss_rlow and 85 C, and the
-falling edge runs from 0.167 to 0.292 V/us.
+point, from 0.112 V/us and 2.17 us at ff_rhigh and -20 C to 0.233 V/us at ss_rlow and 85 C, and the
+falling edge runs from 0.154 to 0.286 V/us.
 
-Neither edge reaches ID3 / CL (0.32 to 0.63 V/us), because the folding sources carry less than the
-tail (ID3/ID11 is 0.66 to 0.74). On the rising edge M5 turns off, f1 collapses and M1 can take only
+Neither edge reaches ID3 / CL (0.33 to 0.61 V/us), because the folding sources carry less than the
+tail (ID3/ID11 is 0.62 to 0.67, `make points`). On the rising edge M5 turns off, f1 collapses and M1 can take only
 what M3 supplies, so the surplus ID11 - ID3 flows in M2 and is taken from M6. On the falling edge M6
 turns off and the surplus stays in M1 and is taken from M5, which the mirror passes to M10. On both
 edges the current into OUT is about ID3 + ID4 - ID11, and the load is CL plus about 1 pF of M2's gate,
-because INN is tied to OUT. At tt and 27 C the rising edge gives 1.05 uA / 6.0 pF = 0.175 V/us against
-0.172 V/us, and the falling edge 1.30 uA / 6.0 pF = 0.216 V/us against 0.222 V/us. The rising edge is
+because INN is tied to OUT. At tt and 27 C on the schematic of commit da0b26a the rising edge gave 1.05 uA / 6.0 pF = 0.175 V/us against
+0.172 V/us, and the falling edge 1.30 uA / 6.0 pF = 0.216 V/us against 0.222 V/us. The surplus has
+grown since, with ID3/ID11 from about 0.70 to 0.65 at tt and 27 C, and the rates fell with it. The rising edge is
 the slower one because the tail node follows INP up and the output conductance of M11 adds about
 0.25 uA to the surplus. The branch currents were read from the drain currents of M1 to M11, averaged
 over each edge's 10-90 % window, in a probe of the step bench on the schematic of commit da0b26a at
@@ -281,20 +284,71 @@ seven points. A stand-in in tests/benches.test that slews fully reads I / CL on 
 ## Mismatch
 
 Besides the rows at tt, the sign-off configuration repeats every binding row over 40 fixed-seed
-samples at the point where that row is worst after extraction: the gain at ss_rlow and 85 C, the
-unity-gain bandwidth at ss and -20 C, the phase margin and the supply current at ff and 85 C, and the
-noise at ss and 85 C. On the schematic (`signoff sim signoff/fc_ota.toml BENCH --schematic`) these
-gave a least gain of 72.89 dB, a least bandwidth of 1.050 MHz, a least phase margin of 69.16 deg, a
-greatest noise of 67.28 nV/rtHz and a greatest supply current of 7.018 uA. The figures after
-extraction are in the sign-off figures note. The bandwidth at ss and -20 C has the least margin,
-because the mismatch of MB1 and MB2 adds to n UT ln K, which is smallest at -20 C.
+samples at the point where that row is worst: the gain at ss_rlow and 85 C, the phase margin at ff
+and -20 C, the supply current at ff and 85 C, and the noise at ss and 85 C. The bandwidth row is
+least at ss and 85 C after extraction, within 2 % of ss and -20 C, where its mismatch spread is the
+largest (see below), so its mismatch row runs at ss and -20 C. The figures after extraction are in the sign-off figures note.
+
+The bandwidth at ss and -20 C had the least margin. `make share` (design/share.sh) runs the ac bench
+there over 100 fixed seeds with mismatch on in one group of devices at a time (the kit's mm_ok
+switched off on every other instance), and gives each group's sigma and its share of the summed
+variance.
+
+| group | sigma of UGB, 4 um by 8 um units | share | sigma of UGB, 8 um by 16 um units | share |
+|---|---|---|---|---|
+| MB1, MB2 | 2.81 % | 84.2 % | 1.57 % | 64.9 % |
+| MB3, MB4 | 0.61 % | 4.0 % | 0.62 % | 10.1 % |
+| RB1 | 0.13 % | 0.2 % | 0.15 % | 0.6 % |
+| M11 | 0.34 % | 1.2 % | 0.30 % | 2.4 % |
+| M3, M4 | 0.01 % | 0.0 % | 0.01 % | 0.0 % |
+| M1, M2 | 0.01 % | 0.0 % | 0.01 % | 0.0 % |
+| the other devices | 0.98 % | 10.3 % | 0.91 % | 22.0 % |
+| all at once | 3.17 % | | 1.89 % | |
+
+The core pair sets the spread twice. A threshold step d1 of MB1 moves the core current by
+d1 / (n UT ln K) and moves the tail by gm/ID of M11 times d1 more, because M11 mirrors MB1's gate
+voltage. A step d2 of MB2 moves the core current by -d2 / (n UT ln K). Both terms are largest where
+n UT ln K is smallest and gm/ID largest, at -20 C. `make share` prints the hand figure from sigma VT
+of the kit (3.9 mV um over the root of the gate area) and gm/ID of MB2 and M11 at that point: 1.93 %
+against 1.57 % simulated (ratio 0.81). `design/core_sigma.sh` evaluates the same term at the 15
+points, from 1.26 % (ss_rlow, 85 C) to 1.94 % (ff_rhigh, -20 C), and about 3.8 % with the earlier units.
+
+The units of MB1 and MB2 went from 4 um by 8 um to 8 um by 16 um at the same W/L, four times the
+area, as two 8 um devices in series with 4 um fingers like M11. A series stack carries less than one
+device of its W/L here, so the core current fell by about 9 %, and RB1 went from 52 to 47 segments to
+bring it back (0.154 uA at ss and -20 C against 0.150 uA). M11 at 8 um now mirrors a 16 um diode, and
+ID1/Ib rose by about 5 % (8.1 against 7.7 at ss and -20 C). The supply current at ff and 85 C rose
+from 6.81 to 6.95 uA, and the area did not change. MB7 stays at 2 um by 8 um, because a stacked MB7
+carried more current and lowered the upper output edge.
+
+Draws of 300 samples with the seed 2027 on the extracted block (`signoff sim signoff/fc_ota.toml ac
+--samples 300 --seed 2027 --corner ss --at temp=-20`, and `op` at ff and 85 C):
+
+| figure | 4 um by 8 um units (commit 8802bdb) | 8 um by 16 um units |
+|---|---|---|
+| mean UGB at ss, -20 C | 1.104 MHz | 1.166 MHz |
+| sigma of UGB | 33.7 kHz (3.05 %) | 21.6 kHz (1.85 %) |
+| margin to 1 MHz | 3.1 sigma | 7.7 sigma |
+| least of 300 | 1.0038 MHz | 1.1047 MHz |
+| supply current at ff, 85 C, mean + 4 sigma | | 7.12 uA |
+
+The first 300-sample draw of the new units had one sample whose operating point fell back to a
+transient op, which the LC servo of the ac bench turned into a wrong state (47 dB, 2.28 MHz). The
+servo benches now start OUT at vcm with a .nodeset and void a run whose OUT lies more than 50 mV from
+vcm at the operating point. The table holds the draw with those benches.
+
+Rule for the sizer. The margin on gm1 at the point of highest R must include the mismatch of the
+core: 4 sigma of sqrt((sigma1 (1 / (n UT ln K) + gm/ID11))^2 + (sigma2 / (n UT ln K))^2), with
+sigma1 and sigma2 the threshold spreads of MB1 and MB2, evaluated at every one of the 15 points and
+taken where it is largest, which is -20 C. It is bought with the area of the core or with K, because
+the current that would buy it moves the supply current at the point of lowest R as well.
 
 `make mc` (design/mc.sh) runs the offset bench over 500 fixed-seed samples at tt on the extracted
 block and gives the spread and the yield of every row it measures.
 
 | row | samples | mean | sigma | mean - 3 sigma | mean + 3 sigma | yield |
 |---|---|---|---|---|---|---|
-| mc_offset (each sample within 6 mV either way) | 500 | -0.108 mV | 0.342 mV | -1.135 mV | 0.919 mV | 100 % |
+| mc_offset (each sample within 6 mV either way) | 500 | -0.128 mV | 0.303 mV | -1.036 mV | 0.781 mV | 100 % |
 
 `design/mc.sh 300 ac` and the like run other benches the same way, at every point of their mc rows.
 
@@ -306,11 +360,11 @@ both resistor extremes at -20 and 85 C, and prints the worst of each figure:
 
 | figure | worst at the eight crossings | point |
 |---|---|---|
-| open-loop gain | 74.01 dB | sf, res bcs, 85 C |
-| unity-gain bandwidth | 1.133 MHz | sf, res wcs, -20 C |
-| phase margin | 71.3 deg | fs, res bcs, 85 C |
-| input noise at 1 kHz | 62.36 nV/rtHz | sf, res wcs, 85 C |
-| supply current | 6.755 uA | fs, res bcs, 85 C |
+| open-loop gain | 74.41 dB | sf, res bcs, 85 C |
+| unity-gain bandwidth | 1.188 MHz | sf, res wcs, 85 C |
+| phase margin | 70.8 deg | sf, res bcs, -20 C |
+| input noise at 1 kHz | 60.92 nV/rtHz | sf, res wcs, 85 C |
+| supply current | 6.934 uA | fs, res bcs, 85 C |
 
 All five meet their rows. The start-up, swing and stretch benches are not run at the crossings.
 
@@ -318,10 +372,10 @@ All five meet their rows. The start-up, swing and stretch benches are not run at
 
 The figures after RC extraction are in the sign-off figures note, which `make figures` copies from
 the spec table that `signoff run signoff/fc_ota.toml` leaves. Before extraction
-(`signoff sim signoff/fc_ota.toml BENCH --schematic`) the worst points are 73.6 dB (ss_rlow, 85 C),
-1.138 MHz (ss, -20 C), 70.3 deg (ff, 85 C), 64.3 nV/rtHz (ss, 85 C), 6.81 uA (ff, 85 C), 0.378 V and
-0.8715 V for the output edges (ss_rlow, -20 C and 85 C), and 13.2 us of start-up after the 10 us
-ramp (ff_rhigh, 85 C).
+(`signoff sim signoff/fc_ota.toml BENCH --schematic`) the worst points are 74.0 dB (ss_rlow, 85 C),
+1.192 MHz (ss, 85 C), 69.8 deg (ff, -20 C), 62.5 nV/rtHz (ss, 85 C), 6.95 uA (ff, 85 C), 0.372 V and
+0.867 V for the output edges (both ss_rlow, 85 C), and 12.7 us of start-up after the 10 us ramp
+(ff_rhigh, 85 C).
 
 The kit's antenna deck and the density and fill rules are not run on fc_ota (ARLEN README, Checks
 that are not run).

@@ -12,13 +12,13 @@ Run: `make mirror` (schematic netlist, buffer at vcm, 15 points).
 
 | figure | value | point |
 |---|---|---|
-| least window, the lesser of VDS8 - VDSsat8 and VDS7 - VDSsat7 | -47.7 mV | ff_rhigh, 85 C |
-| least VGS8 - VDSsat8 - VDSsat7 | -76.7 mV | ff_rhigh, 85 C |
+| least window, the lesser of VDS8 - VDSsat8 and VDS7 - VDSsat7 | -51.5 mV | ff_rhigh, 85 C |
+| least VGS8 - VDSsat8 - VDSsat7 | -78.0 mV | ff_rhigh, 85 C |
 
 Outcome: no bias of M7 and M8 holds both in saturation at every point, because VGS8 - VDSsat8 -
 VDSsat7 is below zero at ff_rhigh and 85 C. The form was not taken, and OUT stays above
 VGS8 + VDSsat10 of the self-biased mirror.
 
-The table holds `make mirror` with the start-up of the repaired bias core (a pull-up on vbi in place of
-the leakage hold, see the fc_ota hand sizing note, Start-up). The first run of this attempt, with the
+The table holds `make mirror` with the repaired bias core (a start-up pull-up on vbi and core units
+of 8 um by 16 um, see the fc_ota hand sizing note, Start-up and Mismatch). The first run of this attempt, with the
 earlier start-up, gave -42.4 mV (ss_rlow, 85 C) and -72.3 mV.

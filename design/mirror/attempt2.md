@@ -9,13 +9,13 @@ Variant: design/mirror/attempt2.tcl. Run: `make mirror`.
 
 | figure | value | point |
 |---|---|---|
-| least window, the lesser of VDS8 - VDSsat8 and VDS7 - VDSsat7 | -24.3 mV | ff_rhigh, 85 C |
-| least VGS8 - VDSsat8 - VDSsat7 | -12.7 mV | ff_rhigh, 85 C |
+| least window, the lesser of VDS8 - VDSsat8 and VDS7 - VDSsat7 | -30.3 mV | ff_rhigh, 85 C |
+| least VGS8 - VDSsat8 - VDSsat7 | -14.2 mV | ff_rhigh, 85 C |
 
 Outcome: the best of the three attempts, but VGS8 - VDSsat8 - VDSsat7 is still negative at
 ff_rhigh and 85 C, so no bias can hold the window there. Stronger inversion of M8 raises VDSsat8
 nearly as fast as VGS8, and every millivolt of VDSsat8 adds to the lower output edge.
 
-The table holds `make mirror` with the start-up of the repaired bias core (a pull-up on vbi in place of
-the leakage hold, see the fc_ota hand sizing note, Start-up). The first run of this attempt, with the
+The table holds `make mirror` with the repaired bias core (a start-up pull-up on vbi and core units
+of 8 um by 16 um, see the fc_ota hand sizing note, Start-up and Mismatch). The first run of this attempt, with the
 earlier start-up, gave -14.0 mV (ff, -20 C) and -7.0 mV.
