@@ -287,14 +287,15 @@ Besides the rows at tt, the sign-off configuration repeats every binding row ove
 samples at the point where that row is worst: the gain at ss_rlow and 85 C, the phase margin at ff
 and -20 C, the supply current at ff and 85 C, and the noise at ss and 85 C. The bandwidth row is
 least at ss and 85 C after extraction, within 2 % of ss and -20 C, where its mismatch spread is the
-largest (see below), so its mismatch row runs at ss and -20 C. The figures after extraction are in the sign-off figures note.
+largest (see below), so its mismatch row runs at ss and -20 C. The figures after extraction are in
+the sign-off figures note.
 
 The bandwidth at ss and -20 C had the least margin. `make share` (design/share.sh) runs the ac bench
 there over 100 fixed seeds with mismatch on in one group of devices at a time (the kit's mm_ok
 switched off on every other instance), and gives each group's sigma and its share of the summed
 variance.
 
-| group | sigma of UGB, 4 um by 8 um units | share | sigma of UGB, 8 um by 16 um units | share |
+| group | sigma of UGB, 4 um by 8 um units (commit 8802bdb) | share | sigma of UGB, 8 um by 16 um units | share |
 |---|---|---|---|---|
 | MB1, MB2 | 2.81 % | 84.2 % | 1.57 % | 64.9 % |
 | MB3, MB4 | 0.61 % | 4.0 % | 0.62 % | 10.1 % |
@@ -311,7 +312,9 @@ voltage. A step d2 of MB2 moves the core current by -d2 / (n UT ln K). Both term
 n UT ln K is smallest and gm/ID largest, at -20 C. `make share` prints the hand figure from sigma VT
 of the kit (3.9 mV um over the root of the gate area) and gm/ID of MB2 and M11 at that point: 1.93 %
 against 1.57 % simulated (ratio 0.81). `design/core_sigma.sh` evaluates the same term at the 15
-points, from 1.26 % (ss_rlow, 85 C) to 1.94 % (ff_rhigh, -20 C), and about 3.8 % with the earlier units.
+points, from 1.26 % (ss_rlow, 85 C) to 1.94 % (ff_rhigh, -20 C). The same formula gives 3.8 % for the
+earlier units at ss and -20 C, with gm/ID of 34.9 S/A for MB2 and 28.5 S/A for M11 from an operating
+point of that core.
 
 The units of MB1 and MB2 went from 4 um by 8 um to 8 um by 16 um at the same W/L, four times the
 area, as two 8 um devices in series with 4 um fingers like M11. A series stack carries less than one
