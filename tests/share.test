@@ -78,6 +78,10 @@ test share-points-garbled {a point whose run printed no figures fails with its l
     arlen::share::points "[pointRows]\nss -20 no figures" {devices {MB1 {w 4 l 4} MB2 {w 16 l 4}}} 0.004
 } -returnCodes error -match glob -result {*unparsed line 'ss -20 no figures'*}
 
+test share-hand-equal-temperature {a gm/ID of zero fails even when the temperature reads the same} -body {
+    arlen::share::hand_core {devices {MB1 {w 4 l 4} MB2 {w 16 l 4}}} 0 0 30 0.004
+} -returnCodes error -match glob -result {*garbled hand input '0'*}
+
 # 100 samples of the beta multiplier alone at ss and -20 C; the hand figure leaves out the body
 # effect of MB2 and the sublinear gm of the pair, and reads about 20 % high
 test share-core-hand {sigma(UGB)/UGB of the beta multiplier alone lies within 0.6 to 1.4 of the hand figure} -body {

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] number.tcl]
+
 package require json
 package require csv
 
@@ -82,7 +84,7 @@ proc arlen::figures::values {text} {
             fail "values.csv: unparsed line '$line'"
         }
         lassign $fields row where value unit netlist
-        if {$row eq "" || ![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        if {$row eq "" || ![arlen::finite $value]} {
             fail "values.csv: unparsed line '$line'"
         }
         lappend rows $fields
@@ -151,13 +153,8 @@ proc arlen::figures::fresh {folder} {
             fail "[file join $folder $name] not found; run signoff run signoff/fc_ota.toml first"
         }
     }
-    set channel [open [file join $folder report.json] r]
-    set verdict [verdict [read $channel]]
-    close $channel
-    set channel [open [file join $folder spec table.md] r]
-    set rows [table [read $channel]]
-    close $channel
-    return [note $verdict $rows]
+    set verdict [verdict [read_file [file join $folder report.json]]]
+    return [note $verdict [table [read_file [file join $folder spec table.md]]]]
 }
 
 proc arlen::figures::write {folder output {pending ""}} {
@@ -183,14 +180,7 @@ proc arlen::figures::check {folder committed {pending ""}} {
     if {$pending ne "" && [read_file $pending] ne [fresh_pending $folder $pending]} {
         fail "the figures in $pending differ from the last signoff run; run make figures and commit it"
     }
-    set text [fresh $folder]
-    if {![file readable $committed]} {
-        fail "$committed not found"
-    }
-    set channel [open $committed r]
-    set old [read $channel]
-    close $channel
-    if {$old ne $text} {
+    if {[read_file $committed] ne [fresh $folder]} {
         fail "$committed differs from the last signoff run; run make figures and commit it"
     }
 }

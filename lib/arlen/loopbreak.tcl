@@ -1,4 +1,7 @@
+source [file join [file dirname [file normalize [info script]]] number.tcl]
+
 namespace eval arlen::loopbreak {
+    namespace path ::arlen
     variable header {v-sweep forced returned supply}
     variable forms {startup no_startup}
     variable step 1e-3
@@ -8,11 +11,6 @@ namespace eval arlen::loopbreak {
     # 100 mV and 150 % away or more
     variable voltageLimit 5e-3
     variable currentLimit 0.02
-}
-
-# string is double also takes nan and inf
-proc arlen::loopbreak::finite {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}
 }
 
 # the rows of forced voltage, returned voltage and supply current of a file written by wrdata.
@@ -255,7 +253,7 @@ proc arlen::loopbreak::study {folder vdd} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2 || ![arlen::loopbreak::finite [lindex $argv 1]]} {
+    if {[llength $argv] != 2 || ![arlen::finite [lindex $argv 1]]} {
         puts stderr "usage: tclsh lib/arlen/loopbreak.tcl folder vdd"
         exit 2
     }

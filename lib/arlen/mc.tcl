@@ -1,6 +1,9 @@
+source [file join [file dirname [file normalize [info script]]] number.tcl]
 source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
-namespace eval arlen::mc {}
+namespace eval arlen::mc {
+    namespace path ::arlen
+}
 
 proc arlen::mc::fail {message} {
     return -code error -errorcode {ARLEN MC} "mc: $message"
@@ -41,10 +44,6 @@ proc arlen::mc::limits {text} {
     return $rows
 }
 
-proc arlen::mc::finite {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}
-}
-
 # every sample of each row with samples and no statistic: count, least, greatest, mean, sigma and
 # the share of samples inside the row's limits
 proc arlen::mc::summary {values limits {expected 0}} {
@@ -69,15 +68,7 @@ proc arlen::mc::summary {values limits {expected 0}} {
         if {$expected > 0 && $count != $expected} {
             fail "row $name has $count samples, not $expected"
         }
-        set mean [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
-        set sigma 0.0
-        if {$count > 1} {
-            set sum 0.0
-            foreach value $samples {
-                set sum [expr {$sum + ($value - $mean) ** 2}]
-            }
-            set sigma [expr {sqrt($sum / ($count - 1))}]
-        }
+        lassign [spread $samples] mean sigma
         set inside 0
         foreach value $samples {
             if {[dict exists $row min] && $value < [dict get $row min]} continue

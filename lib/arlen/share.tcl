@@ -1,11 +1,9 @@
+source [file join [file dirname [file normalize [info script]]] number.tcl]
 source [file join [file dirname [file normalize [info script]]] sizes.tcl]
 
 namespace eval arlen::share {
+    namespace path ::arlen
     variable groups {core_n core_p resistor tail folding pair rest all}
-}
-
-proc arlen::share::finite {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}
 }
 
 # rows of "group seed ugb_hz"; every group with exactly count samples, each a finite figure
@@ -44,16 +42,6 @@ proc arlen::share::read_rows {text count {groups {}}} {
     return $result
 }
 
-proc arlen::share::spread {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    list $mean [expr {$count > 1 ? sqrt($sum / ($count - 1)) : 0.0}]
-}
-
 # sigma of each group alone, its share of the summed variance, and the group of the largest share
 proc arlen::share::shares {rows} {
     set result {}
@@ -87,8 +75,11 @@ proc arlen::share::shares {rows} {
 # current by d1 / (n UT ln K) and the tail by gm/ID of M11 times d1 more, a step d2 of MB2 moves the
 # core current by -d2 / (n UT ln K), and the bandwidth follows the tail current in weak inversion
 proc arlen::share::hand_core {sizes temp gmid2 gmid11 delvto} {
-    foreach value [list $temp $gmid2 $gmid11 $delvto] {
-        if {![finite $value] || ($value ne $temp && $value <= 0)} {
+    if {![finite $temp]} {
+        error "share: garbled hand input '$temp'"
+    }
+    foreach value [list $gmid2 $gmid11 $delvto] {
+        if {![finite $value] || $value <= 0} {
             error "share: garbled hand input '$value'"
         }
     }

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] number.tcl]
+
 namespace eval arlen::sizes {
     variable required {cell polarity vdd vcm devices}
     variable known {cell origin polarity vdd vcm cl_pf mirror devices branches figures}
@@ -98,9 +100,8 @@ proc arlen::sizes::read_variant {base_path path} {
     return [variant [read $base_path] $text $path]
 }
 
-# tcl reads nan and inf as doubles
 proc arlen::sizes::positive {where key value} {
-    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+    if {![arlen::finite $value]} {
         fail $where "'$key' has the garbled value '$value'"
     }
     if {$value <= 0} {

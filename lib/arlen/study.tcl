@@ -1,12 +1,10 @@
+source [file join [file dirname [file normalize [info script]]] number.tcl]
+
 namespace eval arlen::study {
+    namespace path ::arlen
     variable pointFigures {ib_ua ibk_ua ibias_casc_ua istart_ua id1_ua gm1_us id3_ua gm3_us id8_ua gm8_us
         cgg8_ff pole8_mhz vsd3_mv vsdsat3_mv idd_ua}
     variable benches {op idd_ua ac {gain_db ugb_hz} stb pm_deg noise vn_1k_nv}
-}
-
-# string is double also takes nan and inf, which no study accepts
-proc arlen::study::finite {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}
 }
 
 # rows of "corner temperature level gain"; the least gain at each level and the point that gave it,
