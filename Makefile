@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 NGSPICE ?= ngspice
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all netlist benches gds signoff test char core compare window points crossings mirror figures mc loopbreak share FORCE
+.PHONY: all netlist benches gds signoff test char core sizer compare window points crossings mirror figures mc loopbreak share FORCE
 
 all: signoff
 
@@ -32,6 +32,9 @@ char:
 
 core:
 	bin/arlen core
+
+sizer: netlist
+	bin/arlen sizer
 
 compare:
 	rm -rf build/run/compare

@@ -26,10 +26,13 @@ fc_ota hand sizing note, and the entries name its section.
      - rppd reference of 47 segments. gm1 is set at the point of highest R (ss, -20 C) and the
        supply current checked at the point of lowest R and 85 C (ff). Both figures, the resistor
        and every bias branch with its worst-point current are in the hand sizing note, Currents and
-       transconductance (``make points``).
+       transconductance (``make points``). The sizer takes the point of highest R from the resistor
+       table, predicts the supply current at all 15 points and stops over the budget less its
+       margin with every branch printed (Sizer, Currents).
      - op bench at all 15 points; planted fault tests/faults/bias_mirror_doubled.patch; the rppd
        table of ``make char``, one point of it run again in tests/char.test; the sizer's rhigh stop
-       (not built yet, arlen:sizer:rhigh-stop)
+       and its budget just past and just inside (tests/sizer.test, sizer-rhigh-stop and
+       sizer-budget-*)
    * - R2
      - One voltage sets input and output DC in every buffer bench, and with the folding sources in
        strong inversion the common-mode window closes.
@@ -117,9 +120,11 @@ fc_ota hand sizing note, and the entries name its section.
        units to 8 um by 16 um for R12. Project rows
        repeat gain, bandwidth, phase margin, noise and supply current over 40 fixed-seed mismatch
        samples at tt, and again at the point where each row is worst after extraction (hand sizing
-       note, Mismatch). A floor for ID8 from the 3-sigma mirror error is a rule of the sizer.
+       note, Mismatch). The sizer sets a floor for ID8 from the 3-sigma error between the M3 and
+       M11 mirrors with the kit's matching coefficients, at every point, and raises ID3 until ID8
+       clears it (Sizer, ID8 floor).
      - rows mc_* and mc_*_worst of signoff/fc_ota.toml; ``make mc`` for longer draws, outside CI;
-       the sizer's ID8 floor (not built yet, arlen:sizer:id8-floor)
+       the sizer's ID8 floor (tests/sizer.test, sizer-floor-*)
    * - C2
      - The sizer's first remedy for excess noise (M3 and M4 towards moderate inversion) raises the
        white noise of the folding sources.

@@ -576,13 +576,16 @@ proc arlen::noise::least {pairs} {
 }
 
 # both input types at their own optimum; variants holds the parameters of each, and solver is a
-# command prefix that takes them and returns the optimum's dict (l1, v2, w1)
+# command prefix that takes them and returns the optimum's dict (l1, v2, w1, and where the window is
+# known its width window and the least width window_min). A variant whose window is narrower than
+# its least width is never chosen
 proc arlen::noise::polarity {solver variants} {
     variable types
     variable tie
     set figures {}
     set areas {}
     set lengths {}
+    set windows {}
     foreach type $types {
         if {![dict exists $variants $type]} {
             fail "no $type variant"
@@ -594,22 +597,46 @@ proc arlen::noise::polarity {solver variants} {
         dict set figures $type [dict get $result v2]
         dict set lengths $type [dict get $result l1]
         dict set areas $type [expr {[dict get $result w1] * [dict get $result l1]}]
-    }
-    lassign [dict values $figures] n p
-    if {abs($n - $p) > $tie * max($n, $p)} {
-        set choice [expr {$n < $p ? "nmos" : "pmos"}]
-        set rule "lower predicted noise"
-        set tied 0
-    } else {
-        set tied 1
-        lassign [dict values $areas] an ap
-        if {abs($an - $ap) > $tie * max($an, $ap)} {
-            set choice [expr {$an < $ap ? "nmos" : "pmos"}]
-            set rule "tie in noise: the smaller input gate area W1 L1, for the lower input capacitance"
-        } else {
-            set choice nmos
-            set rule "tie in noise and gate area: nmos, for its higher mobility and so the higher fT at one gm/ID"
+        if {[dict exists $result window]} {
+            number window [dict get $result window]
+            positive $result window_min
+            dict set windows $type [list [dict get $result window] [dict get $result window_min]]
         }
     }
-    dict create choice $choice tie $tied rule $rule figures $figures lengths $lengths areas $areas
+    set open {}
+    foreach type $types {
+        if {![dict exists $windows $type] || [lindex [dict get $windows $type] 0] >= [lindex [dict get $windows $type] 1]} {
+            lappend open $type
+        }
+    }
+    if {[llength $open] == 0} {
+        fail "no variant has a common-mode window ([join [lmap type $types {format "%s %.3g V against %.3g V" $type {*}[dict get $windows $type]}] {, }])"
+    }
+    set tied 0
+    if {[llength $open] == 1} {
+        set choice [lindex $open 0]
+        set rule "the only variant with a common-mode window"
+    } else {
+        lassign [dict values $figures] n p
+        if {abs($n - $p) > $tie * max($n, $p)} {
+            set choice [expr {$n < $p ? "nmos" : "pmos"}]
+            set rule "lower predicted noise"
+        } else {
+            set tied 1
+            lassign [dict values $areas] an ap
+            set wn [expr {[dict exists $windows nmos] ? [lindex [dict get $windows nmos] 0] : 0}]
+            set wp [expr {[dict exists $windows pmos] ? [lindex [dict get $windows pmos] 0] : 0}]
+            if {[dict size $windows] == 2 && abs($wn - $wp) > $tie * max(abs($wn), abs($wp))} {
+                set choice [expr {$wn > $wp ? "nmos" : "pmos"}]
+                set rule "tie in noise: the wider common-mode window"
+            } elseif {abs($an - $ap) > $tie * max($an, $ap)} {
+                set choice [expr {$an < $ap ? "nmos" : "pmos"}]
+                set rule "tie in noise: the smaller input gate area W1 L1, for the lower input capacitance"
+            } else {
+                set choice nmos
+                set rule "tie in noise and gate area: nmos, for its higher mobility and so the higher fT at one gm/ID"
+            }
+        }
+    }
+    dict create choice $choice tie $tied rule $rule figures $figures lengths $lengths areas $areas windows $windows
 }

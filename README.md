@@ -7,7 +7,9 @@ plain decks and Magic through Tcl. The input-pair length comes from the flicker-
 and Lau, Microelectronics Journal, Sections 2 and 3).
 
 The first block is `fc_ota`, a folded cascode with a self-biased cascode mirror and its bias inside
-the cell, sized from hand calculations and single-device runs until the sizer exists (fc_ota hand sizing). Every view is written from one sizes file, design/fc_ota.sizes.tcl.
+the cell, sized from hand calculations and single-device runs (fc_ota hand sizing). The first half of
+the sizer sets the currents, the input pair and the input type from a spec file and reports them
+beside the hand design (Sizer), and the signed-off block is still the hand one. Every view is written from one sizes file, design/fc_ota.sizes.tcl.
 
 | port | direction | function |
 |---|---|---|
@@ -21,6 +23,7 @@ the cell, sized from hand calculations and single-device runs until the sizer ex
 
     make          # write the netlist and benches, lay out fc_ota and run the sign-off
     make test     # the tcltest suite, the mirror study, then the whole build and `signoff run signoff/fc_ota.toml`
+    bin/arlen size spec/mems_readout.spec   # size from a spec file, print the steps, write build/sizing/mems_readout.tcl
 
 `make test` is the project's test command, and .ci/run calls it. After the sign-off it checks that
 doc/signoff_figures.md and the figures in signoff/pending are what `make figures` makes of that run.
@@ -38,6 +41,7 @@ stands in signoff/pending. `tclsh tests/all.tcl noise -match noise-I1` runs one 
 | `make benches` | benches/*.sp from benches/templates |
 | `make gds` | build/gds/fc_ota.gds from layout/fc_ota.tcl in Magic |
 | `make signoff` | `signoff run signoff/fc_ota.toml` |
+| `make sizer` | `bin/arlen sizer`: doc/sizer.md, the sizing of spec/mems_readout.spec step by step against the hand design, with the current model checked on the hand design's operating point at tt 27 C, ss -20 C and ff 85 C |
 | `make char` | `bin/arlen char` and `bin/arlen report`: the tables under char/sg13g2 and doc/characterisation.md |
 | `make core` | `bin/arlen core`: doc/equation_core.md from the equation core, with the core's predicted input noise of fc_ota against the noise bench on its schematic at tt 27 C, ss 85 C and ff -20 C |
 | `make compare` | the single-device noise comparison that chose the input type |
@@ -69,14 +73,15 @@ SIGNOFF OPEN until a mirror that reaches it is found.
 | the kit's antenna deck | signoff does not check antennas on a drawn layout, and the project does not run the deck yet; it stands in signoff/pending as arlen:layout:antenna until the layout rule script runs it |
 | density and fill rules | fc_ota is not a finished tile, so its configuration does not ask signoff for them |
 | gain across the output range in the dc_gain row | the ac bench reads dc_gain with OUT at vcm; the swing bench reads the open-loop gain over the output range for the rows output_low and output_high |
-| `make window`, `make points`, `make crossings`, `make loopbreak`, `make mc`, `make share`, `make core` and the full `make char` | design studies outside CI. CI runs the window, points, crossings and loop-break scripts on a stand-in ngspice (tests/study.test, tests/loopbreak.test), the parser of `make mc` on written values, the bias core's share against its hand figure over 100 samples (tests/share.test), the core's noise check, one characterisation bin again, the compare deck and `make mirror` in full |
+| `make window`, `make points`, `make crossings`, `make loopbreak`, `make mc`, `make share`, `make core` and the full `make char` | design studies outside CI. CI regenerates doc/sizer.md with its operating-point check (tests/sizer.test) and runs the window, points, crossings and loop-break scripts on a stand-in ngspice (tests/study.test, tests/loopbreak.test), the parser of `make mc` on written values, the bias core's share against its hand figure over 100 samples (tests/share.test), the core's noise check, one characterisation bin again, the compare deck and `make mirror` in full |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| bin | `arlen`, the command line (`arlen char`, `arlen report`, `arlen core`) |
-| lib/arlen | sizes file reader, circuit topology, ngspice runner, table look-ups (by gm/ID or current density, between drain voltages), equation core (noise.tcl), its noise check against the schematic (noise_check.tcl) and its note, input-type comparison, study summaries, the swing bench's edge finder (swing.tcl), the sign-off figures copier (figures.tcl), the mismatch summary (mc.tcl), the loop-break check (loopbreak.tcl), the mismatch share study (share.tcl) |
+| bin | `arlen`, the command line (`arlen size`, `arlen sizer`, `arlen char`, `arlen report`, `arlen core`) |
+| spec | spec files of the sizer, one `key value unit` line each; mems_readout.spec is the default |
+| lib/arlen | sizes file reader, circuit topology, ngspice runner, table look-ups (by gm/ID or current density, between drain voltages), equation core (noise.tcl), its noise check against the schematic (noise_check.tcl) and its note, input-type comparison, study summaries, the swing bench's edge finder (swing.tcl), the sign-off figures copier (figures.tcl), the mismatch summary (mc.tcl), the loop-break check (loopbreak.tcl), the mismatch share study (share.tcl), the spec file reader (spec.tcl), the first half of the sizer (sizer.tcl) and its steps and note (sizer_report.tcl) |
 | lib/arlen/char | characterisation decks, noise fits, the kit file and the characterisation note |
 | char/sg13g2 | gm/ID tables (VDS from 0.05 to 0.6 V), KF tables up to each device's peak gm/ID, and rppd tables (generated by `make char`, committed) |
 | lib/arlen/write | netlist and bench writers |
@@ -86,6 +91,6 @@ SIGNOFF OPEN until a mirror that reaches it is found.
 | layout | Magic Tcl layout script and its helper library |
 | signoff | sign-off configuration, locked limits, pending list |
 | doc | design notes, the characterisation, equation-core and sign-off figures notes (generated) and the review table; doc/templates holds the notes' templates |
-| tests | tcltest files; tests/cases holds inputs written here, tests/fixtures files from elsewhere (the document's KF tables), tests/faults the planted bugs, tests/misses the failing cases that stay listed |
+| tests | tcltest files; tests/cases holds inputs written here, tests/fixtures files from elsewhere (the document's KF tables); tests/cases/tables_rhigh holds rhigh figures from tests/cases/rhigh.tcl for the sizer's budget stop, tests/faults the planted bugs, tests/misses the failing cases that stay listed |
 
 The specification in signoff/fc_ota.limits.toml is a locked copy and is never edited here.
