@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 NGSPICE ?= ngspice
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all netlist benches gds signoff test char core sizer compare window points crossings mirror figures mc loopbreak share FORCE
+.PHONY: all netlist benches gds signoff test char core sizer compare window points crossings mirror cascode figures mc loopbreak share FORCE
 
 all: signoff
 
@@ -56,8 +56,11 @@ crossings: netlist
 figures:
 	$(TCLSH) lib/arlen/figures.tcl write build/signoff/fc_ota doc/signoff_figures.md signoff/pending
 
+cascode: netlist
+	$(TCLSH) lib/arlen/sizer_report.tcl cascode
+
 mirror: netlist
-	design/mirror.sh 4 $(SIZES) $(sort $(wildcard design/mirror/attempt*.tcl))
+	design/mirror.sh 4 $(SIZES) design/mirror/self_biased.tcl $(sort $(wildcard design/mirror/attempt*.tcl))
 
 mc: netlist benches gds
 	design/mc.sh 500 offset

@@ -17,6 +17,7 @@ let ib=@n.xdut.$(instance MB1).nsg13_lv_nmos[ids]*1e6
 let ibk=@n.xdut.$(instance MB2).nsg13_lv_nmos[ids]*1e6
 let ibc=@n.xdut.$(instance MB7).nsg13_lv_nmos[ids]*1e6
 let ist=@n.xdut.xms2.nsg13_lv_nmos[ids]*1e6
+let ibm=@n.xdut.$(instance MB6).nsg13_lv_nmos[ids]*1e6
 let id1=@n.xdut.xm1.nsg13_lv_nmos[ids]*1e6
 let gm1=@n.xdut.xm1.nsg13_lv_nmos[gm]*1e6
 let id3=abs(@n.xdut.xm3_s1.nsg13_lv_pmos[ids])*1e6
@@ -28,7 +29,7 @@ let pole8=gm8/(2*pi*2*cgg8)*1e3
 let vsd3=(1.2-v(xdut.f1))*1e3
 let vsdsat3=@n.xdut.xm3_s1.nsg13_lv_pmos[vdss]*1e3
 let idd=-i(vdd)*1e6
-echo "figures \$&ib \$&ibk \$&ibc \$&ist \$&id1 \$&gm1 \$&id3 \$&gm3 \$&id8 \$&gm8 \$&cgg8 \$&pole8 \$&vsd3 \$&vsdsat3 \$&idd"
+echo "figures \$&ib \$&ibk \$&ibc \$&ist \$&id1 \$&gm1 \$&id3 \$&gm3 \$&id8 \$&gm8 \$&cgg8 \$&pole8 \$&vsd3 \$&vsdsat3 \$&idd \$&ibm"
 .endc
 .end
 DECK

@@ -20,7 +20,7 @@ export -f point
 export out
 
 fifteen | while read -r line; do
-    for level in 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90; do
+    for level in 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90; do
         echo "$line $level"
     done
 done > "$out/runs.txt"

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings R1 to R10 come from the review of the design plan, and R12, R14 and R15 from the review
+The findings R1 to R10 come from the review of the design plan, and R12 to R15 from the review
 of the first block. The cases C1 to C3 come from a second reading of the plan and the specification, and C4 from a
 probe of the output range of the schematic.
 Each finding whose part exists was checked with the shortest simulation that would show it. A
@@ -146,13 +146,29 @@ fc_ota hand sizing note, and the entries name its section.
      - high
      - The swing bench measures the output range with at least 60 dB at all 15 points, against
        output_low at most 0.30 V and output_high at least 0.85 V. Three low-voltage mirrors were
-       run (``make mirror``): VGS8 - VDSsat8 - VDSsat7 stays below zero at ff_rhigh and 85 C, so no
-       bias holds the window and the self-biased mirror stays. output_low is out of reach and
-       stands in signoff/pending with the three records and its figure after extraction. The upper edge rose from 0.739
-       V to 0.871 V on the schematic with M3 to M6 in weak inversion and MB8 in moderate inversion.
+       judged by the window of M8 and M7 and kept the self-biased mirror. The fourth, judged by the
+       rows, is the design: its cascode bias follows VDSsat8 (R13), M8, M9 and M10 hold their
+       margins at every point, and M7 works below its vdss on the diode side, which the window of
+       the first three counted as binding (attempt records in design/mirror). The upper edge rose
+       from 0.739 V to 0.871 V on the schematic with M3 to M6 in weak inversion and MB8 in moderate
+       inversion.
      - rows output_low and output_high of signoff/fc_ota.toml (swing bench); ``make mirror`` in
        ``make test``; tests/swing.test (edge finder on stand-in curves), tests/swing_hand.test
        (edges and mirror margins at tt and 27 C against hand estimates)
+   * - R13
+     - The cascode bias of the low-voltage mirror, a diode MB6 at r times the current density of M7
+       over a resistor, gives VDS8 = I R + UT ln r, not I R + n UT ln r, because MB6 and M7 share
+       gate and bulk and differ in source. The plan's form overstated VDS8 by (n - 1) UT ln r,
+       which at 85 C takes most of a 20 mV design margin.
+     - medium
+     - MB6 at 16 times the density of M7 at tt and 27 C over RB2 of 72 segments of the core's rppd,
+       so that I RB2 is n UT ln K times RB2 / RB1 of the core's own current, free of the resistor
+       corner. ``make cascode`` sets the simulated VDS8 against both forms at six points (attempt 4
+       record in design/mirror). Near moderate inversion of MB6 the shift is read from the gm/ID
+       tables, which is UT ln r in weak inversion.
+     - tests/sizer.test: sizer-cascode-vds8-run (tt 27 C within 6 mV, the form with n more than
+       6 mV off), sizer-cascode-shift-weak, sizer-cascode-vds8-figure; ``make mirror`` in
+       ``make test`` (M8, M9 and M10 binding); rows output_low, dc_gain and mc_offset
    * - R14
      - The gm/ID tables held VDS of 0.2, 0.4 and 0.6 V only, and the look-up refused every drain
        voltage between them. A high-swing mirror holds M9 at about 0.09 to 0.15 V and M10 at 0.15

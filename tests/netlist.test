@@ -240,13 +240,24 @@ test sizes-variant-adds {a variant adds devices and sets the mirror form} -body 
         [instanceLines [arlen::write::netlist $sizes]] "XM8 *"] 1 4]
 } -result {low_voltage 1 {y1 x1 VSS VSS}}
 
+test sizes-variant-removes {a variant removes devices of the base, and the self-biased form then netlists} -body {
+    set base [arlen::sizes::read [file join $root design fc_ota.sizes.tcl]]
+    set sizes [arlen::sizes::variant $base {mirror self remove {MB5 MB6 RB2}}]
+    list [dict exists $sizes devices MB6] [dict exists $sizes devices RB2] [lrange [lsearch -inline \
+        [instanceLines [arlen::write::netlist $sizes]] "XM8 *"] 1 4]
+} -result {0 0 {y1 y1 VSS VSS}}
+
+test sizes-variant-removes-missing {a variant that removes a device the base does not hold fails} -body {
+    arlen::sizes::variant [sizesCase sizes_n.tcl] {remove {MB9}}
+} -returnCodes error -match glob -result {*removes MB9, which the base does not hold*}
+
 test sizes-variant-drops-figures {the base's branch currents and figures do not pass to a variant} -body {
     set base [arlen::sizes::read [file join $root design fc_ota.sizes.tcl]]
     set sizes [arlen::sizes::variant $base {origin {a variant}}]
     list [dict exists $base figures] [dict exists $sizes figures] [dict exists $sizes branches]
 } -result {1 0 0}
 
-test sizes-variant-unknown-key {a variant with a key other than origin, mirror and devices fails} -body {
+test sizes-variant-unknown-key {a variant with a key other than origin, mirror, devices and remove fails} -body {
     arlen::sizes::variant [sizesCase sizes_n.tcl] {vcm 0.7}
 } -returnCodes error -match glob -result {*unknown key 'vcm' in a variant*}
 

@@ -329,6 +329,36 @@ test sizer-hand-core {the hand design's core current lies within 10 % of its ope
     lmap row [lsearch -all -inline -index 1 $rows ib] {arlen::sizer::check_verdict ib [lindex $row 4]}
 } -result {within within within}
 
+test sizer-cascode-vds8-figure {VDS8 of the cascode bias is I R plus UT ln r} -body {
+    set ut [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    list [near [arlen::sizer::cascode_vds8 2e-7 4e5 16 27] [expr {0.08 + $ut * log(16)}] 1e-12] \
+        [catch {arlen::sizer::cascode_vds8 2e-7 nan 16 27}] [catch {arlen::sizer::cascode_vds8 2e-7 4e5 0 27}]
+} -result {1 1 1}
+
+# R13: the design's cascode bias at tt 27 C, one ngspice operating point against Ib RB2 plus the
+# source shift of M7 over MB6 from the tables (UT ln r in weak inversion); the shift times n must miss
+test sizer-cascode-vds8-run {VDS8 at tt 27 C lies within 6 mV of Ib RB2 plus the tables' shift, and more than 6 mV from the shift times n} -body {
+    set row [lindex [arlen::sizer::cascode_check [file join $root design fc_ota.sizes.tcl] [file join $root views fc_ota.spice] \
+        [file join $root build run test_sizer_vds8] {{tt tt typ 27}}] 0]
+    set simulated [dict get $row simulated]
+    list [expr {abs([dict get $row tables] - $simulated) < 0.006}] [expr {abs([dict get $row slope] - $simulated) > 0.006}] \
+        [expr {[dict get $row ratio] > 8}] [expr {[dict get $row n] > 1.1}]
+} -result {1 1 1 1}
+
+test sizer-cascode-check-no-bias {a design without the low-voltage mirror's bias has no VDS8 to check} -body {
+    arlen::sizer::cascode_check [file join $cases sizes_n.tcl] [file join $root views fc_ota.spice] \
+        [file join $root build run test_sizer_vds8_none] {{tt tt typ 27}}
+} -returnCodes error -match glob -result {*holds no MB6*}
+
+test sizer-cascode-shift-weak {deep in weak inversion the shift is UT ln r within 2 %} -body {
+    set ut [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    near [arlen::sizer::cascode_shift nmos tt 27 0.1 2 1e-9 8e-9] [expr {$ut * log(8)}] 0.02
+} -result 1
+
+test sizer-cascode-shift-garbled {a density that is no positive number fails} -body {
+    arlen::sizer::cascode_shift nmos tt 27 0.1 2 0 1e-9
+} -returnCodes error -match glob -result {*not a positive number}
+
 test sizer-check-limit {a ratio just inside 10 % either way is within, one just past is a miss} -body {
     lmap ratio {0.9001 1.0999 0.8999 1.1001} {arlen::sizer::check_verdict ib $ratio}
 } -result {within within miss miss}

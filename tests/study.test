@@ -105,6 +105,30 @@ test study-margins-each-least {each margin keeps the point of its own least} -bo
     list [lindex [dict get $least m10] 1] [lindex [dict get $least m8] 1]
 } -result {{ss -20} {ff 85}}
 
+test study-binding-m9 {the binding margin is that of M9 when M9 is below M10 and M8, and M7 lower still is passed over} -body {
+    set point [lindex [dict get [arlen::study::margins "lv low_voltage tt 27 0.300 0.200 0.150 0.100 0.180 0.160 0.140 0.300 0.250"] lv] 0]
+    list [format %.1f [dict get $point binding]] [dict get $point binding_device] [format %.1f [dict get $point m7]]
+} -result {20.0 M9 -80.0}
+
+test study-binding-m10 {the binding margin is that of M10 when M10 is below M9 and M8} -body {
+    set point [lindex [dict get [arlen::study::margins "lv low_voltage tt 27 0.300 0.200 0.150 0.100 0.180 0.200 0.140 0.300 0.280"] lv] 0]
+    list [format %.1f [dict get $point binding]] [dict get $point binding_device]
+} -result {20.0 M10}
+
+test study-binding-least-both-orders {the least binding margin over two points, in either order, with its device} -body {
+    set low "lv low_voltage ff 85 0.300 0.200 0.150 0.100 0.180 0.160 0.150 0.300 0.250"
+    set high "lv low_voltage ss -20 0.300 0.200 0.150 0.100 0.180 0.200 0.140 0.300 0.250"
+    lmap text [list "$low\n$high" "$high\n$low"] {
+        lassign [dict get [arlen::study::least_margins [dict get [arlen::study::margins $text] lv]] binding] value where
+        list [format %.1f $value] $where
+    }
+} -result {{10.0 {ff 85 M9}} {10.0 {ff 85 M9}}}
+
+test study-mirror-report-binding {the report names the least binding margin and its device, and M7 as information} -body {
+    set text [arlen::study::mirror_report [arlen::study::margins "lv low_voltage tt 27 0.300 0.200 0.150 0.100 0.180 0.160 0.140 0.300 0.250"]]
+    list [regexp {least binding 20.0 mV at tt 27, of M9} $text] [regexp {M7, window and width are information} $text]
+} -result {1 1}
+
 test study-margins-designs {rows of two designs stay apart} -body {
     dict keys [arlen::study::margins "$lowFirst\nsb self ss -20 0.347 0.347 0.147 0.200 0.102 0.347 0.147 0.300 0.095"]
 } -result {lv sb}
@@ -143,9 +167,9 @@ test study-margins-empty {no rows fail} -body {
     arlen::study::margins ""
 } -returnCodes error -match glob -result {*no rows*}
 
-# corner temperature and the 15 figures of design/op_points.sh
-set pointRow "tt 27 0.200369 0.201358 0.100097 0.00139169 1.63248 45.5657 2.17611 41.0618 0.54349 8.26473 115.933 5.67301 168.347 123.593 4.85536"
-set pointLine "tt          27   0.200   0.201   0.100   0.001   1.632  45.566   2.176  41.062   0.543   8.265 115.933   5.673 168.347 123.593   4.855   0.333"
+# corner temperature and the 16 figures of design/op_points.sh
+set pointRow "tt 27 0.200369 0.201358 0.100097 0.00139169 1.63248 45.5657 2.17611 41.0618 0.54349 8.26473 115.933 5.67301 168.347 123.593 4.85536 0.204112"
+set pointLine "tt          27   0.200   0.201   0.100   0.001   1.632  45.566   2.176  41.062   0.543   8.265 115.933   5.673 168.347 123.593   4.855   0.204   0.333"
 
 # the row of a run with the figure at index replaced
 proc point_row {corner temperature index value} {
@@ -154,7 +178,7 @@ proc point_row {corner temperature index value} {
 
 test study-points-good {a good row gives the table's header and line} -body {
     arlen::study::points_report [arlen::study::points $pointRow]
-} -result "point temp ib_ua ibk_ua ibias_casc_ua istart_ua id1_ua gm1_us id3_ua gm3_us id8_ua gm8_us cgg8_ff pole8_mhz vsd3_mv vsdsat3_mv idd_ua id8_id1\n$pointLine"
+} -result "point temp ib_ua ibk_ua ibias_casc_ua istart_ua id1_ua gm1_us id3_ua gm3_us id8_ua gm8_us cgg8_ff pole8_mhz vsd3_mv vsdsat3_mv idd_ua ibias_mirror_ua id8_id1\n$pointLine"
 
 test study-points-ratio {id8_id1 is id8 over id1 to three decimals} -body {
     set row [point_row ss 85 8 0.773]
@@ -170,11 +194,11 @@ test study-points-order {rows come by corner, then by temperature} -body {
 
 test study-points-short {a missing figure fails and names the run} -body {
     arlen::study::points "$pointRow\n[lrange [point_row ss 85 0 1] 0 end-1]"
-} -returnCodes error -result {study: point ss 85: 14 figures, 15 expected}
+} -returnCodes error -result {study: point ss 85: 15 figures, 16 expected}
 
 test study-points-extra {an extra figure fails and names the run} -body {
     arlen::study::points "$pointRow\n[point_row ss 85 0 1] 4.2"
-} -returnCodes error -result {study: point ss 85: 16 figures, 15 expected}
+} -returnCodes error -result {study: point ss 85: 17 figures, 16 expected}
 
 test study-points-garbled {a garbled figure fails and names the run and the figure} -body {
     arlen::study::points "$pointRow\n[point_row ss 85 9 8.2x5]"
@@ -343,7 +367,7 @@ test study-points-script {op_points.sh prints the header and 15 rows when every 
     set lines [split [string trim [study_script design/op_points.sh]] \n]
     list [llength $lines] [llength [lsearch -all -exact $lines $pointLine]] [lindex $lines 0 end] \
         [lsort -unique [lmap line [lrange $lines 1 end] {llength $line}]]
-} -result {16 1 id8_id1 18}
+} -result {16 1 id8_id1 19}
 
 test study-points-script-nan {op_points.sh fails and names the point that printed nan} -body {
     study_script design/op_points.sh "points ss 27 C" nan
@@ -357,10 +381,10 @@ test study-points-script-failed {op_points.sh fails and names the point whose ru
     study_script design/op_points.sh "points tt -20 C" exit
 } -returnCodes error -match glob -result {study: point tt -20: ngspice failed*}
 
-test study-window-script {window.sh prints the least gain at 12 levels and the window interpolated in dB (hand: 0.35 + 0.05 x 5/9 = 0.378 V)} -body {
+test study-window-script {window.sh prints the least gain at 14 levels and the window interpolated in dB (hand: 0.35 + 0.05 x 5/9 = 0.378 V)} -body {
     set lines [split [string trim [study_script design/window.sh]] \n]
     list [llength $lines] [lindex $lines end]
-} -result {13 {window with at least 60 dB about vcm 0.55: 0.378 to 0.822 V}}
+} -result {15 {window with at least 60 dB about vcm 0.55: 0.378 to 0.822 V}}
 
 test study-window-script-nan {window.sh fails and names the point that printed nan} -body {
     study_script design/window.sh "window ss 85 C vcm 0.70" nan

@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach name {ngspice swing sizes} {
+foreach name {ngspice swing sizes topology} {
     source [file join $root lib arlen $name.tcl]
 }
 
@@ -25,11 +25,11 @@ proc swing_hand::op_deck {} {
         "let vdsat10 = @n.xdut.xm10.nsg13_lv_nmos\[vdss\]" \
         "let vsd3 = 1.2 - v(xdut.f2)" \
         "let vsdsat6 = @n.xdut.xm6.nsg13_lv_pmos\[vdss\]" \
-        "let vgs8 = v(xdut.y1)" \
+        "let vds8 = v(xdut.y1)" \
         "let vds7 = v(xdut.x1) - v(xdut.y1)" \
         "let gmid8 = @n.xdut.xm8.nsg13_lv_nmos\[gm\] / @n.xdut.xm8.nsg13_lv_nmos\[ids\]" \
         "let gmid7 = @n.xdut.xm7.nsg13_lv_nmos\[gm\] / @n.xdut.xm7.nsg13_lv_nmos\[ids\]" \
-        "print vds9 vdsat10 vsd3 vsdsat6 vgs8 vds7 gmid8 gmid7" \
+        "print vds9 vdsat10 vsd3 vsdsat6 vds8 vds7 gmid8 gmid7" \
         ".endc" ".end"] \n]
 }
 
@@ -48,7 +48,7 @@ proc swing_hand::run {} {
     set swing [file join $runs swing]
     set outputs [arlen::ngspice::run [list $op [op_deck] $swing [swing_deck]]]
     set values [arlen::ngspice::values [dict get $outputs $op] \
-        {vds9 vdsat10 vsd3 vsdsat6 vgs8 vds7 gmid8 gmid7} "swing hand op"]
+        {vds9 vdsat10 vsd3 vsdsat6 vds8 vds7 gmid8 gmid7} "swing hand op"]
     set text [arlen::swing::main $swing]
     set edges {}
     foreach line [split $text \n] {
@@ -85,15 +85,15 @@ test swing-hand-window {the mirror study's M8 and M7 margins at tt and 27 C agai
     set channel [open [file join $root build run mirror margins.txt] r]
     set rows [split [string trim [read $channel]] \n]
     close $channel
-    set row [lsearch -inline $rows {fc_ota self tt 27 *}]
+    set row [lsearch -inline $rows "fc_ota [arlen::topology::mirror [arlen::sizes::read [file join $root design fc_ota.sizes.tcl]]] tt 27 *"]
     if {$row eq ""} {
         error "mirror study has no row at tt 27"
     }
-    lassign [lrange $row 4 end] vgs8 vds8 vdsat8 vds7 vdsat7
+    lassign [lrange $row 5 end] vds8 vdsat8 vds7 vdsat7
     set study8 [expr {$vds8 - $vdsat8}]
     set study7 [expr {$vds7 - $vdsat7}]
     lassign [swing_hand::run] values
-    set hand8 [expr {[dict get $values vgs8] - [swing_hand::vdsat [dict get $values gmid8]]}]
+    set hand8 [expr {[dict get $values vds8] - [swing_hand::vdsat [dict get $values gmid8]]}]
     set hand7 [expr {[dict get $values vds7] - [swing_hand::vdsat [dict get $values gmid7]]}]
     puts [format "mirror at tt 27 C: M8 margin %.1f mV, EKV estimate %.1f mV; M7 margin %.1f mV, EKV estimate %.1f mV" \
         [expr {1000 * $study8}] [expr {1000 * $hand8}] [expr {1000 * $study7}] [expr {1000 * $hand7}]]

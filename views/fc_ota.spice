@@ -9,10 +9,10 @@ XM4_s1 f2 vbo m4_n1 VDD sg13_lv_pmos w=99u l=10u ng=11
 XM4_s2 m4_n1 vbo VDD VDD sg13_lv_pmos w=99u l=10u ng=11
 XM5 x1 vbc f1 VDD sg13_lv_pmos w=32u l=2u ng=4
 XM6 OUT vbc f2 VDD sg13_lv_pmos w=32u l=2u ng=4
-XM7 x1 x1 y1 VSS sg13_lv_nmos w=8u l=2u ng=1
-XM10 OUT x1 y2 VSS sg13_lv_nmos w=8u l=2u ng=1
-XM8 y1 y1 VSS VSS sg13_lv_nmos w=2.4u l=8u ng=1
-XM9 y2 y1 VSS VSS sg13_lv_nmos w=2.4u l=8u ng=1
+XM7 x1 vbn y1 VSS sg13_lv_nmos w=32u l=1u ng=4
+XM10 OUT vbn y2 VSS sg13_lv_nmos w=32u l=1u ng=4
+XM8 y1 x1 VSS VSS sg13_lv_nmos w=4u l=8u ng=1
+XM9 y2 x1 VSS VSS sg13_lv_nmos w=4u l=8u ng=1
 XMB1_s1 vbi vbi mb1_n1 VSS sg13_lv_nmos w=8u l=8u ng=2
 XMB1_s2 mb1_n1 vbi VSS VSS sg13_lv_nmos w=8u l=8u ng=2
 XMB2_s1 vbo vbi mb2_n1 VSS sg13_lv_nmos w=32u l=8u ng=8
@@ -83,4 +83,43 @@ XMS3_s8 ms3_n7 vbi ms3_n8 VDD sg13_lv_pmos w=0.3u l=10u ng=1
 XMS3_s9 ms3_n8 vbi ms3_n9 VDD sg13_lv_pmos w=0.3u l=10u ng=1
 XMS3_s10 ms3_n9 vbi VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
 XMSC VDD ns VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+XMB5_s1 vbn vbo mb5_n1 VDD sg13_lv_pmos w=9u l=10u ng=1
+XMB5_s2 mb5_n1 vbo VDD VDD sg13_lv_pmos w=9u l=10u ng=1
+XMB6 vbn vbn nbn VSS sg13_lv_nmos w=1.6u l=2u ng=1
+XRB2_s1 nbn rb2_n1 VSS rppd w=0.5u l=20u b=0
+XRB2_s2 rb2_n1 rb2_n2 VSS rppd w=0.5u l=20u b=0
+XRB2_s3 rb2_n2 rb2_n3 VSS rppd w=0.5u l=20u b=0
+XRB2_s4 rb2_n3 rb2_n4 VSS rppd w=0.5u l=20u b=0
+XRB2_s5 rb2_n4 rb2_n5 VSS rppd w=0.5u l=20u b=0
+XRB2_s6 rb2_n5 rb2_n6 VSS rppd w=0.5u l=20u b=0
+XRB2_s7 rb2_n6 rb2_n7 VSS rppd w=0.5u l=20u b=0
+XRB2_s8 rb2_n7 rb2_n8 VSS rppd w=0.5u l=20u b=0
+XRB2_s9 rb2_n8 rb2_n9 VSS rppd w=0.5u l=20u b=0
+XRB2_s10 rb2_n9 rb2_n10 VSS rppd w=0.5u l=20u b=0
+XRB2_s11 rb2_n10 rb2_n11 VSS rppd w=0.5u l=20u b=0
+XRB2_s12 rb2_n11 rb2_n12 VSS rppd w=0.5u l=20u b=0
+XRB2_s13 rb2_n12 rb2_n13 VSS rppd w=0.5u l=20u b=0
+XRB2_s14 rb2_n13 rb2_n14 VSS rppd w=0.5u l=20u b=0
+XRB2_s15 rb2_n14 rb2_n15 VSS rppd w=0.5u l=20u b=0
+XRB2_s16 rb2_n15 rb2_n16 VSS rppd w=0.5u l=20u b=0
+XRB2_s17 rb2_n16 rb2_n17 VSS rppd w=0.5u l=20u b=0
+XRB2_s18 rb2_n17 rb2_n18 VSS rppd w=0.5u l=20u b=0
+XRB2_s19 rb2_n18 rb2_n19 VSS rppd w=0.5u l=20u b=0
+XRB2_s20 rb2_n19 rb2_n20 VSS rppd w=0.5u l=20u b=0
+XRB2_s21 rb2_n20 rb2_n21 VSS rppd w=0.5u l=20u b=0
+XRB2_s22 rb2_n21 rb2_n22 VSS rppd w=0.5u l=20u b=0
+XRB2_s23 rb2_n22 rb2_n23 VSS rppd w=0.5u l=20u b=0
+XRB2_s24 rb2_n23 rb2_n24 VSS rppd w=0.5u l=20u b=0
+XRB2_s25 rb2_n24 rb2_n25 VSS rppd w=0.5u l=20u b=0
+XRB2_s26 rb2_n25 rb2_n26 VSS rppd w=0.5u l=20u b=0
+XRB2_s27 rb2_n26 rb2_n27 VSS rppd w=0.5u l=20u b=0
+XRB2_s28 rb2_n27 rb2_n28 VSS rppd w=0.5u l=20u b=0
+XRB2_s29 rb2_n28 rb2_n29 VSS rppd w=0.5u l=20u b=0
+XRB2_s30 rb2_n29 rb2_n30 VSS rppd w=0.5u l=20u b=0
+XRB2_s31 rb2_n30 rb2_n31 VSS rppd w=0.5u l=20u b=0
+XRB2_s32 rb2_n31 rb2_n32 VSS rppd w=0.5u l=20u b=0
+XRB2_s33 rb2_n32 rb2_n33 VSS rppd w=0.5u l=20u b=0
+XRB2_s34 rb2_n33 rb2_n34 VSS rppd w=0.5u l=20u b=0
+XRB2_s35 rb2_n34 rb2_n35 VSS rppd w=0.5u l=20u b=0
+XRB2_s36 rb2_n35 VSS VSS rppd w=0.5u l=20u b=0
 .ends fc_ota

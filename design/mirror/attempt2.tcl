@@ -1,5 +1,6 @@
 origin {mirror study attempt 2, M8 and M9 towards strong inversion, M7 and M10 in weak inversion at 1 um}
 mirror low_voltage
+remove {RB2}
 devices {
     M7  {type nmos w 16   l 1   ng 2  count 1 role {mirror cascode, diode side, weak inversion}}
     M10 {type nmos w 16   l 1   ng 2  count 1 role {mirror cascode, output side, weak inversion}}

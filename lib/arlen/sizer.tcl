@@ -23,7 +23,9 @@ namespace eval arlen::sizer {
         id81 0.25
         sigmas 3
         cascode_bias 0.5
-        vds {m1 0.4 mirror 0.2 core 0.4 cascode 0.2}
+        mirror_bias 1
+        vds8_margin 0.025
+        vds {m1 0.4 mirror 0.2 core 0.4 cascode 0.2 cascode_check 0.1}
         start_l1 2
     }
 
@@ -215,9 +217,64 @@ proc arlen::sizer::check_floor {id8 floor where} {
     }
 }
 
-# common-mode window of one point, the edges as distances from the input type's rail, with the
-# self-biased mirror (OUT above VGS8 + VDSsat10) and VSD3 at its saturation voltage
-proc arlen::sizer::window_edges {devices point supply} {
+# VDS8 of the low-voltage mirror whose cascode bias is a diode at r times the current density of
+# M7 over a resistor carrying current: the diode and M7 share gate and bulk, so in weak
+# inversion their sources differ by UT ln r, not n UT ln r (review finding R13)
+proc arlen::sizer::cascode_vds8 {current resistance ratio temp} {
+    foreach value [list $current $resistance $ratio] {
+        if {![finite $value] || $value <= 0} {
+            fail "cascode bias figure '$value' is not a positive number"
+        }
+    }
+    if {![finite $temp]} {
+        fail "temperature '$temp' is not a number"
+    }
+    set ut [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    expr {$current * $resistance + $ut * log($ratio)}
+}
+
+# source of M7 above that of the bias diode at densities low and high (A) on one gate, from the
+# tables: the integral of d ln ID / (n gm/ID), n from the peak gm/ID, which is UT ln r in weak
+# inversion and grows as the diode moves towards moderate inversion
+proc arlen::sizer::cascode_shift {type corner temp vds l low high} {
+    foreach value [list $low $high] {
+        if {![finite $value] || $value <= 0} {
+            fail "current density '$value' is not a positive number"
+        }
+    }
+    set ut [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    set n [expr {1.0 / ($ut * [peak $type $corner $temp $vds $l])}]
+
+    # below the table's first row, deep in weak inversion, the shift is UT per unit of ln ID
+    set floor [bottom $type $corner $temp $vds $l]
+    set sum 0.0
+    if {$low < $floor} {
+        set sum [expr {$ut * (log(min($high, $floor)) - log($low))}]
+        set low [expr {min($high, $floor)}]
+    }
+    set steps 64
+    set step [expr {(log($high) - log($low)) / $steps}]
+    for {set i 0} {$i < $steps} {incr i} {
+        set density [expr {exp(log($low) + ($i + 0.5) * $step)}]
+        set sum [expr {$sum + $step / [dict get [at_density $type $corner $temp $vds $l $density] gmid_s_per_a] / $n}]
+    }
+    return $sum
+}
+
+# the least density that the table holds at one length, over the two lengths around it
+proc arlen::sizer::bottom {type corner temp vds l} {
+    set curves [arlen::tables::curves $type $corner $temp]
+    set segment [expr {$l / [segments $l]}]
+    set d [arlen::tables::index gmid id_wl_a]
+    lassign [arlen::tables::around [dict keys [dict get $curves $vds]] $segment] below above
+    expr {max([lindex [dict get $curves $vds $below] 0 $d], [lindex [dict get $curves $vds $above] 0 $d])}
+}
+
+# common-mode window of one point, the edges as distances from the input type's rail, with VSD3
+# at its saturation voltage. The low-voltage mirror holds OUT above VDS9 + VDSsat10, VDS9 being
+# VDS8 (given at the point, or the rule's margin above VDSsat8); the self-biased one above
+# VGS8 + VDSsat10
+proc arlen::sizer::window_edges {devices point supply {mirror {}}} {
     lassign $point - mos - temp
     set at {}
     foreach name {m1 m3 m6 m8 m10 m11} vd {m1 mirror cascode mirror cascode mirror} {
@@ -230,16 +287,25 @@ proc arlen::sizer::window_edges {devices point supply} {
     lassign $sat sat1 sat3 sat6 sat10 sat11
     set vgs1 [dict get $at m1 vgs_v]
     set vgs8 [dict get $at m8 vgs_v]
-    set near [expr {max($vgs8 + $sat10, $vgs1 + $sat11)}]
+    if {![dict exists $mirror form] || [dict get $mirror form] eq "low_voltage"} {
+        if {[dict exists $mirror vds8 $point]} {
+            set vds8 [dict get $mirror vds8 $point]
+        } else {
+            set vds8 [expr {[dict get $at m8 vdsat_v] + [rule vds8_margin]}]
+        }
+        set near [expr {max($vds8 + $sat10, $vgs1 + $sat11)}]
+    } else {
+        set near [expr {max($vgs8 + $sat10, $vgs1 + $sat11)}]
+    }
     set far [expr {min($supply - $sat3 - $sat6, $supply - $sat3 + $vgs1 - $sat1)}]
     list $near $far
 }
 
-proc arlen::sizer::window {devices type supply} {
+proc arlen::sizer::window {devices type supply {mirror {}}} {
     set lows {}
     set highs {}
     foreach point [points] {
-        lassign [window_edges $devices $point $supply] low high
+        lassign [window_edges $devices $point $supply $mirror] low high
         dict set lows $point $low
         dict set highs $point $high
     }
@@ -433,7 +499,8 @@ proc arlen::sizer::devices {type ratios ib n1 n3 w1 l1 l3 l8 unit unit3 referenc
 # branches of the supply current; the start-up branch is the spec's allowance at every point
 proc arlen::sizer::branches {spec ratios ib n3} {
     set result {}
-    foreach {name ratio} [list folding [expr {2 * $n3}] core_unit 1 core_k 1 cascode_bias [rule cascode_bias]] {
+    foreach {name ratio} [list folding [expr {2 * $n3}] core_unit 1 core_k 1 cascode_bias [rule cascode_bias] \
+            mirror_bias [rule mirror_bias]] {
         dict set result $name [dict create ratio $ratio currents [scaled $ratios [expr {$ratio * $ib}]]]
     }
     set allowance [expr {1e-6 * [dict get $spec start_up_branch]}]
@@ -569,7 +636,28 @@ proc arlen::sizer::hand {spec sizes {resistor {}}} {
         m6 [dict create type [dict get $M5 type] w [dict get $M5 w] l [dict get $M5 l] currents $id8 vds [vds cascode]] \
         m10 [dict create type $type w [dict get $M10 w] l [dict get $M10 l] currents $id8 vds [vds cascode]]]
     set branches {}
-    foreach {name factor} [list folding [expr {2 * $n3}] core_unit 1 core_k 1 cascode_bias [wl_ratio $MB7 $MB1]] {
+    set factors [list folding [expr {2 * $n3}] core_unit 1 core_k 1 cascode_bias [wl_ratio $MB7 $MB1]]
+
+    # the low-voltage mirror's bias branch and its VDS8 at every point
+    set mirror [dict create form [expr {[dict exists $sizes mirror] ? [dict get $sizes mirror] : "self"}]]
+    if {[dict get $mirror form] eq "low_voltage"} {
+        foreach name {M7 MB5 MB6 RB2} {
+            if {![dict exists $devices $name]} {
+                fail "the sizes hold no $name for the low-voltage mirror"
+            }
+            set $name [dict get $devices $name]
+        }
+        lappend factors mirror_bias [wl_ratio $MB5 $MB4]
+        set squares2 [expr {double([dict get $RB2 l]) / [dict get $RB2 w]}]
+        foreach point [points] {
+            lassign $point - - res temp
+            set bias [expr {[wl_ratio $MB5 $MB4] * [dict get $core $point]}]
+            set r2 [expr {$squares2 * [dict get $sheets $res,$temp] + [dict get $RB2 segments] * [dict get $heads $res,$temp]}]
+            set density [expr {($bias / [wl_ratio $MB6 {w 1 l 1}]) / ([dict get $id8 $point] / [wl_ratio $M7 {w 1 l 1}])}]
+            dict set mirror vds8 $point [cascode_vds8 $bias $r2 $density $temp]
+        }
+    }
+    foreach {name factor} $factors {
         dict set branches $name [dict create ratio $factor currents [times $core $factor]]
     }
     set allowance [expr {1e-6 * [dict get $spec start_up_branch]}]
@@ -589,6 +677,6 @@ proc arlen::sizer::hand {spec sizes {resistor {}}} {
     set totals [totals $branches]
     dict create type $type k $k n1 $n1 n3 $n3 core $core devices $built branches $branches floors $floors \
         floor_margin [extreme [dict map {point floor} $floors {expr {[dict get $id8 $point] / [dict get $floor floor]}}] least] \
-        window [window $built $type [dict get $spec supply]] totals $totals total [extreme $totals greatest] \
+        window [window $built $type [dict get $spec supply] $mirror] mirror $mirror totals $totals total [extreme $totals greatest] \
         noise $noiseHigh noise_10 $noiseLow worst_noise [extreme $noiseHigh greatest] worst_noise_10 [extreme $noiseLow greatest]
 }

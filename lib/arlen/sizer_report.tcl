@@ -261,7 +261,9 @@ proc arlen::sizer::rules_table {} {
         units_step {ID1 in a multiple of this many units of Ib}
         id81 {ID8/ID1 before the floor}
         sigmas {sigmas of the mirror error under the ID8 floor}
-        cascode_bias {current of the cascode bias branch in units of Ib}
+        cascode_bias {current of the cascode bias branch of M5 and M6 in units of Ib}
+        mirror_bias {current of the cascode bias branch of the low-voltage mirror in units of Ib}
+        vds8_margin {VDS8 above VDSsat8 in the window of the first half, which does not size that bias (V)}
         vds {VDS at which the tables are read (V)}
         start_l1 {L1 of the first pass (um)}
     }
@@ -344,4 +346,63 @@ proc arlen::sizer::check_table {rows} {
         lassign $row point name predicted simulated ratio
         list $point [dict get $names $name] [ua $predicted] [ua $simulated] [format %.3f $ratio] [check_verdict $name $ratio]
     }]
+}
+
+# VDS8 of the design's cascode bias at each point: one operating point, against Ib RB2 plus
+# UT ln r, plus the tables' shift, and plus that shift times n
+proc arlen::sizer::cascode_check {sizesPath netlist base points} {
+    set sizes [arlen::sizes::read $sizesPath]
+    set devices [dict get $sizes devices]
+    foreach name {M7 MB6 RB2} {
+        if {![dict exists $devices $name]} {
+            fail "$sizesPath holds no $name, so it has no cascode bias of the low-voltage mirror"
+        }
+    }
+    set jobs {}
+    foreach point $points {
+        set deck [string map [list "print ib id1 idd" "let i6 = @n.xdut.xmb6.nsg13_lv_nmos\[ids\]\nlet i7 = @n.xdut.xm7.nsg13_lv_nmos\[ids\]\nlet vds8 = v(xdut.y1)\nprint i6 i7 vds8"] \
+            [check_deck $point $netlist [dict get $sizes vcm]]]
+        lappend jobs [file join $base [lindex $point 0]_[arlen::tables::tag [lindex $point 3]]] $deck
+    }
+    set table [arlen::tables::read [arlen::tables::path rppd] rppd]
+    set rb2 [dict get $devices RB2]
+    set l6 [dict get $devices MB6 l]
+    set rows {}
+    foreach point $points {folder output} [arlen::ngspice::run $jobs] {
+        lassign $point - mos res temp
+        set run [arlen::ngspice::values $output {i6 i7 vds8} [file join $folder deck.sp]]
+        set row [lsearch -inline -index 0 [lsearch -all -inline -index 1 [dict get $table rows] $temp] $res]
+        if {$row eq ""} {
+            fail "no rppd row at res $res, $temp C"
+        }
+        set resistance [expr {[dict get $rb2 segments] * (double([dict get $rb2 l]) / [dict get $rb2 segments] / [dict get $rb2 w] * [lindex $row 2] + [lindex $row 3])}]
+        set d6 [expr {[dict get $run i6] * $l6 / [dict get $devices MB6 w]}]
+        set d7 [expr {[dict get $run i7] * [dict get $devices M7 l] / [dict get $devices M7 w]}]
+        set ut [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+        set n [expr {1.0 / ($ut * [peak nmos $mos $temp [vds cascode_check] $l6])}]
+        set shift [cascode_shift nmos $mos $temp [vds cascode_check] $l6 $d7 $d6]
+        set ir [expr {[dict get $run i6] * $resistance}]
+        lappend rows [dict create point $point simulated [dict get $run vds8] ir $ir ratio [expr {$d6 / $d7}] \
+            weak [expr {$ir + $ut * log($d6 / $d7)}] tables [expr {$ir + $shift}] slope [expr {$ir + $n * $shift}] n $n]
+    }
+    return $rows
+}
+
+proc arlen::sizer::cascode_table {rows} {
+    arlen::markdown {point {VDS8 simulated (mV)} {Ib RB2 (mV)} r {Ib RB2 + UT ln r (mV)} {with the tables' shift (mV)} {with the shift times n (mV)}} [lmap row $rows {
+        set mv [lmap key {simulated ir weak tables slope} {format %.1f [expr {1000 * [dict get $row $key]}]}]
+        lassign $mv simulated ir weak tables slope
+        list [label [dict get $row point]] $simulated $ir [format %.2f [dict get $row ratio]] $weak $tables $slope
+    }]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]] && [lindex $::argv 0] eq "cascode"} {
+    if {[catch {
+        arlen::sizer::cascode_table [arlen::sizer::cascode_check design/fc_ota.sizes.tcl [file normalize views/fc_ota.spice] \
+            [file normalize build/run/cascode] {{tt tt typ 27} {ss ss wcs 85} {ss ss wcs -20} {ff ff bcs 85} {ss_rlow ss bcs 85} {ff_rhigh ff wcs 85}}]
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+    puts $message
 }

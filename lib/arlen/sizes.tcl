@@ -60,8 +60,8 @@ proc arlen::sizes::parse {text {where sizes}} {
     return $text
 }
 
-# a variant of a design: its origin, its mirror form and the devices it replaces or adds; the base's
-# branch currents and figures belong to the base alone and are dropped
+# a variant of a design: its origin, its mirror form, the devices it replaces or adds and those it
+# removes; the base's branch currents and figures belong to the base alone and are dropped
 proc arlen::sizes::variant {base text {where variant}} {
     if {[catch {dict size $text}]} {
         fail $where "not a Tcl dict"
@@ -80,6 +80,14 @@ proc arlen::sizes::variant {base text {where variant}} {
                 }
                 dict for {name device} $value {
                     dict set base devices $name $device
+                }
+            }
+            remove {
+                foreach name $value {
+                    if {![dict exists $base devices $name]} {
+                        fail $where "removes $name, which the base does not hold"
+                    }
+                    dict unset base devices $name
                 }
             }
             default {

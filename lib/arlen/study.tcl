@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] number.tcl]
 namespace eval arlen::study {
     namespace path ::arlen
     variable pointFigures {ib_ua ibk_ua ibias_casc_ua istart_ua id1_ua gm1_us id3_ua gm3_us id8_ua gm8_us
-        cgg8_ff pole8_mhz vsd3_mv vsdsat3_mv idd_ua}
+        cgg8_ff pole8_mhz vsd3_mv vsdsat3_mv idd_ua ibias_mirror_ua}
     variable benches {op idd_ua ac {gain_db ugb_hz} stb pm_deg noise vn_1k_nv}
 }
 
@@ -99,8 +99,10 @@ proc arlen::study::window {least vcm floor} {
 
 # rows of "design form corner temperature vgs8 vds8 vdsat8 vds7 vdsat7 vds9 vdsat9 vds10 vdsat10",
 # form self or low_voltage, voltages in volts; the saturation margins in mV at each point. The
-# window, the lesser margin of M8 and M7, belongs to the low-voltage mirror only: in the
-# self-biased mirror both are diodes.
+# binding margin is the least of M8, M9 and M10, with the device that gives it. M7 is information
+# only: it sits on the diode side at low impedance, where a margin below zero shifts the mirror
+# ratio but leaves the output resistance to M9 and M10. The window, the lesser margin of M8 and
+# M7, belongs to the low-voltage mirror only: in the self-biased mirror both are diodes.
 proc arlen::study::margins {text} {
     set names {vgs8 vds8 vdsat8 vds7 vdsat7 vds9 vdsat9 vds10 vdsat10}
     set result {}
@@ -131,6 +133,14 @@ proc arlen::study::margins {text} {
         if {$form eq "low_voltage"} {
             dict set point window [expr {min([dict get $point m8], [dict get $point m7])}]
         }
+        set binding m8
+        foreach key {m9 m10} {
+            if {[dict get $point $key] < [dict get $point $binding]} {
+                set binding $key
+            }
+        }
+        dict set point binding [dict get $point $binding]
+        dict set point binding_device [string toupper $binding]
         dict lappend result $design $point
     }
     if {[dict size $result] == 0} {
@@ -142,12 +152,16 @@ proc arlen::study::margins {text} {
 # the least of each margin over the points of one design, with the point that gave it
 proc arlen::study::least_margins {points} {
     set result {}
-    foreach key {window m8 m7 width m9 m10} {
+    foreach key {binding window m8 m7 width m9 m10} {
         foreach point $points {
             if {![dict exists $point $key]} continue
             set value [dict get $point $key]
             if {![dict exists $result $key] || $value < [lindex [dict get $result $key] 0]} {
-                dict set result $key [list $value "[dict get $point corner] [dict get $point temp]"]
+                set where "[dict get $point corner] [dict get $point temp]"
+                if {$key eq "binding"} {
+                    lappend where [dict get $point binding_device]
+                }
+                dict set result $key [list $value $where]
             }
         }
     }
@@ -162,13 +176,15 @@ proc arlen::study::cell {point key} {
 }
 
 proc arlen::study::mirror_report {margins} {
-    set keys {window m8 m7 width m9 m10}
+    set keys {binding m8 m9 m10 m7 window width}
     set lines {}
     dict for {design points} $margins {
         set form [dict get [lindex $points 0] form]
         set title [expr {$form eq "self" ? "self-biased mirror, M7 and M8 diodes" : "low-voltage cascode mirror"}]
         lappend lines "$design, $title, saturation margin VDS - VDSsat (mV), buffer at vcm" \
-            [format "%-9s %5s %7s %7s %7s %7s %7s %7s" point temp window M8 M7 width M9 M10]
+            "binding is the least of M8, M9 and M10, and M7, window and width are information" \
+            "(M7 sits on the diode side at low impedance, where a margin below zero shifts the mirror ratio, not the output resistance)" \
+            [format "%-9s %5s %7s %7s %7s %7s %7s %7s %7s" point temp binding M8 M9 M10 M7 window width]
         set order [lsort -index 1 -integer [lmap point $points {
             list $point [expr {1000 * [lsearch -exact {tt ss ff ss_rlow ff_rhigh} [dict get $point corner]] \
                 + [dict get $point temp]}]
@@ -184,7 +200,9 @@ proc arlen::study::mirror_report {margins} {
             dict set row $key [lindex $value 0]
         }
         lappend lines [format "%-15s %s" least [join [lmap key $keys {cell $row $key}] " "]]
-        foreach key {window m8 m7 width} label {window M8 M7 width} {
+        lassign [dict get $least binding] value point
+        lappend lines [format "least binding %.1f mV at %s %s, of %s" $value {*}$point]
+        foreach key {m8 m9 m10 m7 window width} label {M8 M9 M10 M7 window width} {
             if {![dict exists $least $key]} continue
             lassign [dict get $least $key] value point
             lappend lines [format "least %s %.1f mV at %s" $label $value $point]
@@ -238,7 +256,7 @@ proc arlen::study::point_row {values} {
     return $row
 }
 
-# rows of "corner temperature" and the 15 figures; runs, when given, are the corner and temperature
+# rows of "corner temperature" and the 16 figures; runs, when given, are the corner and temperature
 # pairs that must each have exactly one row. Every failing run is named.
 proc arlen::study::points {text {runs {}}} {
     set rows {}

@@ -6,7 +6,7 @@ plain decks and Magic through Tcl. The input-pair length comes from the flicker-
 "Designing CMOS folded-cascode operational amplifier with flicker noise minimisation" (Chan, Ng, Siek
 and Lau, Microelectronics Journal, Sections 2 and 3).
 
-The first block is `fc_ota`, a folded cascode with a self-biased cascode mirror and its bias inside
+The first block is `fc_ota`, a folded cascode with a low-voltage cascode mirror and its bias inside
 the cell, sized from hand calculations and single-device runs (fc_ota hand sizing). The first half of
 the sizer sets the currents, the input pair and the input type from a spec file and reports them
 beside the hand design (Sizer), and the signed-off block is still the hand one. Every view is written from one sizes file, design/fc_ota.sizes.tcl.
@@ -48,7 +48,8 @@ stands in signoff/pending. `tclsh tests/all.tcl noise -match noise-I1` runs one 
 | `make window` | open-loop gain against vcm at the 15 points, and the window with at least 60 dB about vcm |
 | `make points` | operating points, branch currents and ID8/ID1 at the 15 points |
 | `make crossings` | op, ac, stb and noise at sf and fs against both resistor extremes, with the worst of each figure |
-| `make mirror` | saturation margins of the cascode mirror at the 15 points, for the design and the three low-voltage attempts in design/mirror |
+| `make mirror` | saturation margins of the cascode mirror at the 15 points, for the design, the self-biased mirror of the first block and the four low-voltage attempts in design/mirror, with M8, M9 and M10 binding |
+| `make cascode` | VDS8 of the mirror's cascode bias at six points against Ib RB2 plus UT ln r, the shift read from the gm/ID tables, and that shift times n |
 | `make mc` | the offset bench over 500 fixed-seed mismatch samples at tt on the extracted block, with the spread and yield of every row it measures (`design/mc.sh N BENCH ...` for other draws) |
 | `make loopbreak` | the beta multiplier's loop cut at the gates of MB3 and swept, with and without the start-up, at ten points and tt 27 C; one crossing each |
 | `make share` | sigma of the unity-gain bandwidth at ss and -20 C with mismatch in one group of devices at a time, the hand figure of the bias core, and that figure at the 15 points |
@@ -63,8 +64,8 @@ row of the specification on the RC-extracted netlist at the corners tt, ss, ff, 
 and at -20, 27 and 85 C. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending with its reason. The project's own rows
 output_low and output_high (the swing bench, whose post script is lib/arlen/swing.tcl) sit in
-signoff/fc_ota.toml, and output_low is out of reach with this mirror, so the block ends in
-SIGNOFF OPEN until a mirror that reaches it is found.
+signoff/fc_ota.toml. The block ends in SIGNOFF OPEN while signoff/pending holds the stretch row of
+the charge amplifier and the parts not built yet.
 
 ## Checks that are not run
 
@@ -73,7 +74,7 @@ SIGNOFF OPEN until a mirror that reaches it is found.
 | the kit's antenna deck | signoff does not check antennas on a drawn layout, and the project does not run the deck yet; it stands in signoff/pending as arlen:layout:antenna until the layout rule script runs it |
 | density and fill rules | fc_ota is not a finished tile, so its configuration does not ask signoff for them |
 | gain across the output range in the dc_gain row | the ac bench reads dc_gain with OUT at vcm; the swing bench reads the open-loop gain over the output range for the rows output_low and output_high |
-| `make window`, `make points`, `make crossings`, `make loopbreak`, `make mc`, `make share`, `make core` and the full `make char` | design studies outside CI. CI regenerates doc/sizer.md with its operating-point check (tests/sizer.test) and runs the window, points, crossings and loop-break scripts on a stand-in ngspice (tests/study.test, tests/loopbreak.test), the parser of `make mc` on written values, the bias core's share against its hand figure over 100 samples (tests/share.test), the core's noise check, one characterisation bin again, the compare deck and `make mirror` in full |
+| `make window`, `make points`, `make crossings`, `make loopbreak`, `make mc`, `make share`, `make core`, `make cascode` and the full `make char` | design studies outside CI. CI regenerates doc/sizer.md with its operating-point check, runs the cascode check at tt and 27 C (tests/sizer.test), and runs the window, points, crossings and loop-break scripts on a stand-in ngspice (tests/study.test, tests/loopbreak.test), the parser of `make mc` on written values, the bias core's share against its hand figure over 100 samples (tests/share.test), the core's noise check, one characterisation bin again, the compare deck and `make mirror` in full |
 
 ## Layout of the repository
 

@@ -207,23 +207,23 @@ A ratio in power outside 1/1.5 to 1.5 is a miss.
 
 | point | f (Hz) | predicted (nV/rtHz) | simulated (nV/rtHz) | ratio in power | verdict |
 |---|---|---|---|---|---|
-| tt 27 C | 10 | 408.9 | 404.14 | 1.023 | within |
-| tt 27 C | 1000 | 53.84 | 53.147 | 1.026 | within |
-| ss 85 C | 10 | 477.9 | 474.36 | 1.015 | within |
-| ss 85 C | 1000 | 63.14 | 62.484 | 1.021 | within |
-| ff -20 C | 10 | 345.3 | 341.84 | 1.020 | within |
-| ff -20 C | 1000 | 45.4 | 44.966 | 1.019 | within |
+| tt 27 C | 10 | 388.4 | 385.99 | 1.013 | within |
+| tt 27 C | 1000 | 52.42 | 51.9 | 1.020 | within |
+| ss 85 C | 10 | 454.9 | 453.31 | 1.007 | within |
+| ss 85 C | 1000 | 61.55 | 61.049 | 1.016 | within |
+| ff -20 C | 10 | 327.7 | 326.88 | 1.005 | within |
+| ff -20 C | 1000 | 44.16 | 43.94 | 1.010 | within |
 
-Every ratio lies within 1/1.5 to 1.5, from 1.015 to 1.026.
+Every ratio lies within 1/1.5 to 1.5, from 1.005 to 1.020.
 
 The input pair at its own bias, from the same runs:
 
 | point | ID1 (uA) | ID/(W/L) (A) | gm/ID (S/A) | KF_eq (V2 F) | gamma_eff |
 |---|---|---|---|---|---|
 | tt 27 C | 1.709 | 1.709e-07 | 27.23 | 3.043e-24 | 0.6391 |
-| ss 85 C | 1.856 | 1.856e-07 | 22.37 | 4.04e-24 | 0.651 |
-| ff -20 C | 1.62 | 1.62e-07 | 32.68 | 2.307e-24 | 0.6291 |
-| ss -20 C | 1.252 | 1.252e-07 | 33.27 | 2.635e-24 | 0.6257 |
+| ss 85 C | 1.857 | 1.857e-07 | 22.37 | 4.04e-24 | 0.6511 |
+| ff -20 C | 1.619 | 1.619e-07 | 32.69 | 2.307e-24 | 0.6291 |
+| ss -20 C | 1.253 | 1.253e-07 | 33.27 | 2.635e-24 | 0.6258 |
 
 ## Limits
 

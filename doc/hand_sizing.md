@@ -3,8 +3,8 @@
 The first fc_ota is sized from hand calculations and single-device runs, so that every writer and
 the sign-off flow work from design/fc_ota.sizes.tcl before the characterisation, the equation core
 and the sizer exist. It is variant N of the high-swing folded cascode: an NMOS input pair, PMOS
-folding sources with PMOS cascodes, and a self-biased NMOS cascode mirror, biased from an rppd beta
-multiplier inside the block.
+folding sources with PMOS cascodes, and a low-voltage NMOS cascode mirror with a cascode bias of its
+own, biased from an rppd beta multiplier inside the block.
 
 Operating points come from `make points` (design/op_points.sh, the schematic netlist at the 15
 points, buffer at vcm). Pre-layout figures come from `signoff sim signoff/fc_ota.toml BENCH
@@ -43,6 +43,7 @@ current is a ratio of the core current Ib.
 | core, unit side | MB1, MB3 | 1 | 0.204 | 0.283 (ff, 85 C) |
 | core, K side | MB2, MB4, RB1 | 1 | 0.205 | 0.284 (ff, 85 C) |
 | cascode bias | MB7, MB8 | 0.5 NMOS unit | 0.105 | 0.156 (ff, 85 C) |
+| mirror cascode bias | MB5 into MB6 and RB2 | 1 PMOS unit | 0.204 | 0.281 (ff, 85 C) |
 | start-up pull-up | MS3 into MS2 | not a ratio (see Start-up) | 0.067 | 0.092 (ff_rhigh, -20 C) |
 | tail | M11 | 15 | 3.42 | 4.84 (ff, 85 C) |
 | folding sources | M3, M4 | 11 PMOS units each | 2.22 | 3.07 (ff, 85 C) |
@@ -57,15 +58,15 @@ in the unity-gain bandwidth and 5.4 % in the supply current. With 4 um by 8 um t
 The unity-gain bandwidth needs gm1 = 2 pi 1 MHz (5 pF + about 0.2 pF) = 32.7 uS, and 36 uS with a
 10 % margin, at the point of highest R. At ss, res wcs and -20 C, Ib is 0.154 uA and ID1 is 1.25 uA
 (8.1 Ib, because the tail sits at a larger VDS than MB1 and MB1 is a series stack). gm1 is 42.4 uS
-at gm/ID 33.8, so UGB = 42.4 uS / (2 pi 5.2 pF) = 1.30 MHz, and the ac bench reads 1.21 MHz there
+at gm/ID 33.8, so UGB = 42.4 uS / (2 pi 5.2 pF) = 1.30 MHz, and the ac bench reads 1.22 MHz there
 (`signoff sim signoff/fc_ota.toml ac --schematic`). Part of the difference is signal current lost
 in the output conductance of M3, which sits just inside saturation at -20 C: every lower VSD3 tried
 for the output swing lowered this figure. The supply current is 2 ID3 plus the bias. It is largest
-at the point of lowest R and 85 C (ff, res bcs), where 2 x 3.07 + 0.28 + 0.28 + 0.16 + 0.08 =
-6.94 uA against 6.95 uA from `make points` and the limit of 8 uA.
+at the point of lowest R and 85 C (ff, res bcs), where 2 x 3.06 + 0.28 + 0.28 + 0.16 + 0.28 + 0.08 =
+7.21 uA against 7.22 uA from `make points` and the limit of 8 uA.
 
 ID8 = ID3 - ID1 is the difference of two mirrors of opposite type. It is 0.51 uA at tt and 27 C but
-moves from 0.35 to 0.75 uA over the 15 points, and ID8/ID1 from 0.243 (ff_rhigh, 85 C) to 0.343
+moves from 0.34 to 0.75 uA over the 15 points, and ID8/ID1 from 0.240 (ff_rhigh, 85 C) to 0.342
 (ss_rlow, -20 C) in the column id8_id1 of `make points`, because the PMOS and NMOS mirrors drift
 apart over corners. Mismatch adds to this, which the mc rows of the sign-off
 configuration cover (case C1 of the design review findings, and Mismatch below).
@@ -73,50 +74,58 @@ configuration cover (case C1 of the design review findings, and Mismatch below).
 ## Common-mode window
 
 The buffer benches put INP, INN and OUT at one voltage. The lower edge is set by the output branch of
-the mirror (VGS8 + VDSsat10) and by VGS1 + VDSsat11, the upper edge by VDD - VSD3 - VSDsat6, so the
+the mirror (VDS9 + VDSsat10) and by VGS1 + VDSsat11, the upper edge by VDD - VSD3 - VSDsat6, so the
 window is the output swing of the next section intersected with the input range. M3 and M4 sit at
 gm/ID of 18.8 S/A at tt and 27 C (15.2 at ff and 85 C, 23.2 at ff_rhigh and -20 C, `make points`),
 weaker than the 10 to 14 S/A of review finding R2, because the PMOS cascode bias now holds VSD3 just
 above VDSsat3 at every point. `make window` (design/window.sh) reads the open-loop gain at 1 Hz
 against vcm at the 15 points:
 
-| vcm (V) | 0.35 | 0.40 | 0.45 | 0.50 | 0.55 | 0.60 | 0.65 | 0.70 | 0.75 | 0.80 | 0.85 | 0.90 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| least gain (dB) | 50.8 | 61.2 | 70.4 | 73.5 | 74.0 | 74.5 | 74.8 | 74.9 | 74.4 | 71.5 | 60.4 | 45.8 |
+| vcm (V) | 0.25 | 0.30 | 0.35 | 0.40 | 0.45 | 0.50 | 0.55 | 0.60 | 0.65 | 0.70 | 0.75 | 0.80 | 0.85 | 0.90 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| least gain (dB) | 52.5 | 62.6 | 66.5 | 68.1 | 69.3 | 70.4 | 71.4 | 72.3 | 72.9 | 73.3 | 73.1 | 70.6 | 60.2 | 45.8 |
 
 `make window` interpolates the edges in dB between the last level inside and the first outside, and
-gives a window with at least 60 dB from 0.394 to 0.851 V about vcm (0.46 V wide, against 0.40 to
-0.73 V before the output stage was reworked). vcm stays at 0.55 V, where the
-charge amplifier sits, 0.16 V above the lower edge. The sizer is to put vcm at the centre (R2).
+gives a window with at least 60 dB from 0.287 to 0.851 V about vcm (0.56 V wide, against 0.394 to
+0.851 V with the self-biased mirror and 0.40 to 0.73 V before the output stage was reworked). vcm
+stays at 0.55 V, where the charge amplifier sits, 0.26 V above the lower edge. The sizer is to put
+vcm at the centre (R2).
 
 ## Cascode mirror
 
-The mirror is the self-biased cascode, M7 and M8 both diode-connected, rather than the low-voltage
-cascode of the document's Fig. 2. The low-voltage form takes the gates of M8 and M9 from the drain of
-M7 and biases M7 and M10 from a separate branch, which lowers the drain of M9 from VGS8 to about
-VDSsat8. It needs VDSsat8 < VDS8 < VGS8 - VDSsat7, a window no wider than VGS8 - VDSsat8 - VDSsat7.
-With sg13_lv_nmos that width is negative at ff_rhigh and 85 C, where the threshold of an 8 um
-device is lowest and the saturation voltage of the PSP model stays at about 4 UT even in weak
-inversion.
+The mirror is the low-voltage cascode of the document's Fig. 2. M8 and M9 take their gates from the
+drain of M7, and M7 and M10 take vbn from a bias branch of their own, which holds the drain of M9 at
+VDS8, a little above VDSsat8, instead of at VGS8 as in the self-biased mirror of the first block.
+MB5, one unit of MB4, feeds the core current into the diode MB6, whose source sits on RB2 of the
+core's rppd. MB6 and M7 share gate and bulk, so in weak inversion
 
-`make mirror` (design/mirror.sh) runs the buffer at vcm at the 15 points for the design and for each
-attempt in design/mirror and prints VDS - VDSsat of M7 to M10, with VDSsat the model's own (vdss).
-Three forms were tried, each biased by the branch MB5 (one unit of MB4) into MB6, and each has a
-record of its own (Output swing, attempt 1 to 3).
+    VDS8 = Ib RB2 + UT ln r,   r = (Ib / (W/L)6) / (ID8 / (W/L)7)
 
-| attempt | M8, M9 | M7, M10 | bias of M7 and M10 | least window (mV) | least width (mV) |
+with Ib RB2 = n UT ln K RB2 / RB1 free of the resistor corner and UT ln r free of mobility (review
+finding R13). Both terms rise with temperature as VDSsat8 does. MB6 is 1.6 um by 2 um and M7 and M10
+32 um by 1 um in four fingers, so that r is 16 at tt and 27 C, and RB2 has 36 segments of 0.5 um by
+20 um. M8 and M9 are 4 um by 8 um. `make cascode` sets VDS8 against the formula at six points: UT ln
+r lies 8 to 12 mV low, because MB6 is near moderate inversion, and the source shift read from the
+gm/ID tables lies within 5 mV where M7 is saturated.
+
+`make mirror` (design/mirror.sh) runs the buffer at vcm at the 15 points for the design, for the
+self-biased mirror of the first block (design/mirror/self_biased.tcl) and for each attempt in
+design/mirror, and prints VDS - VDSsat of M7 to M10, with VDSsat the model's own (vdss). M8, M9 and
+M10 bind. M7 sits on the diode side at low impedance, where a margin below zero shifts the mirror
+ratio (an offset) but leaves the output resistance to M9 and M10, so its margin is information.
+
+| form | M8, M9 | M7, M10 | bias of M7 and M10 | least binding margin (mV) | least M7 margin (mV) |
 |---|---|---|---|---|---|
-| 1 | 2.4 um by 8 um | 8 um by 2 um | MB6 0.75 um by 8 um | -51.5 (ff_rhigh, 85 C) | -78.0 (ff_rhigh, 85 C) |
-| 2 | 0.5 um by 8 um | 16 um by 1 um | MB6 0.2 um by 8 um | -30.3 (ff_rhigh, 85 C) | -14.2 (ff_rhigh, 85 C) |
-| 3 | 0.5 um by 8 um | 16 um by 1 um | MB6 0.45 um by 8 um on 52 rppd segments | -41.4 (ff_rhigh, 85 C) | -14.4 (ff_rhigh, 85 C) |
+| self-biased (first block) | 2.4 um by 8 um | 8 um by 2 um | diodes | 52.0, M8 (ff_rhigh, 85 C) | -18.3 (ff_rhigh, 85 C) |
+| attempt 1 | 2.4 um by 8 um | 8 um by 2 um | MB6 0.75 um by 8 um | -37.7, M8 (ss_rlow, 85 C) | -51.5 (ff_rhigh, 85 C) |
+| attempt 2 | 0.5 um by 8 um | 16 um by 1 um | MB6 0.2 um by 8 um | -4.9, M8 (ff, -20 C) | -30.3 (ff_rhigh, 85 C) |
+| attempt 3 | 0.5 um by 8 um | 16 um by 1 um | MB6 0.45 um by 8 um on 52 rppd segments | -3.8, M8 (ss_rlow, -20 C) | -41.4 (ff_rhigh, 85 C) |
+| attempt 4, the design | 4 um by 8 um | 32 um by 1 um | MB6 1.6 um by 2 um on RB2 | 10.6, M8 (ff_rhigh, 85 C) | -115.8 (ff_rhigh, 85 C) |
 
-The window is the lesser of the M8 and M7 margins at a point, and the width is VGS8 - VDSsat8 -
-VDSsat7. No attempt holds the window at every point, so the self-biased form stays and the lower
-output edge stays at VGS8 + VDSsat10. For the signed-off mirror `make mirror` prints the same
-margins (the window column does not apply). Its M7 margin is below zero at ff_rhigh and 85 C
-(-18.3 mV), because the VGS of a diode in weak inversion is smaller than that saturation voltage. The diode still
-sets its own current, so this is no fault of the mirror. `make test` runs `make mirror` before the
-sign-off.
+The first three attempts were judged by the window VDSsat8 < VDS8 < VGS8 - VDSsat7, which counts M7
+as binding, and each has a record of its own (Output swing, attempt 1 to 4). At ff and 85 C VGS8 of
+a wide M8 falls below VDSsat8, and VDS8 can never exceed VGS8 in this mirror, so M8 is no wider than
+4 um. `make test` runs `make mirror` before the sign-off.
 
 ## Output swing
 
@@ -144,26 +153,26 @@ with M3 at 99 um, 1.5 um by 20 um gave 0.87 V but only 0.81 MHz at ss and -20 C.
 8 to 96 segments between VDD and MB8 gave about the same as the moderate-inversion diode alone, and
 at 96 segments made every run of the extracted block about ten times slower, so it was left out.
 
-| figure | hand sizing | now |
-|---|---|---|
-| lower edge, worst of 15 points | 0.379 V (ss_rlow, -20 C) | 0.372 V (ss_rlow, 85 C) |
-| upper edge, worst of 15 points | 0.739 V (ff, 85 C) | 0.867 V (ss_rlow, 85 C) |
-| least range | 0.372 V | 0.495 V |
+| figure | hand sizing | self-biased mirror (first block) | low-voltage mirror (now) |
+|---|---|---|---|
+| lower edge, worst of 15 points | 0.379 V (ss_rlow, -20 C) | 0.372 V (ss_rlow, 85 C) | 0.262 V (ss_rlow, 85 C) |
+| upper edge, worst of 15 points | 0.739 V (ff, 85 C) | 0.867 V (ss_rlow, 85 C) | 0.866 V (ss_rlow, 85 C) |
+| least range | 0.372 V | 0.495 V | 0.604 V (ss_rlow, 85 C) |
 
-Both columns are on the schematic (`signoff sim signoff/fc_ota.toml swing --schematic`, the hand
-sizing at commit e255413 with the swing bench added). After extraction the hand sizing gave 0.3788 V
+All columns are on the schematic (`signoff sim signoff/fc_ota.toml swing --schematic`, the hand
+sizing at commit e255413 with the swing bench added, and the self-biased mirror at commit c404d2f). After extraction the hand sizing gave 0.3788 V
 and 0.7396 V at the same points (`signoff sim signoff/fc_ota.toml swing` at e255413); the figures of
 the present block after extraction are in the sign-off figures note.
 
 At tt and 27 C, tests/swing_hand.test compares the edges with the saturation edges from the
-operating point: the lower edge 0.320 V against VDS9 + VDSsat10 = 0.395 V, and the upper edge
+operating point: the lower edge 0.209 V against VDS9 + VDSsat10 = 0.278 V, and the upper edge
 0.939 V against VDD - VSD3 - VSDsat6 = 0.920 V. The gain edge lies beyond the saturation edge,
-because the gain falls by 14 dB before the row is missed. The same test holds the mirror study's
+because the gain falls by 11 dB before the row is missed. The same test holds the mirror study's
 M8 and M7 margins to 25 mV of a hand estimate, VDSsat = 2 UT sqrt(IC + 0.25) + 3 UT with IC from the
-operating point's gm/ID and n = 1.3 (M8: 140.7 mV against 132.0 mV, M7: 95.2 mV against 100.2 mV).
+operating point's gm/ID and n = 1.3 (M8: 27.6 mV against 22.7 mV, M7: -19.8 mV against -14.2 mV).
 
-The lower edge misses its row by 72 mV on the schematic and stays in signoff/pending as out of
-reach, with the three attempts of the previous section as its records.
+The lower edge meets its row with 38 mV to spare on the schematic. Its worst point is ss_rlow and
+85 C, where VDS9 and VDSsat10 are both largest.
 
 ## Lengths
 
@@ -171,18 +180,20 @@ reach, with the three attempts of the previous section as its records.
 |---|---|---|
 | M1, M2 | 8 | flicker area, see the noise terms below |
 | M3, M4 | 20 | two 10 um devices in series, flicker of the folding sources |
-| M8, M9 | 8 | flicker, below the L8 limit of 9.4 um |
-| M5, M6, M7, M10 | 2 | output resistance of the cascodes |
+| M8, M9 | 8 | flicker, below the L8 limit of 8.3 um |
+| M5, M6 | 2 | output resistance of the cascodes |
+| M7, M10 | 1 | weak inversion at 32 um, for the lower edge of the output range |
+| MB6 | 2 | cascode bias diode at 16 times the density of M7 |
 | MB8 | 5 | moderate inversion at half a unit current, sets VSD3 |
 | M11, MB7 | 8 | matching of the tail mirror and the cascode bias |
 | MB1, MB2 | 16 | two 8 um devices in series, spread of the core current (see Mismatch) |
 
 L8 limit (review finding R7). The mirror pole gm8 / (2 pi 2 cgg8) at ss and 85 C must stay above
-three times the unity-gain bandwidth there (3 x 1.192 MHz = 3.58 MHz, ac bench on the schematic).
-M8 at 3 um by 10 um gave 3.16 MHz in an earlier sizing, so M8 and M9 are 2.4 um by 8 um at the same
-W/L. At 0.570 uA `make points` gives gm8 = 7.06 uS, cgg8 = 114 fF and a pole of 4.94 MHz. At fixed
-gm/ID and current the pole scales with 1 / L8 squared, so the limit for this NMOS mirror is
-8 um x (4.94 / 3.58)^0.5 = 9.4 um.
+three times the unity-gain bandwidth there (3 x 1.195 MHz = 3.59 MHz, ac bench on the schematic).
+M8 at 3 um by 10 um gave 3.16 MHz in an earlier sizing. M8 and M9 are 4 um by 8 um, wider than the
+2.4 um of the self-biased mirror for a lower VDSsat8. At 0.568 uA `make points` gives gm8 =
+8.31 uS, cgg8 = 170 fF and a pole of 3.88 MHz. At fixed gm/ID and current the pole scales with
+1 / L8 squared, so the limit for this NMOS mirror is 8 um x (3.88 / 3.59)^0.5 = 8.3 um.
 
 No device is longer than 10 um. The writer turns the 20 um of M3, M4, MB3 and MB4 into two 10 um
 devices in series with their gates joined.
@@ -192,16 +203,16 @@ devices in series with their gates joined.
 Hand estimate at tt and 27 C from the single-device runs above. Flicker density scales with 1 / (W L)
 at equal bias, so the NMOS device gives 279 nV2/Hz x 640 um2 and the PMOS device 860 nV2/Hz x 640 um2
 of flicker power at 1 kHz. Thermal terms are 4 k T gamma / gm with gamma 0.7 for NMOS and 1.3 for
-PMOS, and gm from `make points` (gm1 = 47.4 uS, gm3 = 41.7 uS, gm8 = 7.89 uS).
+PMOS, and gm from `make points` (gm1 = 47.4 uS, gm3 = 41.7 uS, gm8 = 9.24 uS).
 
 | term | device density (nV2/Hz) | gain to input | input (nV2/Hz) |
 |---|---|---|---|
 | M1, M2 | 279 + 244 = 523 each | 1 | 1046 |
 | M3, M4 | 278 + 516 = 794 each | (gm3/gm1)^2 = 0.773 | 1228 |
-| M8, M9 | 9302 + 1469 = 10771 each | (gm8/gm1)^2 = 0.0277 | 597 |
-| total | | | 2871, so 53.6 nV/rtHz |
+| M8, M9 | 5580 + 1255 = 6835 each | (gm8/gm1)^2 = 0.0380 | 520 |
+| total | | | 2794, so 52.9 nV/rtHz |
 
-The noise bench reads 53.1 nV/rtHz at tt and 27 C on the schematic. The folding sources are the
+The noise bench reads 51.9 nV/rtHz at tt and 27 C on the schematic. The folding sources are the
 largest term. Widening them from 33 um to 99 um cut their flicker density to a third, and their
 thermal term, which grows with gm3, is now the larger part.
 
@@ -251,13 +262,13 @@ them from a source VF swept from 0 to VDD in 1 mV steps, and reads the returned 
 the diode MB4, with the amplifier as a buffer at vcm. It runs at the five corners at -20 and 85 C and
 at tt and 27 C, with and without MS1, MS2, MS3 and MSC, and fails on any count of crossings of the
 returned with the forced voltage other than one. Every one of the 22 sweeps crosses once. At tt and
-27 C the crossing lies at 0.7721 V and 5.018 uA of supply, against 0.7722 V at vbo and 5.014 uA in
+27 C the crossing lies at 0.7722 V and 5.218 uA of supply, against 0.7722 V at vbo and 5.214 uA in
 the operating point of the uncut buffer (limits 5 mV and 2 %).
 
 Without the start-up devices no second crossing appears near VDD, so in the DC model the state with
 no current is not a solution of the cut loop. The transient still needs the start-up: the planted
 fault startup_removed fails the start_up row. With the start-up devices the crossing draws 0.24 uA
-more supply at ff and 85 C (6.957 against 6.712 uA), the pull-up of MS3 and the leakage of MS1.
+more supply at ff and 85 C (7.227 against 6.977 uA), the pull-up of MS3 and the leakage of MS1.
 
 ## Step response
 
@@ -265,8 +276,8 @@ The step bench steps the buffer by 0.2 V up and back and gives the 10-90 % rate 
 time of each edge. The locked rows take the slower rate and the longer settling time, and the project
 rows slew_rise, slew_fall, settle_rise and settle_fall give both edges at the 15 points. On the
 schematic (`signoff sim signoff/fc_ota.toml step --schematic`) the rising edge is the slower at every
-point, from 0.112 V/us and 2.17 us at ff_rhigh and -20 C to 0.233 V/us at ss_rlow and 85 C, and the
-falling edge runs from 0.154 to 0.286 V/us.
+point, from 0.112 V/us and 2.16 us at ff_rhigh and -20 C to 0.231 V/us at ss_rlow and 85 C, and the
+falling edge runs from 0.156 to 0.290 V/us.
 
 Neither edge reaches ID3 / CL (0.33 to 0.61 V/us), because the folding sources carry less than the
 tail (ID3/ID11 is 0.62 to 0.67, `make points`). On the rising edge M5 turns off, f1 collapses and M1 can take only
@@ -363,11 +374,11 @@ both resistor extremes at -20 and 85 C, and prints the worst of each figure:
 
 | figure | worst at the eight crossings | point |
 |---|---|---|
-| open-loop gain | 74.41 dB | sf, res bcs, 85 C |
+| open-loop gain | 71.98 dB | sf, res bcs, 85 C |
 | unity-gain bandwidth | 1.188 MHz | sf, res wcs, 85 C |
-| phase margin | 70.8 deg | sf, res bcs, -20 C |
-| input noise at 1 kHz | 60.92 nV/rtHz | sf, res wcs, 85 C |
-| supply current | 6.934 uA | fs, res bcs, 85 C |
+| phase margin | 71.1 deg | fs, res bcs, 85 C |
+| input noise at 1 kHz | 59.58 nV/rtHz | sf, res wcs, 85 C |
+| supply current | 7.212 uA | fs, res bcs, 85 C |
 
 All five meet their rows. The start-up, swing and stretch benches are not run at the crossings.
 
@@ -375,16 +386,16 @@ All five meet their rows. The start-up, swing and stretch benches are not run at
 
 The figures after RC extraction are in the sign-off figures note, which `make figures` copies from
 the spec table that `signoff run signoff/fc_ota.toml` leaves. Before extraction
-(`signoff sim signoff/fc_ota.toml BENCH --schematic`) the worst points are 74.0 dB (ss_rlow, 85 C),
-1.192 MHz (ss, 85 C), 69.8 deg (ff, -20 C), 62.5 nV/rtHz (ss, 85 C), 6.95 uA (ff, 85 C), 0.372 V and
-0.867 V for the output edges (both ss_rlow, 85 C), and 12.7 us of start-up after the 10 us ramp
+(`signoff sim signoff/fc_ota.toml BENCH --schematic`) the worst points are 71.4 dB (ss_rlow, 85 C),
+1.195 MHz (ss, 85 C), 70.1 deg (ff, 85 C), 61.0 nV/rtHz (ss, 85 C), 7.22 uA (ff, 85 C), 0.262 V and
+0.866 V for the output edges (both ss_rlow, 85 C), and 12.9 us of start-up after the 10 us ramp
 (ff_rhigh, 85 C).
 
 The kit's antenna deck and the density and fill rules are not run on fc_ota (ARLEN README, Checks
 that are not run).
 
-The unity-gain bandwidth and the upper output edge have the least margin among the rows that are
-met, and they trade against each other through VSD3. The lower output edge is out of reach with this
+The unity-gain bandwidth and the upper output edge have the least margin among the rows, and they
+trade against each other through VSD3. The lower output edge meets its row with the low-voltage
 mirror (see Output swing).
 
 The stretch row of the charge amplifier misses its bound after extraction (sign-off figures note). Its

@@ -5,39 +5,39 @@ Rows of the specification after RC extraction, worst over the corners and temper
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| open-loop DC gain, CL = 5 pF | at least 60 | 73.885 | dB | ss_rlow temp=85 | 73.885 | 79.019 | met |
-| open-loop unity-gain bandwidth, CL = 5 pF | at least 1000000 | 1.1526e+06 | Hz | ss temp=85 | 1.1526e+06 | 1.4309e+06 | met |
-| phase margin of the unity-gain loop, loop gain by a probe, CL = 5 pF | at least 60 | 67.012 | deg | ff temp=-20 | 67.012 | 70.427 | met |
-| input-referred noise density at 1 kHz | at most 80 | 62.91 | nV/rtHz | ss temp=85 | 45.373 | 62.91 | met |
-| total supply current, bias included | at most 8 | 6.9258 | uA | ff temp=85 | 3.7444 | 6.9258 | met |
-| layout area, bounding box (0.02 mm2) | at most 20000 | 16159 | um2 | the bounding box of fc_ota | 16159 | 16159 | met |
-| time after the end of a 10 us VDD ramp until the unity-gain buffer's output stays within 1 % of its input; a core that never starts fails the run | at most 100 | 13.998 | us | ff_rhigh temp=85 | 0.42723 | 13.998 | met |
-| input-referred noise density at 10 Hz, in the flicker region (reported) | no limit | 370.48 | nV/rtHz | tt temp=-20 | 345.25 | 480.67 | measured (stretch) |
-| input offset, three sigma about the mean, fixed-seed mismatch | at most 6 | 0.88499 | mV | tt, 3sigma of 40 samples | -1.0524 | 0.88499 | met (stretch) |
-| common-mode rejection at 1 kHz | at least 60 | 91.808 | dB | ss_rlow temp=-20 | 91.808 | 107.34 | met (stretch) |
-| rejection of the positive supply at 1 kHz | at least 60 | 93.473 | dB | ss_rlow temp=-20 | 93.473 | 116.71 | met (stretch) |
-| rejection of the ground supply at 1 kHz | at least 60 | 72.419 | dB | ss_rlow temp=85 | 72.419 | 78.957 | met (stretch) |
-| output noise density at 1 kHz of the charge amplifier, 10 pF sensor, 1 pF cap_cmim feedback; bound: the input-noise row times the noise gain 1 + 10 pF / 1 pF | at most 880 | 1197.8 | nV/rtHz | ff temp=85 | 612.2 | 1197.8 | missed (stretch) |
-| slew rate of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.16218 | V/us | tt | 0.12959 | 0.20144 | measured (stretch) |
-| settling time to 1% of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 1.6543 | us | tt | 1.3754 | 2.0118 | measured (stretch) |
-| lower edge of the output range with open-loop DC gain of at least 60 dB, CL = 5 pF | at most 0.3 | 0.3741 | V | ss_rlow temp=85 | 0.2705 | 0.3741 | missed |
-| upper edge of the output range with open-loop DC gain of at least 60 dB, CL = 5 pF | at least 0.85 | 0.8672 | V | ss_rlow temp=85 | 0.8672 | 0.9939 | met |
-| output range with open-loop DC gain of at least 60 dB (reported) | no limit | 0.6618 | V | tt temp=-20 | 0.4931 | 0.7147 | measured (stretch) |
-| open-loop DC gain under mismatch | at least 60 | 76.114 | dB | tt sample 22 | 76.114 | 76.904 | met |
-| unity-gain bandwidth under mismatch | at least 1000000 | 1.2585e+06 | Hz | tt sample 9 | 1.2585e+06 | 1.3097e+06 | met |
-| phase margin under mismatch | at least 60 | 68.318 | deg | tt sample 20 | 68.318 | 69.759 | met |
-| input noise at 1 kHz under mismatch | at most 80 | 54.763 | nV/rtHz | tt sample 22 | 52.636 | 54.763 | met |
-| supply current under mismatch | at most 8 | 5.0661 | uA | tt sample 24 | 4.8985 | 5.0661 | met |
-| open-loop DC gain under mismatch at ss_rlow and 85 C | at least 60 | 73.64 | dB | ss_rlow temp=85 sample 22 | 73.64 | 74.127 | met |
-| unity-gain bandwidth under mismatch at ss and -20 C | at least 1000000 | 1.1367e+06 | Hz | ss temp=-20 sample 9 | 1.1367e+06 | 1.1967e+06 | met |
-| phase margin under mismatch at ff and -20 C | at least 60 | 65.997 | deg | ff temp=-20 sample 20 | 65.997 | 68.165 | met |
-| input noise at 1 kHz under mismatch at ss and 85 C | at most 80 | 63.993 | nV/rtHz | ss temp=85 sample 22 | 62.059 | 63.993 | met |
-| supply current under mismatch at ff and 85 C | at most 8 | 7.0091 | uA | ff temp=85 sample 24 | 6.8051 | 7.0091 | met |
-| input offset of each mismatch sample, at most 6 mV either way (reported) | at least -6, at most 6 | -0.80232 | mV | tt sample 10 | -0.80232 | 0.48204 | met (stretch) |
-| 10-90 % rate of the rising edge of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.14199 | V/us | tt temp=-20 | 0.11346 | 0.23215 | measured (stretch) |
-| 10-90 % rate of the falling edge of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.20833 | V/us | tt temp=-20 | 0.17106 | 0.3071 | measured (stretch) |
-| settling time to 1 % after the rising edge of the unity-gain buffer, 0.2 V step (reported) | no limit | 1.8776 | us | tt temp=-20 | 1.2137 | 2.2924 | measured (stretch) |
-| settling time to 1 % after the falling edge of the unity-gain buffer, 0.2 V step (reported) | no limit | 1.3263 | us | tt temp=-20 | 0.70664 | 1.5883 | measured (stretch) |
+| open-loop DC gain, CL = 5 pF | at least 60 | 71.299 | dB | ss_rlow temp=85 | 71.299 | 77.535 | met |
+| open-loop unity-gain bandwidth, CL = 5 pF | at least 1000000 | 1.1589e+06 | Hz | ss temp=85 | 1.1589e+06 | 1.4407e+06 | met |
+| phase margin of the unity-gain loop, loop gain by a probe, CL = 5 pF | at least 60 | 67.724 | deg | ff temp=85 | 67.724 | 71.161 | met |
+| input-referred noise density at 1 kHz | at most 80 | 61.442 | nV/rtHz | ss temp=85 | 44.312 | 61.442 | met |
+| total supply current, bias included | at most 8 | 7.1955 | uA | ff temp=85 | 3.896 | 7.1955 | met |
+| layout area, bounding box (0.02 mm2) | at most 20000 | 16681 | um2 | the bounding box of fc_ota | 16681 | 16681 | met |
+| time after the end of a 10 us VDD ramp until the unity-gain buffer's output stays within 1 % of its input; a core that never starts fails the run | at most 100 | 15.078 | us | ff_rhigh temp=85 | 0.71324 | 15.078 | met |
+| input-referred noise density at 10 Hz, in the flicker region (reported) | no limit | 353.32 | nV/rtHz | tt temp=-20 | 328.91 | 460.47 | measured (stretch) |
+| input offset, three sigma about the mean, fixed-seed mismatch | at most 6 | 0.63229 | mV | tt, 3sigma of 40 samples | -0.98198 | 0.63229 | met (stretch) |
+| common-mode rejection at 1 kHz | at least 60 | 78.32 | dB | ff_rhigh temp=85 | 78.32 | 93.057 | met (stretch) |
+| rejection of the positive supply at 1 kHz | at least 60 | 98.638 | dB | ff_rhigh temp=85 | 98.638 | 114.83 | met (stretch) |
+| rejection of the ground supply at 1 kHz | at least 60 | 70.232 | dB | ff_rhigh temp=85 | 70.232 | 85.349 | met (stretch) |
+| output noise density at 1 kHz of the charge amplifier, 10 pF sensor, 1 pF cap_cmim feedback; bound: the input-noise row times the noise gain 1 + 10 pF / 1 pF | at most 880 | 1185.3 | nV/rtHz | ff temp=85 | 598.62 | 1185.3 | missed (stretch) |
+| slew rate of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.16142 | V/us | tt | 0.1283 | 0.20109 | measured (stretch) |
+| settling time to 1% of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 1.6438 | us | tt | 1.3596 | 2.0171 | measured (stretch) |
+| lower edge of the output range with open-loop DC gain of at least 60 dB, CL = 5 pF | at most 0.3 | 0.2632 | V | ss_rlow temp=85 | 0.1714 | 0.2632 | met |
+| upper edge of the output range with open-loop DC gain of at least 60 dB, CL = 5 pF | at least 0.85 | 0.8663 | V | ss_rlow temp=85 | 0.8663 | 0.9938 | met |
+| output range with open-loop DC gain of at least 60 dB (reported) | no limit | 0.8107 | V | tt temp=-20 | 0.6031 | 0.8224 | measured (stretch) |
+| open-loop DC gain under mismatch | at least 60 | 73.763 | dB | tt sample 1 | 73.763 | 74.971 | met |
+| unity-gain bandwidth under mismatch | at least 1000000 | 1.2383e+06 | Hz | tt sample 33 | 1.2383e+06 | 1.3278e+06 | met |
+| phase margin under mismatch | at least 60 | 69.05 | deg | tt sample 6 | 69.05 | 70.91 | met |
+| input noise at 1 kHz under mismatch | at most 80 | 54.316 | nV/rtHz | tt sample 1 | 51.293 | 54.316 | met |
+| supply current under mismatch | at most 8 | 5.3124 | uA | tt sample 29 | 5.0654 | 5.3124 | met |
+| open-loop DC gain under mismatch at ss_rlow and 85 C | at least 60 | 70.747 | dB | ss_rlow temp=85 sample 1 | 70.747 | 71.663 | met |
+| unity-gain bandwidth under mismatch at ss and -20 C | at least 1000000 | 1.1088e+06 | Hz | ss temp=-20 sample 33 | 1.1088e+06 | 1.2178e+06 | met |
+| phase margin under mismatch at ff and -20 C | at least 60 | 66.671 | deg | ff temp=-20 sample 6 | 66.671 | 69.181 | met |
+| input noise at 1 kHz under mismatch at ss and 85 C | at most 80 | 63.252 | nV/rtHz | ss temp=85 sample 1 | 60.55 | 63.252 | met |
+| supply current under mismatch at ff and 85 C | at most 8 | 7.3255 | uA | ff temp=85 sample 29 | 7.0372 | 7.3255 | met |
+| input offset of each mismatch sample, at most 6 mV either way (reported) | at least -6, at most 6 | -0.78808 | mV | tt sample 27 | -0.78808 | 0.35712 | met (stretch) |
+| 10-90 % rate of the rising edge of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.14164 | V/us | tt temp=-20 | 0.11281 | 0.23075 | measured (stretch) |
+| 10-90 % rate of the falling edge of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.21287 | V/us | tt temp=-20 | 0.17445 | 0.31245 | measured (stretch) |
+| settling time to 1 % after the rising edge of the unity-gain buffer, 0.2 V step (reported) | no limit | 1.8589 | us | tt temp=-20 | 1.2096 | 2.2791 | measured (stretch) |
+| settling time to 1 % after the falling edge of the unity-gain buffer, 0.2 V step (reported) | no limit | 1.3129 | us | tt temp=-20 | 0.69681 | 1.5736 | measured (stretch) |
 | time after the end of a 1 ms VDD ramp until the unity-gain buffer's output stays within 1 % of its input | at most 100 | 0 | us | tt temp=-20 | 0 | 0 | met |
-| time after VDD returns from a 20 us dip to 0.3 V until the buffer's output stays within 1 % of its input | at most 100 | 18.787 | us | ss temp=85 | 6.6172 | 18.787 | met |
-| time after the core is released from the off state, held through the operating point, until the buffer's output stays within 1 % of its input | at most 100 | 6.7306 | us | ff_rhigh temp=85 | 3.9345 | 6.7306 | met |
+| time after VDD returns from a 20 us dip to 0.3 V until the buffer's output stays within 1 % of its input | at most 100 | 19.206 | us | ss temp=85 | 6.7095 | 19.206 | met |
+| time after the core is released from the off state, held through the operating point, until the buffer's output stays within 1 % of its input | at most 100 | 7.1718 | us | ff_rhigh temp=85 | 4.1588 | 7.1718 | met |

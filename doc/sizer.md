@@ -64,8 +64,10 @@ The rules of the first half hold at the point of highest R:
 | units_step | 4 | ID1 in a multiple of this many units of Ib |
 | id81 | 0.25 | ID8/ID1 before the floor |
 | sigmas | 3 | sigmas of the mirror error under the ID8 floor |
-| cascode_bias | 0.5 | current of the cascode bias branch in units of Ib |
-| vds | m1 0.4 mirror 0.2 core 0.4 cascode 0.2 | VDS at which the tables are read (V) |
+| cascode_bias | 0.5 | current of the cascode bias branch of M5 and M6 in units of Ib |
+| mirror_bias | 1 | current of the cascode bias branch of the low-voltage mirror in units of Ib |
+| vds8_margin | 0.025 | VDS8 above VDSsat8 in the window of the first half, which does not size that bias (V) |
+| vds | m1 0.4 mirror 0.2 core 0.4 cascode 0.2 cascode_check 0.1 | VDS at which the tables are read (V) |
 | start_l1 | 2 | L1 of the first pass (um) |
 
 ## Currents
@@ -90,7 +92,7 @@ branch current printed (review finding R1).
 | Ib | 0.2064 uA | ID1 / 8 at ff_rhigh 85 C |
 | ID3, ID8 | 2.064 uA, 0.4129 uA | 10 Ib, ID3 - ID1 |
 | core resistor | 275.7 kohm | ln 4 / (Ib gm/ID of MB2) at ff_rhigh 85 C, MB2 at 1/4 of the unit density |
-| supply current | 5.947 uA at ss_rlow 85 C | greatest of the 15 points, against the budget of 8 uA less 10 % |
+| supply current | 6.207 uA at ss_rlow 85 C | greatest of the 15 points, against the budget of 8 uA less 10 % |
 
 ## ID8 floor
 
@@ -134,14 +136,16 @@ answer.
 
 Both variants are sized by the same code at their own optimum. The variant of lower predicted
 noise at its worst point is chosen among those whose common-mode window is at least the step plus
-its margin. The window of each point runs from VGS8 + VDSsat10 or VGS1 + VDSsat11, whichever is
-higher, to VDD - VDSsat3 - VDSsat6, with the self-biased mirror of the signed-off design. Equal
-noise falls to the wider window.
+its margin. The window of each point runs from VDS9 + VDSsat10 or VGS1 + VDSsat11, whichever is
+higher, to VDD - VDSsat3 - VDSsat6, with the low-voltage cascode mirror of the signed-off design.
+The first half takes VDS9 = VDS8 at a fixed margin above VDSsat8. For the hand column VDS8 comes
+from its own cascode bias, I RB2 + UT ln r with r the current density of MB6 over that of M7
+(review finding R13). Equal noise falls to the wider window.
 
 | input | L1 (um) | W1 (um) | worst noise | window | verdict |
 |---|---|---|---|---|---|
-| nmos | 7.306 | 54.29 | 68.63 nV/rtHz at ss 85 C | 0.406 to 0.897 V (0.491 V) | chosen: lower predicted noise |
-| pmos | 6.209 | 177.8 | 68.99 nV/rtHz at ss 85 C | 0.313 to 0.607 V (0.295 V) | not chosen |
+| nmos | 7.306 | 54.29 | 68.63 nV/rtHz at ss 85 C | 0.337 to 0.897 V (0.560 V) | chosen: lower predicted noise |
+| pmos | 6.209 | 177.8 | 68.99 nV/rtHz at ss 85 C | 0.313 to 0.703 V (0.391 V) | not chosen |
 
 The choice is nmos (lower predicted noise).
 
@@ -163,11 +167,11 @@ too large.
 | L1 | 7.306 um | 8 um |
 | W1 | 54.29 um | 80 um |
 | polarity | nmos | nmos |
-| noise at 1 kHz | 68.63 nV/rtHz at ss 85 C | 73.09 nV/rtHz at ss 85 C |
-| noise at 10 Hz | 519.4 nV/rtHz at ss 85 C | 569.1 nV/rtHz at ss 85 C |
-| supply current | 5.947 uA at ss_rlow 85 C | 6.633 uA at ss_rlow 85 C |
+| noise at 1 kHz | 68.63 nV/rtHz at ss 85 C | 71.06 nV/rtHz at ss 85 C |
+| noise at 10 Hz | 519.4 nV/rtHz at ss 85 C | 539.6 nV/rtHz at ss 85 C |
+| supply current | 6.207 uA at ss_rlow 85 C | 6.9 uA at ss_rlow 85 C |
 | ID8 over its floor | 2.027 at ff_rhigh -20 C | 6.290 at ff_rhigh -20 C |
-| common-mode window | 0.406 to 0.897 V | 0.448 to 0.900 V |
+| common-mode window | 0.337 to 0.897 V | 0.307 to 0.900 V |
 
 The hand design's own figures after extraction, worst over the points of each row, are those of the
 Sign-off figures note.
@@ -179,29 +183,29 @@ listed beside it and carry the mirror error of the stacked reference described a
 
 | point | figure | predicted | simulated | ratio | verdict |
 |---|---|---|---|---|---|
-| tt 27 C | Ib | 0.1953 uA | 0.2044 uA | 0.955 | within |
+| tt 27 C | Ib | 0.1953 uA | 0.2043 uA | 0.956 | within |
 | tt 27 C | ID1 | 1.465 uA | 1.709 uA | 0.857 | - |
-| tt 27 C | supply current | 4.885 uA | 5.014 uA | 0.974 | - |
-| ss -20 C | Ib | 0.1492 uA | 0.1536 uA | 0.971 | within |
-| ss -20 C | ID1 | 1.119 uA | 1.252 uA | 0.894 | - |
-| ss -20 C | supply current | 3.756 uA | 3.755 uA | 1.000 | - |
-| ff 85 C | Ib | 0.2634 uA | 0.2833 uA | 0.930 | within |
-| ff 85 C | ID1 | 1.975 uA | 2.42 uA | 0.816 | - |
-| ff 85 C | supply current | 6.553 uA | 6.946 uA | 0.943 | - |
+| tt 27 C | supply current | 5.08 uA | 5.214 uA | 0.974 | - |
+| ss -20 C | Ib | 0.1492 uA | 0.1535 uA | 0.972 | within |
+| ss -20 C | ID1 | 1.119 uA | 1.253 uA | 0.893 | - |
+| ss -20 C | supply current | 3.905 uA | 3.907 uA | 0.999 | - |
+| ff 85 C | Ib | 0.2634 uA | 0.2829 uA | 0.931 | within |
+| ff 85 C | ID1 | 1.975 uA | 2.421 uA | 0.816 | - |
+| ff 85 C | supply current | 6.816 uA | 7.216 uA | 0.945 | - |
 
 The predicted core current of the hand design at every point:
 
 | point | Ib | ID1 | supply current |
 |---|---|---|---|
-| tt 27 C | 0.1953 uA | 1.465 uA | 4.885 uA |
-| ss -20 C | 0.1492 uA | 1.119 uA | 3.756 uA |
-| ss 27 C | 0.1771 uA | 1.329 uA | 4.44 uA |
-| ss 85 C | 0.2138 uA | 1.603 uA | 5.337 uA |
-| ff -20 C | 0.1831 uA | 1.373 uA | 4.586 uA |
-| ff 27 C | 0.2173 uA | 1.63 uA | 5.424 uA |
-| ff 85 C | 0.2634 uA | 1.975 uA | 6.553 uA |
-| ss_rlow 27 C | 0.2202 uA | 1.651 uA | 5.495 uA |
-| ff_rhigh 27 C | 0.1759 uA | 1.319 uA | 4.409 uA |
+| tt 27 C | 0.1953 uA | 1.465 uA | 5.08 uA |
+| ss -20 C | 0.1492 uA | 1.119 uA | 3.905 uA |
+| ss 27 C | 0.1771 uA | 1.329 uA | 4.617 uA |
+| ss 85 C | 0.2138 uA | 1.603 uA | 5.551 uA |
+| ff -20 C | 0.1831 uA | 1.373 uA | 4.769 uA |
+| ff 27 C | 0.2173 uA | 1.63 uA | 5.642 uA |
+| ff 85 C | 0.2634 uA | 1.975 uA | 6.816 uA |
+| ss_rlow 27 C | 0.2202 uA | 1.651 uA | 5.715 uA |
+| ff_rhigh 27 C | 0.1759 uA | 1.319 uA | 4.585 uA |
 
 ## Limits
 

@@ -69,9 +69,11 @@ answer.
 
 Both variants are sized by the same code at their own optimum. The variant of lower predicted
 noise at its worst point is chosen among those whose common-mode window is at least the step plus
-its margin. The window of each point runs from VGS8 + VDSsat10 or VGS1 + VDSsat11, whichever is
-higher, to VDD - VDSsat3 - VDSsat6, with the self-biased mirror of the signed-off design. Equal
-noise falls to the wider window.
+its margin. The window of each point runs from VDS9 + VDSsat10 or VGS1 + VDSsat11, whichever is
+higher, to VDD - VDSsat3 - VDSsat6, with the low-voltage cascode mirror of the signed-off design.
+The first half takes VDS9 = VDS8 at a fixed margin above VDSsat8. For the hand column VDS8 comes
+from its own cascode bias, I RB2 + UT ln r with r the current density of MB6 over that of M7
+(review finding R13). Equal noise falls to the wider window.
 
 @POLARITY@
 
