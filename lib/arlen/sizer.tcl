@@ -106,17 +106,22 @@ proc arlen::sizer::bias {type corner temp vds l w id} {
     return $point
 }
 
+# the curves of one drain voltage, the segment length of l and the two table lengths around it
+proc arlen::sizer::bracket {type corner temp vds l} {
+    set curves [dict get [arlen::tables::curves $type $corner $temp] $vds]
+    set segment [expr {$l / [segments $l]}]
+    list $curves $segment {*}[arlen::tables::around [dict keys $curves] $segment]
+}
+
 # peak gm/ID of one length, blended in log L between the two table lengths around it
 proc arlen::sizer::peak {type corner temp vds l} {
-    set curves [arlen::tables::curves $type $corner $temp]
-    set segment [expr {$l / [segments $l]}]
+    lassign [bracket $type $corner $temp $vds $l] curves segment below above
     set g [arlen::tables::index gmid gmid_s_per_a]
-    lassign [arlen::tables::around [dict keys [dict get $curves $vds]] $segment] below above
-    set low [lindex [arlen::tables::strong_side [dict get $curves $vds $below]] 0 $g]
+    set low [lindex [arlen::tables::strong_side [dict get $curves $below]] 0 $g]
     if {$above == $below} {
         return $low
     }
-    set high [lindex [arlen::tables::strong_side [dict get $curves $vds $above]] 0 $g]
+    set high [lindex [arlen::tables::strong_side [dict get $curves $above]] 0 $g]
     expr {$low + ($high - $low) * (log($segment) - log($below)) / (log($above) - log($below))}
 }
 
@@ -263,11 +268,9 @@ proc arlen::sizer::cascode_shift {type corner temp vds l low high} {
 
 # the least density that the table holds at one length, over the two lengths around it
 proc arlen::sizer::bottom {type corner temp vds l} {
-    set curves [arlen::tables::curves $type $corner $temp]
-    set segment [expr {$l / [segments $l]}]
+    lassign [bracket $type $corner $temp $vds $l] curves - below above
     set d [arlen::tables::index gmid id_wl_a]
-    lassign [arlen::tables::around [dict keys [dict get $curves $vds]] $segment] below above
-    expr {max([lindex [dict get $curves $vds $below] 0 $d], [lindex [dict get $curves $vds $above] 0 $d])}
+    expr {max([lindex [dict get $curves $below] 0 $d], [lindex [dict get $curves $above] 0 $d])}
 }
 
 # common-mode window of one point, the edges as distances from the input type's rail, with VSD3
