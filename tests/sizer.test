@@ -345,6 +345,12 @@ test sizer-cascode-vds8-run {VDS8 at tt 27 C lies within 6 mV of Ib RB2 plus the
         [expr {[dict get $row ratio] > 8}] [expr {[dict get $row n] > 1.1}]
 } -result {1 1 1 1}
 
+test sizer-cascode-vds8-literal {VDS8 at tt 27 C lies within 6 mV of Ib RB2 + UT ln r as the plan writes it} -body {
+    set row [lindex [arlen::sizer::cascode_check [file join $root design fc_ota.sizes.tcl] [file join $root views fc_ota.spice] \
+        [file join $root build run test_sizer_vds8_literal] {{tt tt typ 27}}] 0]
+    expr {abs([dict get $row weak] - [dict get $row simulated]) < 0.006}
+} -result 1
+
 test sizer-cascode-check-no-bias {a design without the low-voltage mirror's bias has no VDS8 to check} -body {
     arlen::sizer::cascode_check [file join $cases sizes_n.tcl] [file join $root views fc_ota.spice] \
         [file join $root build run test_sizer_vds8_none] {{tt tt typ 27}}
