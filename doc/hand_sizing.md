@@ -46,7 +46,7 @@ current is a ratio of the core current Ib.
 | mirror cascode bias | MB5 into MB6 and RB2 | 1 PMOS unit | 0.204 | 0.281 (ff, 85 C) |
 | start-up pull-up | MS3 into MS2 | not a ratio (see Start-up) | 0.067 | 0.092 (ff_rhigh, -20 C) |
 | tail | M11 | 15 | 3.42 | 4.84 (ff, 85 C) |
-| folding sources | M3, M4 | 11 PMOS units each | 2.22 | 3.07 (ff, 85 C) |
+| folding sources | M3, M4 | 11 PMOS units each | 2.22 | 3.06 (ff, 85 C) |
 
 The unit devices of the core are large because a threshold difference between MB1 and MB2 adds
 directly to n UT ln K, which is only about 38 mV at ss and -20 C (`make share`). The PMOS unit MB4 (and MB3) is 9 um by 20 um, so
@@ -167,7 +167,7 @@ the present block after extraction are in the sign-off figures note.
 At tt and 27 C, tests/swing_hand.test compares the edges with the saturation edges from the
 operating point: the lower edge 0.209 V against VDS9 + VDSsat10 = 0.278 V, and the upper edge
 0.939 V against VDD - VSD3 - VSDsat6 = 0.920 V. The gain edge lies beyond the saturation edge,
-because the gain falls by 11 dB before the row is missed. The same test holds the mirror study's
+because the gain falls by about 15 dB before the row is missed. The same test holds the mirror study's
 M8 and M7 margins to 25 mV of a hand estimate, VDSsat = 2 UT sqrt(IC + 0.25) + 3 UT with IC from the
 operating point's gm/ID and n = 1.3 (M8: 27.6 mV against 22.7 mV, M7: -19.8 mV against -14.2 mV).
 
