@@ -149,7 +149,7 @@ fc_ota hand sizing note, and the entries name its section.
        judged by the window of M8 and M7 and kept the self-biased mirror. The fourth, judged by the
        rows, is the design: its cascode bias follows VDSsat8 (R13), M8, M9 and M10 hold their
        margins at every point, and M7 works below its vdss on the diode side, which the window of
-       the first three counted as binding (attempt records in design/mirror). The upper edge rose
+       the first three counted as binding (Output swing, attempt 1 to 4). The upper edge rose
        from 0.739 V to 0.871 V on the schematic with M3 to M6 in weak inversion and MB8 in moderate
        inversion.
      - rows output_low and output_high of signoff/fc_ota.toml (swing bench); ``make mirror`` in
@@ -161,13 +161,14 @@ fc_ota hand sizing note, and the entries name its section.
        gate and bulk and differ in source. The plan's form overstated VDS8 by (n - 1) UT ln r,
        which at 85 C takes most of a 20 mV design margin.
      - medium
-     - MB6 at 16 times the density of M7 at tt and 27 C over RB2 of 72 segments of the core's rppd,
-       so that I RB2 is n UT ln K times RB2 / RB1 of the core's own current, free of the resistor
-       corner. ``make cascode`` sets the simulated VDS8 against both forms at six points (attempt 4
-       record in design/mirror). Near moderate inversion of MB6 the shift is read from the gm/ID
-       tables, which is UT ln r in weak inversion.
-     - tests/sizer.test: sizer-cascode-vds8-run (tt 27 C within 6 mV, the form with n more than
-       6 mV off), sizer-cascode-shift-weak, sizer-cascode-vds8-figure; ``make mirror`` in
+     - MB6 at 16 times the density of M7 at tt and 27 C over RB2 of the core's rppd (720 um in 36
+       segments), so that I RB2 is n UT ln K times RB2 / RB1 of the core's own current, free of the
+       resistor corner. ``make cascode`` sets the simulated VDS8 against both forms at six points
+       (Output swing, attempt 4). MB6 sits near moderate inversion, where UT ln r reads 8 to 12 mV
+       low, so the shift is read from the gm/ID tables, which is UT ln r in weak inversion.
+     - tests/sizer.test: sizer-cascode-vds8-run (the tables' shift at tt 27 C within 6 mV, the
+       shift times n more than 6 mV off), sizer-cascode-shift-weak, sizer-cascode-vds8-figure, and
+       the listed miss sizer-cascode-vds8-literal (UT ln r, 11 mV off); ``make mirror`` in
        ``make test`` (M8, M9 and M10 binding); rows output_low, dc_gain and mc_offset
    * - R14
      - The gm/ID tables held VDS of 0.2, 0.4 and 0.6 V only, and the look-up refused every drain
