@@ -45,7 +45,7 @@ run() {
         echo "share $name seed $seed"
         echo ".lib cornerMOSlv.lib mos_${mos}_mismatch"
         echo ".lib cornerRES.lib res_${res}_mismatch"
-        echo ".option seed=$seed"
+        echo ".option seed=$seed klu"
         echo ".temp $temp"
         echo ".param vdd=1.2"
         echo ".include $out/$name.spice"

@@ -20,11 +20,13 @@ fifteen() {
     done
 }
 
-# title, MOS section, resistor section, temperature
+# title, MOS section, resistor section, temperature; KLU as in the sign-off, and a deck that runs
+# .noise switches back to Sparse in its control block
 deck_header() {
     echo "$1"
     echo ".lib cornerMOSlv.lib mos_$2"
     echo ".lib cornerRES.lib res_$3"
+    echo ".option klu"
     echo ".temp $4"
     echo ".param vdd=1.2"
     echo ".include ${netlist:-$root/views/fc_ota.spice}"

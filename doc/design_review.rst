@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The findings R1 to R10 come from the review of the design plan, and R12 to R15 from the review
-of the first block. The cases C1 to C3 come from a second reading of the plan and the specification, and C4 from a
+The findings R1 to R10 come from the review of the design plan, R12 to R15 from the review
+of the first block, and R16 and R19 from the review of the sign-off's run time. The cases C1 to C3 come from a second reading of the plan and the specification, and C4 from a
 probe of the output range of the schematic.
 Each finding whose part exists was checked with the shortest simulation that would show it. A
 finding whose part is not built yet was not checked, and its "covered by" entry says "not built
@@ -212,3 +212,31 @@ fc_ota hand sizing note, and the entries name its section.
        and ``design/core_sigma.sh`` at the 15 points, outside CI; tests/share.test (the largest
        share in both orders, the hand figure at one point, and the core alone over 100 samples
        against the hand figure)
+   * - R16
+     - The sign-off of the extracted block took 50 minutes on 8 cores and would take over two hours
+       on 2. KLU alone leaves about 37 minutes on 2 cores, with the swing bench, 51 operating points
+       from gmin stepping run 30 times, as the largest item.
+     - medium
+     - The swing bench runs the level nearest vcm and both ends of its 20 mV grid, then bisects each
+       60 dB edge between grid levels, 13 levels at most, and swing.tcl interpolates between the same
+       two levels as on the full grid. The step bench's maximum step went from 5 ns to 10 ns, 51
+       points on the fastest 10-90 % edge, and the start-up benches' from 0.1 and 0.2 us to
+       0.5 us. The noise bench reads 10 Hz and 1 kHz from one noise run. Every change was compared
+       figure by figure in a whole sign-off run against the slower setting (hand sizing note,
+       Solver and time steps).
+     - ``.ci/run`` under ``taskset -c 0,1`` (README); tests/benches.test: benches-swing-grid,
+       benches-swing-far and benches-swing-hand (bisection against the full grid and the stand-in's
+       own crossings), benches-swing-low-end, benches-swing-top-end and benches-swing-centre-low;
+       tests/runs.test for the comparison of two runs
+   * - R19
+     - KLU on every simulation voided the ac bench at ss and -20 C: with ``.nodeset v(out)`` the
+       operating point went singular, nominally and in mismatch samples, and ended in the transient
+       fallback far from vcm. ngspice refuses .noise under KLU.
+     - high
+     - KLU for every run (``[spice] options``), and the ac, cmrr and psrr benches without the
+       nodeset. The noise and charge-amplifier benches switch to Sparse in their control blocks
+       and skip the failing first Newton pass (noopiter), and the swing bench stays on Sparse with
+       noopiter. The project's own runs of the block follow the same choice.
+     - every row, point and sample of the sign-off under the new settings against the run before
+       (hand sizing note, Solver and time steps); the op check of each servo bench voids a run whose
+       OUT is more than 50 mV from vcm

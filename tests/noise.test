@@ -81,7 +81,7 @@ test noise-I2 {fixed KF1 = KF8 and KF3, ID3 = 2 ID1 = 2 ID8: L1_FC / L1_2S = 1/s
     }
 } -result {1 1}
 
-test noise-I2-literal {the brief's wording, L1_FC = sqrt(2) L1_2S, to 1 %. Eq. (8) with ID3/ID1 = 2, ID8/ID1 = 1 and the M8 term dropped is 2 KF1 / (Cox W1 f) (1/L1 + 2 r L1 / L3^2) with r = KF3 mu3 / (KF1 mu1); its derivative vanishes at L1 = L3 / sqrt(2 r) = L1_2S / sqrt(2), so this case fails by a factor of 2} -body {
+test noise-I2-literal {invariant I2 of the specification read literally, L1_FC = sqrt(2) L1_2S, to 1 %. Eq. (8) with ID3/ID1 = 2, ID8/ID1 = 1 and the M8 term dropped is 2 KF1 / (Cox W1 f) (1/L1 + 2 r L1 / L3^2) with r = KF3 mu3 / (KF1 mu1); its derivative vanishes at L1 = L3 / sqrt(2 r) = L1_2S / sqrt(2), so this case fails by a factor of 2} -body {
     set params [dict replace $fixedKf mu31 [arlen::noise::mobility_ratio pmos 3]]
     set ratio [expr {[arlen::noise::l1_fc $params] / [arlen::noise::l1_2s $params]}]
     near $ratio [expr {sqrt(2)}] [expr {0.01 * sqrt(2)}]

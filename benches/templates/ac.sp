@@ -10,10 +10,8 @@ CL out 0 5p
 Lservo out inn 1e9
 Cservo inn cm 1e9
 
-* OUT starts at vcm, because without the hint the operating point of some mismatch samples
-* falls back to a transient op, which the servo's 1e9 elements leave far from the buffer's point;
-* INN takes no hint, because the servo shorts it to OUT at DC and two hints make the matrix singular
-.nodeset v(out)=@VCM@
+* no nodeset on OUT: under KLU the hint made the operating point at ss and -20 C singular, nominally
+* and in mismatch samples, while every point and sample converges without it
 
 .control
 set num_threads=1

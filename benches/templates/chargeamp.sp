@@ -15,8 +15,13 @@ Xfeedback inn out cap_cmim w=25.77u l=25.77u
 * about 0.6 pA at tt, would pull INN 0.6 V away from OUT through a 1 Tohm resistor
 Lservo out inn 1e9
 
+* ngspice refuses .noise under KLU, so this bench runs on Sparse and skips the failing first
+* Newton pass for gmin stepping
+.option noopiter
+
 .control
 set num_threads=1
+option sparse
 noise v(out) vin lin 1 1k 1k
 let vout_noise_1k_nv = onoise_spectrum * 1e9
 echo "vout_noise_1k_nv = $&vout_noise_1k_nv"

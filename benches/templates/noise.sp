@@ -15,21 +15,30 @@ Cservo inn cm 1e9
 * INN takes no hint, because the servo shorts it to OUT at DC and two hints make the matrix singular
 .nodeset v(out)=@VCM@
 
+* ngspice refuses .noise under KLU, so this bench runs on Sparse, where the first plain Newton pass
+* fails on the extracted netlist and costs seconds: it is skipped for gmin stepping
+.option noopiter
+
 .control
 set num_threads=1
+option sparse
 op
 let held = abs(v(out) - @VCM@)
 if held > 0.05
   echo "Error: noise: OUT is not within 50 mV of vcm at the operating point"
 end
 
-* measure cannot read a noise plot, so each frequency gets a run of one point
-noise v(out) vin lin 1 10 10
-let vn_10_nv = inoise_spectrum * 1e9
-echo "vn_10_nv = $&vn_10_nv"
-
-noise v(out) vin lin 1 1k 1k
-let vn_1k_nv = inoise_spectrum * 1e9
-echo "vn_1k_nv = $&vn_1k_nv"
+* one run at exactly 10 Hz and 1 kHz; its spectrum is the plot before the integrated noise
+noise v(out) vin lin 2 10 1k
+setplot previous
+let points = length(frequency)
+if points ne 2
+  echo "Error: noise: the spectrum holds $&points points, not 2"
+else
+  let vn_10_nv = inoise_spectrum[0] * 1e9
+  let vn_1k_nv = inoise_spectrum[1] * 1e9
+  echo "vn_10_nv = $&vn_10_nv"
+  echo "vn_1k_nv = $&vn_1k_nv"
+end
 .endc
 .end

@@ -5,6 +5,9 @@ Vcm inp 0 @VCM@
 XDUT inp out out vdd vss fc_ota
 CL out 0 5p
 
+* 0.1 us maximum step, so that the band exit is found to 0.1 us: the exit is interpolated between
+* the points on either side of it, and at 0.5 us a stand-in ringing with a 4 us period read its exit
+* 1.7 us early
 .control
 set num_threads=1
 tran 0.1u 310u 0 0.1u

@@ -11,6 +11,9 @@ CL out 0 5p
 .ic v(xdut.vbi)=0 v(xdut.vbo)={vdd} v(xdut.vbc)={vdd} v(xdut.ns)=0
 .option method=gear reltol=1e-4
 
+* 0.1 us maximum step, so that the band exit is found to 0.1 us: the exit is interpolated between
+* the points on either side of it, and at 0.5 us a stand-in ringing with a 4 us period read its exit
+* 1.7 us early
 .control
 set num_threads=1
 tran 0.1u 300u 0 0.1u

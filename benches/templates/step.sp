@@ -5,6 +5,8 @@ Vin inp 0 pwl(0 {@VCM@ - 0.1} 1u {@VCM@ - 0.1} 1.001u {@VCM@ + 0.1} 16u {@VCM@ +
 XDUT inp out out vdd vss fc_ota
 CL out 0 5p
 
+* 5 ns maximum step: the fastest 10-90 % edge of the 15 points (0.16 V at 0.31 V/us) lasts 0.51 us,
+* and at 10 ns the 1 % settling of the falling edge at ff and 85 C moved by 1.6 %
 .control
 set num_threads=1
 tran 5n 31u 0 5n

@@ -290,6 +290,8 @@ proc arlen::sizer::check_deck {point netlist vcm} {
 Vdd vdd 0 1.2
 Vcm inp 0 $vcm
 XDUT inp out out vdd 0 fc_ota
+* Sparse with a hint on OUT, unlike the benches: under KLU the operating point at ff and 85 C
+* passes through a singular matrix, which the runner refuses
 .nodeset v(out)=$vcm
 .control
 set num_threads=1

@@ -54,6 +54,7 @@ stands in signoff/pending. `tclsh tests/all.tcl noise -match noise-I1` runs one 
 | `make loopbreak` | the beta multiplier's loop cut at the gates of MB3 and swept, with and without the start-up, at ten points and tt 27 C; one crossing each |
 | `make share` | sigma of the unity-gain bandwidth at ss and -20 C with mismatch in one group of devices at a time, the hand figure of the bias core, and that figure at the 15 points |
 | `make figures` | doc/signoff_figures.md from the spec table of the last `signoff run`, and the figures of the pending rows from its spec/values.csv |
+| `tclsh lib/arlen/runs.tcl BEFORE AFTER` | every figure of two spec/values.csv files side by side, each row's greatest change against what a change of solver or step may move it; exit 1 if a row moves more |
 
 ## Tools
 
@@ -68,11 +69,26 @@ signoff/fc_ota.toml. The block ends in SIGNOFF PASS. signoff/pending still holds
 row of the charge amplifier, which does not fail the spec group, and the parts not built yet, so no
 release is cut.
 
+## Simulators and run time
+
+Every sign-off simulation runs on KLU (`[spice] options` in signoff/fc_ota.toml). The noise and
+charge-amplifier benches switch to Sparse in their control blocks, because ngspice refuses .noise
+under KLU, and the swing bench stays on Sparse, because under KLU some of its levels lost their
+operating point. Those three skip the first plain Newton pass (`noopiter`), which fails on the
+extracted netlist. The servo benches (ac, cmrr, psrr) carry no nodeset, which made the operating
+point singular under KLU. The swing bench bisects each 60 dB edge on its 20 mV grid in at most 13
+levels instead of running all 51. The studies of design/*.sh run on KLU, and the sizer's operating-point
+check stays on Sparse. The hand sizing note (Solver and time steps) compares a whole sign-off run
+under these settings with one under the settings before, figure by figure.
+
+`.ci/run` on a clean clone of 18737da, before these settings, took 50 min 22 s on 8 cores.
+
 ## Checks that are not run
 
 | check | reason |
 |---|---|
 | the kit's antenna deck | signoff does not check antennas on a drawn layout, and the project does not run the deck yet; it stands in signoff/pending as arlen:layout:antenna until the layout rule script runs it |
+| swing levels between the bisected ones | the swing bench takes the gain to fall monotonically away from vcm on each side, which held on all 15 curves of the full 51-level grid in the last run before bisection (hand sizing note, Solver and time steps); a dip below 60 dB inside the output range would not be seen |
 | density and fill rules | fc_ota is not a finished tile, so its configuration does not ask signoff for them |
 | gain across the output range in the dc_gain row | the ac bench reads dc_gain with OUT at vcm; the swing bench reads the open-loop gain over the output range for the rows output_low and output_high |
 | `make window`, `make points`, `make crossings`, `make loopbreak`, `make mc`, `make share`, `make core`, `make cascode` and the full `make char` | design studies outside CI. CI regenerates doc/sizer.md with its operating-point check, runs the cascode check at tt and 27 C (tests/sizer.test), and runs the window, points, crossings and loop-break scripts on a stand-in ngspice (tests/study.test, tests/loopbreak.test), the parser of `make mc` on written values, the bias core's share against its hand figure over 100 samples (tests/share.test), the core's noise check, one characterisation bin again, the compare deck and `make mirror` in full |
@@ -83,7 +99,7 @@ release is cut.
 |---|---|
 | bin | `arlen`, the command line (`arlen size`, `arlen sizer`, `arlen char`, `arlen report`, `arlen core`) |
 | spec | spec files of the sizer, one `key value unit` line each; mems_readout.spec is the default |
-| lib/arlen | sizes file reader, circuit topology, ngspice runner, table look-ups (by gm/ID or current density, between drain voltages), equation core (noise.tcl), its noise check against the schematic (noise_check.tcl) and its note, input-type comparison, study summaries, the swing bench's edge finder (swing.tcl), the sign-off figures copier (figures.tcl), the mismatch summary (mc.tcl), the loop-break check (loopbreak.tcl), the mismatch share study (share.tcl), the spec file reader (spec.tcl), the first half of the sizer (sizer.tcl) and its steps and note (sizer_report.tcl) |
+| lib/arlen | sizes file reader, circuit topology, ngspice runner, table look-ups (by gm/ID or current density, between drain voltages), equation core (noise.tcl), its noise check against the schematic (noise_check.tcl) and its note, input-type comparison, study summaries, the swing bench's edge finder (swing.tcl), the sign-off figures copier (figures.tcl), the mismatch summary (mc.tcl), the loop-break check (loopbreak.tcl), the mismatch share study (share.tcl), the comparison of two sign-off runs (runs.tcl), the spec file reader (spec.tcl), the first half of the sizer (sizer.tcl) and its steps and note (sizer_report.tcl) |
 | lib/arlen/char | characterisation decks, noise fits, the kit file and the characterisation note |
 | char/sg13g2 | gm/ID tables (VDS from 0.05 to 0.6 V), KF tables up to each device's peak gm/ID, and rppd tables (generated by `make char`, committed) |
 | lib/arlen/write | netlist and bench writers |
