@@ -382,6 +382,71 @@ both resistor extremes at -20 and 85 C, and prints the worst of each figure:
 
 All five meet their rows. The start-up, swing and stretch benches are not run at the crossings.
 
+## Solver and time steps
+
+Since commit 166a002 the sign-off runs on KLU, except the noise, charge-amplifier and swing benches
+(ARLEN README, Simulators and run time). A change of solver, step or level count may move no row by
+more than 0.1 % in a current, bandwidth or noise figure, 0.01 dB in gain, 0.1 dB in CMRR or PSRR,
+0.05 deg in phase margin, 2 mV in a swing edge or offset, 1 % in slew or settling and 1 us in a
+start-up time. The table sets every point and sample of two whole runs of `signoff run
+signoff/fc_ota.toml` side by side: one of commit 18737da with the settings before (Sparse, the
+nodesets, both noise frequencies in runs of their own, all 51 swing levels) and one of commit
+166a002. Both were run on 2026-12-26, each row gives its greatest change, and the table is the output
+of `tclsh lib/arlen/runs.tcl BEFORE/spec/values.csv AFTER/spec/values.csv` on the two run folders.
+
+| row | points | greatest change | at | before | after | allowed | verdict |
+|---|---|---|---|---|---|---|---|
+| dc_gain | 15 | 0.00279 dB | tt temp=85 (layout) | 72.61108 | 72.61387 | 0.01 dB | held |
+| unity_gain_bw | 15 | 0.0467 % | tt temp=85 (layout) | 1277245.0 | 1276648.0 | 0.1 % | held |
+| phase_margin | 15 | 1e-05 deg | ss temp=85 (layout) | 70.56665 | 70.56666 | 0.05 deg | held |
+| noise_1k | 15 | 0.0022 % | tt temp=85 (layout) | 57.918 | 57.9193 | 0.1 % | held |
+| supply_current | 15 | 0.0002 % | ss temp=27 (layout) | 4.65508 | 4.65509 | 0.1 % | held |
+| area | 1 | 0 um2 | the bounding box of fc_ota (layout) | 16681.284 | 16681.284 | 0 um2 | held |
+| start_up | 15 | 1e-05 us | ss temp=-20 (layout) | 1.53613 | 1.53614 | 1 us | held |
+| noise_10 | 15 | 0.0123 % | tt temp=85 (layout) | 431.337 | 431.284 | 0.1 % | held |
+| offset_3sigma | 2 | 5.743e-08 mV | tt, 3sigma of 40 samples (layout) | 0.6322947324498733 | 0.6322946750177598 | 2 mV | held |
+| cmrr_1k | 15 | 0.0143 dB | ff_rhigh temp=27 (layout) | 91.1526 | 91.1669 | 0.1 dB | held |
+| psrr_1k | 15 | 0.073 dB | ff_rhigh temp=27 (layout) | 105.971 | 106.044 | 0.1 dB | held |
+| psrr_vss_1k | 15 | 0.008 dB | ff temp=-20 (layout) | 83.9111 | 83.9031 | 0.1 dB | held |
+| chargeamp_noise_1k | 15 | 0.0000 % | tt temp=-20 (layout) | 659.063 | 659.063 | 0.1 % | held |
+| slew_rate | 5 | 0.0000 % | tt (layout) | 0.161421 | 0.161421 | 1 % | held |
+| settling_1pct | 5 | 0.0000 % | tt (layout) | 1.64379 | 1.64379 | 1 % | held |
+| output_low | 15 | 0 V | tt temp=-20 (layout) | 0.1745 | 0.1745 | 0.002 V | held |
+| output_high | 15 | 0 V | tt temp=-20 (layout) | 0.9852 | 0.9852 | 0.002 V | held |
+| output_range | 15 | 0 V | tt temp=-20 (layout) | 0.8107 | 0.8107 | 0.002 V | held |
+| mc_dc_gain | 40 | 0.00032 dB | tt sample 24 (layout) | 74.61971 | 74.62003 | 0.01 dB | held |
+| mc_unity_gain_bw | 40 | 0.0071 % | tt sample 17 (layout) | 1291502.0 | 1291410.0 | 0.1 % | held |
+| mc_phase_margin | 40 | 1e-05 deg | tt sample 3 (layout) | 69.75804 | 69.75805 | 0.05 deg | held |
+| mc_noise_1k | 40 | 0.0002 % | tt sample 7 (layout) | 52.9119 | 52.9118 | 0.1 % | held |
+| mc_supply_current | 40 | 0.0002 % | tt sample 22 (layout) | 5.11249 | 5.11248 | 0.1 % | held |
+| mc_dc_gain_worst | 40 | 0.0007 dB | ss_rlow temp=85 sample 14 (layout) | 71.15565 | 71.15635 | 0.01 dB | held |
+| mc_unity_gain_bw_worst | 40 | 0.0107 % | ss temp=-20 sample 37 (layout) | 1175285.0 | 1175411.0 | 0.1 % | held |
+| mc_phase_margin_worst | 40 | 1e-05 deg | ff temp=-20 sample 17 (layout) | 67.85503 | 67.85502 | 0.05 deg | held |
+| mc_noise_1k_worst | 40 | 0.0005 % | ss temp=85 sample 38 (layout) | 61.196 | 61.1957 | 0.1 % | held |
+| mc_supply_current_worst | 40 | 0.0003 % | ff temp=85 sample 9 (layout) | 7.21936 | 7.21934 | 0.1 % | held |
+| mc_offset | 40 | 1e-06 mV | tt sample 12 (layout) | -0.130394 | -0.130395 | 2 mV | held |
+| slew_rise | 15 | 0.0522 % | tt temp=-20 (layout) | 0.141637 | 0.141563 | 1 % | held |
+| slew_fall | 15 | 0.0836 % | tt temp=-20 (layout) | 0.212868 | 0.21269 | 1 % | held |
+| settle_rise | 15 | 0.0457 % | tt temp=-20 (layout) | 1.85894 | 1.85979 | 1 % | held |
+| settle_fall | 15 | 0.0617 % | tt temp=-20 (layout) | 1.31291 | 1.31372 | 1 % | held |
+| start_up_ramp_1ms | 15 | 0 us | tt temp=-20 (layout) | 0.0 | 0.0 | 1 us | held |
+| start_up_dip | 15 | 0 us | tt temp=-20 (layout) | 10.18 | 10.18 | 1 us | held |
+| start_up_release | 15 | 0.00075 us | tt temp=-20 (layout) | 4.49839 | 4.49914 | 1 us | held |
+
+Both runs ended in SIGNOFF PASS with spec 23 of 23 and faults 5 of 5. The swing edges are equal at
+every point, since the gain fell monotonically away from vcm on each side in all 15 curves of the
+full grid in the run of 18737da, and the bisection took 12 or 13 levels. The operating point moved in the sixth
+digit (the supply current by 0.0002 % at most). CMRR and PSRR, each a ratio to a small common-mode or
+supply gain, moved most, up to 0.073 dB in PSRR at ff_rhigh and 27 C.
+
+Two step changes were tried and not taken. A whole sign-off run on 2026-12-26 with the settings
+of 166a002 but a 10 ns maximum step in the step bench moved the 1 % settling of the falling edge by
+1.57 % at ff and 85 C (0.90095 to 0.8868 us) and by 1.20 % at ff_rhigh and 85 C, more than the 1 %
+allowed, so the bench keeps 5 ns. Single runs of the start-up deck on the extracted netlist of the
+run of 18737da, with a 0.5 us maximum step, read the start-up time within 0.05 us of the 0.1 us
+step at tt and 27 C and at ff_rhigh and 85 C, but the stand-in of benches-startup-6, ringing with a
+4 us period, read its exit 1.7 us early, so the start-up benches keep 0.1 us and 0.2 us.
+
 ## Figures
 
 The figures after RC extraction are in the sign-off figures note, which `make figures` copies from

@@ -14,16 +14,16 @@ Rows of the specification after RC extraction, worst over the corners and temper
 | time after the end of a 10 us VDD ramp until the unity-gain buffer's output stays within 1 % of its input; a core that never starts fails the run | at most 100 | 15.078 | us | ff_rhigh temp=85 | 0.71324 | 15.078 | met |
 | input-referred noise density at 10 Hz, in the flicker region (reported) | no limit | 353.32 | nV/rtHz | tt temp=-20 | 328.91 | 460.47 | measured (stretch) |
 | input offset, three sigma about the mean, fixed-seed mismatch | at most 6 | 0.63229 | mV | tt, 3sigma of 40 samples | -0.98198 | 0.63229 | met (stretch) |
-| common-mode rejection at 1 kHz | at least 60 | 78.32 | dB | ff_rhigh temp=85 | 78.32 | 93.057 | met (stretch) |
-| rejection of the positive supply at 1 kHz | at least 60 | 98.638 | dB | ff_rhigh temp=85 | 98.638 | 114.83 | met (stretch) |
-| rejection of the ground supply at 1 kHz | at least 60 | 70.232 | dB | ff_rhigh temp=85 | 70.232 | 85.349 | met (stretch) |
+| common-mode rejection at 1 kHz | at least 60 | 78.317 | dB | ff_rhigh temp=85 | 78.317 | 93.043 | met (stretch) |
+| rejection of the positive supply at 1 kHz | at least 60 | 98.642 | dB | ff_rhigh temp=85 | 98.642 | 114.83 | met (stretch) |
+| rejection of the ground supply at 1 kHz | at least 60 | 70.231 | dB | ff_rhigh temp=85 | 70.231 | 85.346 | met (stretch) |
 | output noise density at 1 kHz of the charge amplifier, 10 pF sensor, 1 pF cap_cmim feedback; bound: the input-noise row times the noise gain 1 + 10 pF / 1 pF | at most 880 | 1185.3 | nV/rtHz | ff temp=85 | 598.62 | 1185.3 | missed (stretch) |
 | slew rate of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.16142 | V/us | tt | 0.1283 | 0.20109 | measured (stretch) |
 | settling time to 1% of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 1.6438 | us | tt | 1.3596 | 2.0171 | measured (stretch) |
 | lower edge of the output range with open-loop DC gain of at least 60 dB, CL = 5 pF | at most 0.3 | 0.2632 | V | ss_rlow temp=85 | 0.1714 | 0.2632 | met |
 | upper edge of the output range with open-loop DC gain of at least 60 dB, CL = 5 pF | at least 0.85 | 0.8663 | V | ss_rlow temp=85 | 0.8663 | 0.9938 | met |
 | output range with open-loop DC gain of at least 60 dB (reported) | no limit | 0.8107 | V | tt temp=-20 | 0.6031 | 0.8224 | measured (stretch) |
-| open-loop DC gain under mismatch | at least 60 | 73.763 | dB | tt sample 1 | 73.763 | 74.971 | met |
+| open-loop DC gain under mismatch | at least 60 | 73.763 | dB | tt sample 1 | 73.763 | 74.972 | met |
 | unity-gain bandwidth under mismatch | at least 1000000 | 1.2383e+06 | Hz | tt sample 33 | 1.2383e+06 | 1.3278e+06 | met |
 | phase margin under mismatch | at least 60 | 69.05 | deg | tt sample 6 | 69.05 | 70.91 | met |
 | input noise at 1 kHz under mismatch | at most 80 | 54.316 | nV/rtHz | tt sample 1 | 51.293 | 54.316 | met |
@@ -34,10 +34,10 @@ Rows of the specification after RC extraction, worst over the corners and temper
 | input noise at 1 kHz under mismatch at ss and 85 C | at most 80 | 63.252 | nV/rtHz | ss temp=85 sample 1 | 60.55 | 63.252 | met |
 | supply current under mismatch at ff and 85 C | at most 8 | 7.3255 | uA | ff temp=85 sample 29 | 7.0372 | 7.3255 | met |
 | input offset of each mismatch sample, at most 6 mV either way (reported) | at least -6, at most 6 | -0.78808 | mV | tt sample 27 | -0.78808 | 0.35712 | met (stretch) |
-| 10-90 % rate of the rising edge of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.14164 | V/us | tt temp=-20 | 0.11281 | 0.23075 | measured (stretch) |
-| 10-90 % rate of the falling edge of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.21287 | V/us | tt temp=-20 | 0.17445 | 0.31245 | measured (stretch) |
-| settling time to 1 % after the rising edge of the unity-gain buffer, 0.2 V step (reported) | no limit | 1.8589 | us | tt temp=-20 | 1.2096 | 2.2791 | measured (stretch) |
-| settling time to 1 % after the falling edge of the unity-gain buffer, 0.2 V step (reported) | no limit | 1.3129 | us | tt temp=-20 | 0.69681 | 1.5736 | measured (stretch) |
+| 10-90 % rate of the rising edge of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.14156 | V/us | tt temp=-20 | 0.11281 | 0.23075 | measured (stretch) |
+| 10-90 % rate of the falling edge of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.21269 | V/us | tt temp=-20 | 0.17445 | 0.31245 | measured (stretch) |
+| settling time to 1 % after the rising edge of the unity-gain buffer, 0.2 V step (reported) | no limit | 1.8598 | us | tt temp=-20 | 1.2096 | 2.2791 | measured (stretch) |
+| settling time to 1 % after the falling edge of the unity-gain buffer, 0.2 V step (reported) | no limit | 1.3137 | us | tt temp=-20 | 0.69681 | 1.5736 | measured (stretch) |
 | time after the end of a 1 ms VDD ramp until the unity-gain buffer's output stays within 1 % of its input | at most 100 | 0 | us | tt temp=-20 | 0 | 0 | met |
 | time after VDD returns from a 20 us dip to 0.3 V until the buffer's output stays within 1 % of its input | at most 100 | 19.206 | us | ss temp=85 | 6.7095 | 19.206 | met |
 | time after the core is released from the off state, held through the operating point, until the buffer's output stays within 1 % of its input | at most 100 | 7.1718 | us | ff_rhigh temp=85 | 4.1588 | 7.1718 | met |
