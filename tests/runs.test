@@ -71,6 +71,32 @@ test runs-start-up {a start-up time takes 1 us, a settling time 1 %} -body {
         [lindex [runs_test::verdict $runs_test::before [runs_test::with $runs_test::before settle_rise "tt temp=-20" 1.878] settle_rise] 1]
 } -result {held moved held moved}
 
+# one row of each rule, just inside and just past its allowed change
+test runs-every-rule {every kind of row holds just inside its allowed change and moves just past it} -body {
+    set found {}
+    foreach {row unit was inside past} {
+        mc_dc_gain_worst dB 71.0 71.0099 71.0101
+        psrr_vss_1k dB 70.0 70.099 70.101
+        mc_phase_margin deg 67.0 67.049 67.051
+        unity_gain_bw Hz 1.2e6 1.20119e6 1.20121e6
+        chargeamp_noise_1k nV/rtHz 1000.0 1000.99 1001.01
+        mc_supply_current_worst uA 7.0 7.00699 7.00701
+        output_high V 0.87 0.8719 0.8721
+        mc_offset mV -0.5 1.49 1.51
+        slew_fall V/us 0.3 0.30299 0.30301
+        settling_1pct us 2.0 2.0199 2.0201
+        start_up_release us 7.0 7.99 8.01
+        area um2 16681.284 16681.284 16681.285
+    } {
+        foreach value [list $inside $past] {
+            set verdict [runs_test::verdict "row,where,value,unit,netlist\n$row,tt,$was,$unit,layout" \
+                "row,where,value,unit,netlist\n$row,tt,$value,$unit,layout" $row]
+            lappend found [lindex $verdict 1]
+        }
+    }
+    lsort -unique [lmap {inside past} $found {list $inside $past}]
+} -result {{held moved}}
+
 test runs-greatest-first {the greater of two changes in one row is reported with its point} -body {
     set after [runs_test::with $runs_test::before dc_gain "ss_rlow temp=85" 71.305]
     set after [runs_test::with $after dc_gain "tt temp=27" 74.539]

@@ -22,6 +22,8 @@ Cservo inn cm 1e9
 * the full grid.
 * the levels run on Sparse: under KLU the operating points of 23 of 51 levels at ss and -20 C
 * ended in the transient fallback, far from the held level
+* OUT is written as the level it is held at; it differs from it by the input difference, below
+* 1 mV wherever the gain is 60 dB or more
 .control
 set num_threads=1
 option sparse

@@ -1,8 +1,5 @@
-namespace eval arlen::runs {
-    variable lib [file dirname [file normalize [info script]]]
-}
-source [file join $arlen::runs::lib figures.tcl]
-source [file join $arlen::runs::lib markdown.tcl]
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
+source [file join [file dirname [file normalize [info script]]] markdown.tcl]
 
 # every figure of two sign-off runs side by side, each row against the change it may take when a
 # solver, step or level count changes

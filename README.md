@@ -77,8 +77,10 @@ under KLU, and the swing bench stays on Sparse, because under KLU some of its le
 operating point. Those three skip the first plain Newton pass (`noopiter`), which fails on the
 extracted netlist. The servo benches (ac, cmrr, psrr) carry no nodeset, which made the operating
 point singular under KLU. The swing bench bisects each 60 dB edge on its 20 mV grid in at most 13
-levels instead of running all 51. The studies of design/*.sh run on KLU, and the sizer's operating-point
-check stays on Sparse. The hand sizing note (Solver and time steps) compares a whole sign-off run
+levels instead of running all 51. The studies of design/*.sh run on KLU as well. On the schematic KLU
+passes through a singular matrix at 10 of the 15 points of `make mirror` and ends where Sparse ends
+(margins within 0.1 mV), so the sizer's operating-point check, whose runner refuses that warning,
+stays on Sparse. The hand sizing note (Solver and time steps) compares a whole sign-off run
 under these settings with one under the settings before, figure by figure.
 
 `.ci/run` on a clean clone of 18737da, before these settings, took 50 min 22 s on 8 cores.

@@ -385,14 +385,25 @@ All five meet their rows. The start-up, swing and stretch benches are not run at
 ## Solver and time steps
 
 Since commit 166a002 the sign-off runs on KLU, except the noise, charge-amplifier and swing benches
-(ARLEN README, Simulators and run time). A change of solver, step or level count may move no row by
-more than 0.1 % in a current, bandwidth or noise figure, 0.01 dB in gain, 0.1 dB in CMRR or PSRR,
-0.05 deg in phase margin, 2 mV in a swing edge or offset, 1 % in slew or settling and 1 us in a
-start-up time. The table sets every point and sample of two whole runs of `signoff run
-signoff/fc_ota.toml` side by side: one of commit 18737da with the settings before (Sparse, the
-nodesets, both noise frequencies in runs of their own, all 51 swing levels) and one of commit
-166a002. Both were run on 2026-12-26, each row gives its greatest change, and the table is the output
-of `tclsh lib/arlen/runs.tcl BEFORE/spec/values.csv AFTER/spec/values.csv` on the two run folders.
+(ARLEN README, Simulators and run time).
+
+| bench | solver | first Newton pass | change |
+|---|---|---|---|
+| op, offset, stb | KLU | run | |
+| ac, cmrr, psrr | KLU | run | nodeset on OUT removed |
+| step, startup, startup_slow, startup_release | KLU | run | maximum steps kept (5 ns, 0.1, 0.2 and 0.1 us) |
+| noise | Sparse, set in the control block | skipped | nodeset kept, 10 Hz and 1 kHz in one noise run |
+| chargeamp | Sparse, set in the control block | skipped | |
+| swing | Sparse, set in the control block | skipped | 60 dB edges bisected on the 20 mV grid |
+
+A change of solver, step or level count may move no row by more than 0.1 % in a current, bandwidth
+or noise figure, 0.01 dB in gain, 0.1 dB in CMRR or PSRR, 0.05 deg in phase margin, 2 mV in a
+swing edge or offset, 1 % in slew or settling and 1 us in a start-up time. The table below sets
+every point and sample of two whole runs of `signoff run signoff/fc_ota.toml` side by side: one of
+commit 18737da with the settings before (Sparse, the nodesets, both noise frequencies in runs of
+their own, all 51 swing levels) and one of commit 166a002. Both were run on 2026-12-26, each row
+gives its greatest change, and the table is the output of `tclsh lib/arlen/runs.tcl
+BEFORE/spec/values.csv AFTER/spec/values.csv` on the two run folders.
 
 | row | points | greatest change | at | before | after | allowed | verdict |
 |---|---|---|---|---|---|---|---|
