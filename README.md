@@ -83,7 +83,15 @@ passes through a singular matrix at 10 of the 15 points of `make mirror` and end
 stays on Sparse. The hand sizing note (Solver and time steps) compares a whole sign-off run
 under these settings with one under the settings before, figure by figure.
 
-`.ci/run` on a clean clone of 18737da, before these settings, took 50 min 22 s on 8 cores.
+| `.ci/run`, clean clone, empty HOME | commit | time |
+|---|---|---|
+| 8 cores | 5d24f2a | 9 min 25 s |
+| 2 cores (`taskset -c 0,1`) | e0c9e8f | 24 min 19 s |
+| 8 cores, before these settings | 18737da | 50 min 22 s |
+
+e0c9e8f has the benches and sign-off configuration of 5d24f2a, which added tests of the comparison
+script and a comment in the swing deck. On 8 cores the faults take about 220 s of it, because each
+fault runs its points one after another.
 
 ## Checks that are not run
 
