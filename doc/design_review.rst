@@ -94,8 +94,8 @@ fc_ota hand sizing note, and the entries name its section.
    * - R8
      - The planted "M8 length cut to the minimum" need not drop the gain below 60 dB.
      - medium
-     - The entry aims at dc_gain as the brief states and a second one at noise_1k; a miss is listed
-       with its figure.
+     - The entry aims at dc_gain, the row that the list of planted faults names, and a second one
+       at noise_1k; a miss is listed with its figure.
      - not built yet (arlen:fault:m8-cut)
    * - R9
      - A datasheet that names its commit differs on every regeneration, and committed tables can
