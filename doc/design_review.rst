@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 The findings R1 to R10 come from the review of the design plan, R12 to R15 from the review
-of the first block, and R16 and R19 from the review of the sign-off's run time. The cases C1 to C3 come from a second reading of the plan and the specification, and C4 from a
-probe of the output range of the schematic.
+of the first block, and R16 and R19 from the review of the sign-off's run time. The cases C1 to
+C3 come from a second reading of the plan and the specification, and C4 from a probe of the
+output range of the schematic.
 Each finding whose part exists was checked with the shortest simulation that would show it. A
 finding whose part is not built yet was not checked, and its "covered by" entry says "not built
 yet" with the key under which the part stands in signoff/pending. "Covered by" names the test or run
@@ -219,10 +220,10 @@ fc_ota hand sizing note, and the entries name its section.
      - medium
      - The swing bench runs the level nearest vcm and both ends of its 20 mV grid, then bisects each
        60 dB edge between grid levels, 13 levels at most, and swing.tcl interpolates between the same
-       two levels as on the full grid. The step bench's maximum step went from 5 ns to 10 ns, 51
-       points on the fastest 10-90 % edge, and the start-up benches' from 0.1 and 0.2 us to
-       0.5 us. The noise bench reads 10 Hz and 1 kHz from one noise run. Every change was compared
-       figure by figure in a whole sign-off run against the slower setting (hand sizing note,
+       two levels as on the full grid. The noise bench reads 10 Hz and 1 kHz from one noise run.
+       Every change was compared figure by figure in a whole sign-off run against the slower
+       setting. A 10 ns step in the step bench moved a settling time by 1.6 % and a 0.5 us step in
+       the start-up benches failed their stand-in tests, so both keep their steps (hand sizing note,
        Solver and time steps).
      - ``.ci/run`` under ``taskset -c 0,1`` (README); tests/benches.test: benches-swing-grid,
        benches-swing-far and benches-swing-hand (bisection against the full grid and the stand-in's

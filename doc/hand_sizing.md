@@ -396,14 +396,12 @@ Since commit 166a002 the sign-off runs on KLU, except the noise, charge-amplifie
 | chargeamp | Sparse, set in the control block | skipped | |
 | swing | Sparse, set in the control block | skipped | 60 dB edges bisected on the 20 mV grid |
 
-A change of solver, step or level count may move no row by more than 0.1 % in a current, bandwidth
-or noise figure, 0.01 dB in gain, 0.1 dB in CMRR or PSRR, 0.05 deg in phase margin, 2 mV in a
-swing edge or offset, 1 % in slew or settling and 1 us in a start-up time. The table below sets
-every point and sample of two whole runs of `signoff run signoff/fc_ota.toml` side by side: one of
+The table below sets every point and sample of two whole runs of `signoff run signoff/fc_ota.toml` side by side: one of
 commit 18737da with the settings before (Sparse, the nodesets, both noise frequencies in runs of
 their own, all 51 swing levels) and one of commit 166a002. Both were run on 2026-12-26, each row
-gives its greatest change, and the table is the output of `tclsh lib/arlen/runs.tcl
-BEFORE/spec/values.csv AFTER/spec/values.csv` on the two run folders.
+gives its greatest change against the change that lib/arlen/runs.tcl allows it, and the table is
+the output of `tclsh lib/arlen/runs.tcl BEFORE/spec/values.csv AFTER/spec/values.csv` on the two
+run folders.
 
 | row | points | greatest change | at | before | after | allowed | verdict |
 |---|---|---|---|---|---|---|---|
