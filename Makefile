@@ -1,11 +1,20 @@
 SIZES := design/fc_ota.sizes.tcl
+SPEC := spec/mems_readout.spec
+export SIZES
 TCLSH ?= tclsh
 NGSPICE ?= ngspice
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all netlist benches gds signoff test char core sizer compare window points crossings mirror cascode figures mc loopbreak share FORCE
+.PHONY: all size write netlist benches gds signoff test char core sizer compare window points crossings mirror cascode figures mc loopbreak share FORCE
 
-all: signoff
+all: size
+	$(MAKE) signoff
+
+size:
+	bin/arlen size $(SPEC)
+
+write:
+	bin/arlen write $(SIZES)
 
 netlist: views/fc_ota.spice
 
@@ -22,6 +31,7 @@ signoff: netlist benches gds
 
 test:
 	$(TCLSH) tests/all.tcl
+	$(MAKE) size
 	$(MAKE) mirror
 	$(MAKE) signoff
 	$(TCLSH) lib/arlen/figures.tcl check build/signoff/fc_ota doc/signoff_figures.md signoff/pending
@@ -33,7 +43,7 @@ char:
 core:
 	bin/arlen core
 
-sizer: netlist
+sizer:
 	bin/arlen sizer
 
 compare:
@@ -57,7 +67,7 @@ figures:
 	$(TCLSH) lib/arlen/figures.tcl write build/signoff/fc_ota doc/signoff_figures.md signoff/pending
 
 cascode: netlist
-	$(TCLSH) lib/arlen/sizer_report.tcl cascode
+	$(TCLSH) lib/arlen/sizer_report.tcl cascode $(SIZES)
 
 mirror: netlist
 	design/mirror.sh 4 $(SIZES) design/mirror/self_biased.tcl $(sort $(wildcard design/mirror/attempt*.tcl))

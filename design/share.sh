@@ -1,7 +1,9 @@
 #!/bin/bash
 # share of each matched group in the mismatch spread of the unity-gain bandwidth: the ac bench on
 # the schematic with mismatch left on in one group at a time, fixed seeds 1 to N
-# at ss, res wcs and -20 C, where the bandwidth row is least
+# at ss, res wcs and -20 C, where the bandwidth row is least; on Sparse, since under KLU seed 61 of
+# the core pair of the sizer's design ended in a false operating point (about 300 uA of supply,
+# vbo at ground), which a transient from that state leaves for the true one
 # usage: design/share.sh [samples] [workers] [group ...]   (make share)
 samples=${1:-100}
 workers=${2:-4}
@@ -45,7 +47,7 @@ run() {
         echo "share $name seed $seed"
         echo ".lib cornerMOSlv.lib mos_${mos}_mismatch"
         echo ".lib cornerRES.lib res_${res}_mismatch"
-        echo ".option seed=$seed klu"
+        echo ".option seed=$seed"
         echo ".temp $temp"
         echo ".param vdd=1.2"
         echo ".include $out/$name.spice"

@@ -2,7 +2,7 @@
 set -eu
 root=$PWD
 kit=$PDK_ROOT/ihp-sg13g2
-vcm=$(tclsh <<< "source lib/arlen/sizes.tcl; puts [dict get [arlen::sizes::read design/fc_ota.sizes.tcl] vcm]")
+vcm=$(tclsh <<< "source lib/arlen/sizes.tcl; puts [dict get [arlen::sizes::read ${SIZES:-design/fc_ota.sizes.tcl}] vcm]")
 
 # ARLEN_STUDY_RUN moves the run folders, so that the tests of the studies leave make's own alone
 study_folder() {

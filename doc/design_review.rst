@@ -40,9 +40,12 @@ fc_ota hand sizing note, and the entries name its section.
      - high
      - M3 and M4 in weak inversion, held just inside saturation by the cascode bias MB8 (see C4).
        The window with at least 60 dB at all 15 points and the place of vcm in it are in the hand
-       sizing note, Common-mode window (``make window``). The sizer is to centre vcm.
+       sizing note, Common-mode window (``make window``). The sizer predicts the window at the 15
+       points from the devices it draws, puts vcm at its centre and stops on a window under the
+       step plus its margin (Sizer, The rest of the amplifier).
      - ``make window``, which CI does not run; ac and stb at all 15 points in ``signoff run``; the
-       sizer's window stop (not built yet, arlen:sizer:window-stop)
+       sizer's window stop just past and just inside, and a spec whose step asks more than the
+       predicted window (tests/sizer.test, sizer-window-stop and sizer-window-stop-spec)
    * - R3
      - The VDD source current reads negative, and a start-up time taken against the run's own final
        value passes a dead core.
@@ -91,7 +94,11 @@ fc_ota hand sizing note, and the entries name its section.
      - L8 = 8 um, below the limit of this mirror that the hand sizing note derives from the pole
        at ss and 85 C (Lengths, ``make points`` and the ac bench on the schematic). A first choice
        of 3 um by 10 um put the pole below three times the unity-gain bandwidth and was shortened.
-     - stb at all 15 points; the sizer's L8 stop (not built yet, arlen:sizer:l8-limit)
+       The sizer derives the limit from the tables and refuses a longer L8 of the spec with the
+       figure (Sizer, The rest of the amplifier).
+     - stb at all 15 points; the sizer's L8 stop just past and just inside and a spec with L8 of
+       9 um (tests/sizer.test, sizer-l8-limit and sizer-l8-limit-spec); the tables' mirror pole
+       against an operating point of the hand design at ss and 85 C (sizer-mirror-pole-run)
    * - R8
      - The planted "M8 length cut to the minimum" need not drop the gain below 60 dB.
      - medium
@@ -130,8 +137,11 @@ fc_ota hand sizing note, and the entries name its section.
      - The sizer's first remedy for excess noise (M3 and M4 towards moderate inversion) raises the
        white noise of the folding sources.
      - medium
-     - A sizer step is accepted only if the predicted worst-point noise falls.
-     - not built yet (arlen:sizer:remedy-order)
+     - A remedy step is kept only if the predicted worst-point noise falls. Where the thermal part
+       dominates at the worst point the sizer lowers gm3 or raises ID1 first, and only then lowers
+       ID8 or widens the pair (Sizer, Noise remedies).
+     - tests/sizer.test: sizer-remedy-gm3-raised (a step that raises gm3 at 10 kHz, where the
+       thermal part dominates, is not kept), sizer-remedy-id1-cure and sizer-remedy-order
    * - C3
      - With the document's tables, L3 = 20 um, L8 = 1.2 um, ID3/ID1 = 1.25 and ID8/ID1 = 0.25, no
        bin holds its own solution of Eq. (9).
@@ -207,8 +217,9 @@ fc_ota hand sizing note, and the entries name its section.
      - high
      - The core units went to 8 um by 16 um at the same W/L (four times the area, two 8 um devices in
        series), and RB1 to 47 segments to keep the core current. The same draw gives 1.85 % and
-       7.7 sigma (hand sizing note, Mismatch). The sizer's margin on gm1 includes this term at its
-       largest point.
+       7.7 sigma (hand sizing note, Mismatch). The sizer sizes its core unit so that 4 sigma of
+       this term at its largest point stays within its margin on gm1 (Sizer, The rest of the
+       amplifier).
      - row mc_unity_gain_bw_worst (40 samples at ss and -20 C); ``make share`` with its hand figure
        and ``design/core_sigma.sh`` at the 15 points, outside CI; tests/share.test (the largest
        share in both orders, the hand figure at one point, and the core alone over 100 samples

@@ -8,8 +8,9 @@ LAYOUT_SOURCES := layout/fc_ota.tcl $(wildcard layout/lib/*.tcl) layout/extblock
 
 gds: build/gds/fc_ota.gds
 
+# drawn on every call, since SIZES may name another file than the last build's;
 # magic goes on after a script error, so the script exits 1 itself and the stale GDS is removed first
-build/gds/fc_ota.gds: $(SIZES) $(LAYOUT_SOURCES)
+build/gds/fc_ota.gds: $(SIZES) $(LAYOUT_SOURCES) FORCE
 	mkdir -p build/layout build/gds
 	rm -f build/layout/fc_ota.gds $@
 	ARLEN_SIZES=$(abspath $(SIZES)) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \

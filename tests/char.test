@@ -402,7 +402,7 @@ proc kfRow {point target kf} {
 }
 
 test report-committed {the characterisation note is what the report makes of the committed tables} -body {
-    expr {[arlen::char::report [file join $root doc templates characterisation.md] [file join $root design fc_ota.sizes.tcl]]
+    expr {[arlen::char::report [file join $root doc templates characterisation.md] [file join $root design fc_ota_hand.sizes.tcl]]
         eq [readText [file join $root doc characterisation.md]]}
 } -result 1
 
@@ -444,7 +444,7 @@ test report-unknown-figure {a template figure that the report does not fill fail
     puts $channel "@GENERATOR@\n@DECKS@ decks, @UNKNOWN@"
     close $channel
 } -body {
-    arlen::char::report $template [file join $root design fc_ota.sizes.tcl]
+    arlen::char::report $template [file join $root design fc_ota_hand.sizes.tcl]
 } -returnCodes error -match glob -result {char: *template.md: no figure for @UNKNOWN@}
 
 cleanupTests

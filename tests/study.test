@@ -360,6 +360,7 @@ proc study_script {script {run {}} {fault {}}} {
     file copy -force [file join $::root tests cases study_ngspice.sh] [file join $bin ngspice]
     file attributes [file join $bin ngspice] -permissions 0755
     exec env PATH=$bin:$::env(PATH) ARLEN_STUDY_RUN=$folder STUDY_FAULT_RUN=$run STUDY_FAULT=$fault \
+        SIZES=[file join $::root design fc_ota_hand.sizes.tcl] \
         bash $script 4 2>@1
 }
 

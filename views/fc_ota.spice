@@ -1,22 +1,22 @@
 * fc_ota, written by lib/arlen/write/netlist.tcl from the sizes file; do not edit
 .subckt fc_ota INP INN OUT VDD VSS
-XM1 f1 INP tail VSS sg13_lv_nmos w=80u l=8u ng=10
-XM2 f2 INN tail VSS sg13_lv_nmos w=80u l=8u ng=10
-XM11 tail vbi VSS VSS sg13_lv_nmos w=60u l=8u ng=15
-XM3_s1 f1 vbo m3_n1 VDD sg13_lv_pmos w=99u l=10u ng=11
-XM3_s2 m3_n1 vbo VDD VDD sg13_lv_pmos w=99u l=10u ng=11
-XM4_s1 f2 vbo m4_n1 VDD sg13_lv_pmos w=99u l=10u ng=11
-XM4_s2 m4_n1 vbo VDD VDD sg13_lv_pmos w=99u l=10u ng=11
-XM5 x1 vbc f1 VDD sg13_lv_pmos w=32u l=2u ng=4
-XM6 OUT vbc f2 VDD sg13_lv_pmos w=32u l=2u ng=4
-XM7 x1 vbn y1 VSS sg13_lv_nmos w=32u l=1u ng=4
-XM10 OUT vbn y2 VSS sg13_lv_nmos w=32u l=1u ng=4
-XM8 y1 x1 VSS VSS sg13_lv_nmos w=4u l=8u ng=1
-XM9 y2 x1 VSS VSS sg13_lv_nmos w=4u l=8u ng=1
-XMB1_s1 vbi vbi mb1_n1 VSS sg13_lv_nmos w=8u l=8u ng=2
-XMB1_s2 mb1_n1 vbi VSS VSS sg13_lv_nmos w=8u l=8u ng=2
-XMB2_s1 vbo vbi mb2_n1 VSS sg13_lv_nmos w=32u l=8u ng=8
-XMB2_s2 mb2_n1 vbi nr VSS sg13_lv_nmos w=32u l=8u ng=8
+XM1 f1 INP tail VSS sg13_lv_nmos w=58.5u l=7.31u ng=6
+XM2 f2 INN tail VSS sg13_lv_nmos w=58.5u l=7.31u ng=6
+XM11 tail vbi VSS VSS sg13_lv_nmos w=69.48u l=8u ng=18
+XM3_s1 f1 vbo m3_n1 VDD sg13_lv_pmos w=123.34u l=10u ng=14
+XM3_s2 m3_n1 vbo VDD VDD sg13_lv_pmos w=123.34u l=10u ng=14
+XM4_s1 f2 vbo m4_n1 VDD sg13_lv_pmos w=123.34u l=10u ng=14
+XM4_s2 m4_n1 vbo VDD VDD sg13_lv_pmos w=123.34u l=10u ng=14
+XM5 x1 vbc f1 VDD sg13_lv_pmos w=29.31u l=2u ng=3
+XM6 OUT vbc f2 VDD sg13_lv_pmos w=29.31u l=2u ng=3
+XM7 x1 vbn y1 VSS sg13_lv_nmos w=37.68u l=1u ng=4
+XM10 OUT vbn y2 VSS sg13_lv_nmos w=37.68u l=1u ng=4
+XM8 y1 x1 VSS VSS sg13_lv_nmos w=4.4u l=8u ng=1
+XM9 y2 x1 VSS VSS sg13_lv_nmos w=4.4u l=8u ng=1
+XMB1_s1 vbi vbi mb1_n1 VSS sg13_lv_nmos w=7.72u l=8u ng=2
+XMB1_s2 mb1_n1 vbi VSS VSS sg13_lv_nmos w=7.72u l=8u ng=2
+XMB2_s1 vbo vbi mb2_n1 VSS sg13_lv_nmos w=30.88u l=8u ng=8
+XMB2_s2 mb2_n1 vbi nr VSS sg13_lv_nmos w=30.88u l=8u ng=8
 XRB1_s1 nr rb1_n1 VSS rppd w=0.5u l=10u b=0
 XRB1_s2 rb1_n1 rb1_n2 VSS rppd w=0.5u l=10u b=0
 XRB1_s3 rb1_n2 rb1_n3 VSS rppd w=0.5u l=10u b=0
@@ -63,13 +63,21 @@ XRB1_s43 rb1_n42 rb1_n43 VSS rppd w=0.5u l=10u b=0
 XRB1_s44 rb1_n43 rb1_n44 VSS rppd w=0.5u l=10u b=0
 XRB1_s45 rb1_n44 rb1_n45 VSS rppd w=0.5u l=10u b=0
 XRB1_s46 rb1_n45 rb1_n46 VSS rppd w=0.5u l=10u b=0
-XRB1_s47 rb1_n46 VSS VSS rppd w=0.5u l=10u b=0
-XMB3_s1 vbi vbo mb3_n1 VDD sg13_lv_pmos w=9u l=10u ng=1
-XMB3_s2 mb3_n1 vbo VDD VDD sg13_lv_pmos w=9u l=10u ng=1
-XMB4_s1 vbo vbo mb4_n1 VDD sg13_lv_pmos w=9u l=10u ng=1
-XMB4_s2 mb4_n1 vbo VDD VDD sg13_lv_pmos w=9u l=10u ng=1
-XMB7 vbc vbi VSS VSS sg13_lv_nmos w=2u l=8u ng=1
-XMB8 vbc vbc VDD VDD sg13_lv_pmos w=0.3u l=5u ng=1
+XRB1_s47 rb1_n46 rb1_n47 VSS rppd w=0.5u l=10u b=0
+XRB1_s48 rb1_n47 rb1_n48 VSS rppd w=0.5u l=10u b=0
+XRB1_s49 rb1_n48 rb1_n49 VSS rppd w=0.5u l=10u b=0
+XRB1_s50 rb1_n49 rb1_n50 VSS rppd w=0.5u l=10u b=0
+XRB1_s51 rb1_n50 rb1_n51 VSS rppd w=0.5u l=10u b=0
+XRB1_s52 rb1_n51 rb1_n52 VSS rppd w=0.5u l=10u b=0
+XRB1_s53 rb1_n52 rb1_n53 VSS rppd w=0.5u l=10u b=0
+XRB1_s54 rb1_n53 rb1_n54 VSS rppd w=0.5u l=10u b=0
+XRB1_s55 rb1_n54 VSS VSS rppd w=0.5u l=10u b=0
+XMB3_s1 vbi vbo mb3_n1 VDD sg13_lv_pmos w=8.81u l=10u ng=1
+XMB3_s2 mb3_n1 vbo VDD VDD sg13_lv_pmos w=8.81u l=10u ng=1
+XMB4_s1 vbo vbo mb4_n1 VDD sg13_lv_pmos w=8.81u l=10u ng=1
+XMB4_s2 mb4_n1 vbo VDD VDD sg13_lv_pmos w=8.81u l=10u ng=1
+XMB7 vbc vbi VSS VSS sg13_lv_nmos w=3.86u l=8u ng=1
+XMB8 vbc vbc VDD VDD sg13_lv_pmos w=0.3u l=2.5u ng=1
 XMS1 vbo ns VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1
 XMS2 ns vbi VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XMS3_s1 ns vbi ms3_n1 VDD sg13_lv_pmos w=0.3u l=10u ng=1
@@ -78,14 +86,11 @@ XMS3_s3 ms3_n2 vbi ms3_n3 VDD sg13_lv_pmos w=0.3u l=10u ng=1
 XMS3_s4 ms3_n3 vbi ms3_n4 VDD sg13_lv_pmos w=0.3u l=10u ng=1
 XMS3_s5 ms3_n4 vbi ms3_n5 VDD sg13_lv_pmos w=0.3u l=10u ng=1
 XMS3_s6 ms3_n5 vbi ms3_n6 VDD sg13_lv_pmos w=0.3u l=10u ng=1
-XMS3_s7 ms3_n6 vbi ms3_n7 VDD sg13_lv_pmos w=0.3u l=10u ng=1
-XMS3_s8 ms3_n7 vbi ms3_n8 VDD sg13_lv_pmos w=0.3u l=10u ng=1
-XMS3_s9 ms3_n8 vbi ms3_n9 VDD sg13_lv_pmos w=0.3u l=10u ng=1
-XMS3_s10 ms3_n9 vbi VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+XMS3_s7 ms3_n6 vbi VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
 XMSC VDD ns VDD VDD sg13_lv_pmos w=4u l=4u ng=1
-XMB5_s1 vbn vbo mb5_n1 VDD sg13_lv_pmos w=9u l=10u ng=1
-XMB5_s2 mb5_n1 vbo VDD VDD sg13_lv_pmos w=9u l=10u ng=1
-XMB6 vbn vbn nbn VSS sg13_lv_nmos w=1.6u l=2u ng=1
+XMB5_s1 vbn vbo mb5_n1 VDD sg13_lv_pmos w=8.81u l=10u ng=1
+XMB5_s2 mb5_n1 vbo VDD VDD sg13_lv_pmos w=8.81u l=10u ng=1
+XMB6 vbn vbn nbn VSS sg13_lv_nmos w=1.34u l=2u ng=1
 XRB2_s1 nbn rb2_n1 VSS rppd w=0.5u l=20u b=0
 XRB2_s2 rb2_n1 rb2_n2 VSS rppd w=0.5u l=20u b=0
 XRB2_s3 rb2_n2 rb2_n3 VSS rppd w=0.5u l=20u b=0
@@ -121,5 +126,15 @@ XRB2_s32 rb2_n31 rb2_n32 VSS rppd w=0.5u l=20u b=0
 XRB2_s33 rb2_n32 rb2_n33 VSS rppd w=0.5u l=20u b=0
 XRB2_s34 rb2_n33 rb2_n34 VSS rppd w=0.5u l=20u b=0
 XRB2_s35 rb2_n34 rb2_n35 VSS rppd w=0.5u l=20u b=0
-XRB2_s36 rb2_n35 VSS VSS rppd w=0.5u l=20u b=0
+XRB2_s36 rb2_n35 rb2_n36 VSS rppd w=0.5u l=20u b=0
+XRB2_s37 rb2_n36 rb2_n37 VSS rppd w=0.5u l=20u b=0
+XRB2_s38 rb2_n37 rb2_n38 VSS rppd w=0.5u l=20u b=0
+XRB2_s39 rb2_n38 rb2_n39 VSS rppd w=0.5u l=20u b=0
+XRB2_s40 rb2_n39 rb2_n40 VSS rppd w=0.5u l=20u b=0
+XRB2_s41 rb2_n40 rb2_n41 VSS rppd w=0.5u l=20u b=0
+XRB2_s42 rb2_n41 rb2_n42 VSS rppd w=0.5u l=20u b=0
+XRB2_s43 rb2_n42 rb2_n43 VSS rppd w=0.5u l=20u b=0
+XRB2_s44 rb2_n43 rb2_n44 VSS rppd w=0.5u l=20u b=0
+XRB2_s45 rb2_n44 rb2_n45 VSS rppd w=0.5u l=20u b=0
+XRB2_s46 rb2_n45 VSS VSS rppd w=0.5u l=20u b=0
 .ends fc_ota

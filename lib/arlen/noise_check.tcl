@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] noise.tcl]
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 source [file join [file dirname [file normalize [info script]]] sizes.tcl]
+source [file join [file dirname [file normalize [info script]]] write netlist.tcl]
 
 namespace eval arlen::noise {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -62,10 +63,11 @@ proc arlen::noise::check_runs {base sizes} {
     variable checkPoints
     variable checkNames
     set design [arlen::sizes::read $sizes]
-    set netlist [file join $root views fc_ota.spice]
-    if {![file readable $netlist]} {
-        fail "netlist $netlist not found (make netlist)"
-    }
+
+    # the netlist of this sizes file, not the one in views, which the design in use writes
+    file mkdir $base
+    set netlist [file join $base fc_ota.spice]
+    arlen::write::netlistFile $sizes $netlist
     set template [file join $root benches templates noise.sp]
     set jobs {}
     foreach point $checkPoints {

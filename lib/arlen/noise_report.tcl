@@ -365,7 +365,7 @@ proc arlen::noise::check_figures {sizes base} {
 proc arlen::noise::report {template fixture {sizes {}} {base {}}} {
     variable root
     if {$sizes eq ""} {
-        set sizes [file join $root design fc_ota.sizes.tcl]
+        set sizes [file join $root design fc_ota_hand.sizes.tcl]
     }
     if {$base eq ""} {
         set base [file join $root build run core]

@@ -143,7 +143,7 @@ proc arlen::share::report {shares point {hand {}}} {
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]
         && [lindex $::argv 0] eq "points"} {
     if {[catch {
-        set sizes [arlen::sizes::read [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] design fc_ota.sizes.tcl]]
+        set sizes [arlen::sizes::read [expr {[info exists ::env(SIZES)] ? $::env(SIZES) : [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] design fc_ota.sizes.tcl]}]]
         set lines {"hand sigma(UGB)/UGB from MB1 and MB2, greatest first"}
         foreach row [arlen::share::points [read stdin] $sizes [lindex $::argv 1]] {
             lassign $row corner temp fraction
@@ -169,7 +169,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         if {[llength $op] != 4 || [lindex $op 0] ne "op"} {
             error "share: unparsed operating point '$op'"
         }
-        set sizes [arlen::sizes::read [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] design fc_ota.sizes.tcl]]
+        set sizes [arlen::sizes::read [expr {[info exists ::env(SIZES)] ? $::env(SIZES) : [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] design fc_ota.sizes.tcl]}]]
         set hand [arlen::share::hand_core $sizes [lindex [lindex $::argv 1] end] {*}[lrange $op 1 end]]
         arlen::share::report [arlen::share::shares $rows] [lindex $::argv 1] $hand
     } message]} {

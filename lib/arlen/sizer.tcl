@@ -15,14 +15,14 @@ namespace eval arlen::sizer {
         gmid_unit 20
         l_unit 8
         gmid3 14
-        gmid8 14
+        gmid8 16
         gmid_cascode 20
         l_cascode 1
         k 4
-        units_step 4
+        units_step 2
         id81 0.25
         sigmas 3
-        cascode_bias 0.5
+        cascode_bias 1
         mirror_bias 1
         vds8_margin 0.025
         vds {m1 0.4 mirror 0.2 core 0.4 cascode 0.2 cascode_check 0.1}
@@ -38,6 +38,21 @@ namespace eval arlen::sizer {
 
 proc arlen::sizer::fail {message} {
     return -code error -errorcode {ARLEN SIZER} "sizer: $message"
+}
+
+proc arlen::sizer::thermal_voltage {temp} {
+    expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}
+}
+
+# W/L of a device
+proc arlen::sizer::wl {device} {
+    expr {double([dict get $device w]) / [dict get $device l]}
+}
+
+# resistance of an rppd chain of equal segments at one sheet resistance and head resistance
+proc arlen::sizer::chain {device rsh heads} {
+    set segments [dict get $device segments]
+    expr {$segments * (double([dict get $device l]) / $segments / [dict get $device w] * $rsh + $heads)}
 }
 
 proc arlen::sizer::rule {name} {
@@ -234,8 +249,7 @@ proc arlen::sizer::cascode_vds8 {current resistance ratio temp} {
     if {![finite $temp]} {
         fail "temperature '$temp' is not a number"
     }
-    set ut [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
-    expr {$current * $resistance + $ut * log($ratio)}
+    expr {$current * $resistance + [thermal_voltage $temp] * log($ratio)}
 }
 
 # source of M7 above that of the bias diode at densities low and high (A) on one gate, from the
@@ -247,7 +261,7 @@ proc arlen::sizer::cascode_shift {type corner temp vds l low high} {
             fail "current density '$value' is not a positive number"
         }
     }
-    set ut [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    set ut [thermal_voltage $temp]
     set n [expr {1.0 / ($ut * [peak $type $corner $temp $vds $l])}]
 
     # below the table's first row, deep in weak inversion, the shift is UT per unit of ln ID
@@ -312,8 +326,13 @@ proc arlen::sizer::window {devices type supply {mirror {}}} {
         dict set lows $point $low
         dict set highs $point $high
     }
-    lassign [extreme $lows greatest] nearPoint near
-    lassign [extreme $highs least] farPoint far
+    window_of $lows $highs $type $supply
+}
+
+# the window of the worst edges over the points, each edge a distance from the input type's rail
+proc arlen::sizer::window_of {nears fars type supply} {
+    lassign [extreme $nears greatest] nearPoint near
+    lassign [extreme $fars least] farPoint far
     if {$type eq "nmos"} {
         lassign [list $near $far] low high
     } else {
@@ -611,14 +630,12 @@ proc arlen::sizer::hand {spec sizes {resistor {}}} {
     set k [wl_ratio $MB2 $MB1]
     set n1 [expr {[wl_ratio $M11 $MB1] / 2.0}]
     set n3 [wl_ratio $M3 $MB4]
-    set squares [expr {double([dict get $RB1 l]) / [dict get $RB1 w]}]
-    set segments [dict get $RB1 segments]
     set wl2 [expr {double([dict get $MB2 w]) / [dict get $MB2 l]}]
 
     set core {}
     foreach point [points] {
         lassign $point - mos res temp
-        set r [expr {$squares * [dict get $sheets $res,$temp] + $segments * [dict get $heads $res,$temp]}]
+        set r [chain $RB1 [dict get $sheets $res,$temp] [dict get $heads $res,$temp]]
         set ib 2e-7
         for {set pass 0} {$pass < 4} {incr pass} {
             set g [dict get [at_density $type $mos $temp [vds core] [dict get $MB2 l] [expr {$ib / $wl2}]] gmid_s_per_a]
@@ -651,13 +668,13 @@ proc arlen::sizer::hand {spec sizes {resistor {}}} {
             set $name [dict get $devices $name]
         }
         lappend factors mirror_bias [wl_ratio $MB5 $MB4]
-        set squares2 [expr {double([dict get $RB2 l]) / [dict get $RB2 w]}]
         foreach point [points] {
-            lassign $point - - res temp
+            lassign $point - mos res temp
             set bias [expr {[wl_ratio $MB5 $MB4] * [dict get $core $point]}]
-            set r2 [expr {$squares2 * [dict get $sheets $res,$temp] + [dict get $RB2 segments] * [dict get $heads $res,$temp]}]
-            set density [expr {($bias / [wl_ratio $MB6 {w 1 l 1}]) / ([dict get $id8 $point] / [wl_ratio $M7 {w 1 l 1}])}]
-            dict set mirror vds8 $point [cascode_vds8 $bias $r2 $density $temp]
+            set r2 [chain $RB2 [dict get $sheets $res,$temp] [dict get $heads $res,$temp]]
+            set d6 [expr {$bias / [wl $MB6]}]
+            set d7 [expr {[dict get $id8 $point] / [wl $M7]}]
+            dict set mirror vds8 $point [expr {$bias * $r2 + [cascode_shift $type $mos $temp [vds cascode_check] [dict get $MB6 l] $d7 $d6]}]
         }
     }
     foreach {name factor} $factors {

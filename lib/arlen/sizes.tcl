@@ -25,6 +25,7 @@ proc arlen::sizes::read {path} {
 proc arlen::sizes::parse {text {where sizes}} {
     variable required
     variable known
+    regsub -all -line {^#.*$} $text {} text
     if {[catch {dict size $text}]} {
         fail $where "not a Tcl dict"
     }

@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] number.tcl]
 namespace eval arlen::tables {
     variable root [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] char sg13g2]
     variable cache {}
@@ -152,6 +153,20 @@ proc arlen::tables::on_density {rows target where} {
     fail "ID/(W/L) $target A outside the table at $where ([format %.4g [lindex $rows 0 $d]] to [format %.4g [lindex $rows end $d]] A)"
 }
 
+# the columns at one VGS; the rows are ordered by VGS, and a log column is blended in log, so the
+# density is exact along an exponential in weak inversion
+proc arlen::tables::on_vgs {rows target where} {
+    set v [index gmid vgs_v]
+    for {set i 0} {$i < [llength $rows] - 1} {incr i} {
+        set a [lindex $rows $i $v]
+        set b [lindex $rows $i+1 $v]
+        if {$a <= $target && $target <= $b && $a < $b} {
+            return [between [lindex $rows $i] [lindex $rows $i+1] [expr {($target - $a) / double($b - $a)}] vgs_v $target]
+        }
+    }
+    fail "VGS $target V outside the table at $where ([format %.4g [lindex $rows 0 $v]] to [format %.4g [lindex $rows end $v]] V)"
+}
+
 # the curves of one table by drain voltage and then by length, each ordered by VGS
 proc arlen::tables::curves {type corner temp} {
     variable cache
@@ -232,7 +247,7 @@ proc arlen::tables::at_length {type corner temp vds byLength l how target} {
         fail "L $l um outside the $type table ([lindex $lengths 0] to [lindex $lengths end] um)"
     }
     lassign [around $lengths $l] below above
-    set picker [dict get {gmid on_curve density on_density} $how]
+    set picker [dict get {gmid on_curve density on_density vgs on_vgs} $how]
     set where "$type $corner $temp C, VDS $vds V"
     set low [$picker [dict get $byLength $below] $target "L $below um, $where"]
     if {$above == $below} {
@@ -253,6 +268,14 @@ proc arlen::tables::density {type corner temp vds l density} {
         fail "ID/(W/L) '$density' is not a positive number"
     }
     point $type $corner $temp $vds $l density $density
+}
+
+# gate-voltage look-up: the columns where VGS is vgs (V) at length l
+proc arlen::tables::vgs {type corner temp vds l vgs} {
+    if {![string is double -strict $vgs] || ![arlen::finite $vgs]} {
+        fail "VGS '$vgs' is not a number"
+    }
+    point $type $corner $temp $vds $l vgs $vgs
 }
 
 # bins of the KF table's own rows: [lower, upper), so a value on an edge belongs to the upper bin

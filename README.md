@@ -7,9 +7,10 @@ plain decks and Magic through Tcl. The input-pair length comes from the flicker-
 and Lau, Microelectronics Journal, Sections 2 and 3).
 
 The first block is `fc_ota`, a folded cascode with a low-voltage cascode mirror and its bias inside
-the cell, sized from hand calculations and single-device runs (fc_ota hand sizing). The first half of
-the sizer sets the currents, the input pair and the input type from a spec file and reports them
-beside the hand design (Sizer), and the signed-off block is still the hand one. Every view is written from one sizes file, design/fc_ota.sizes.tcl.
+the cell. The sizer sizes every device of it from spec/mems_readout.spec and writes
+design/fc_ota.sizes.tcl, from which every view is written and which `make` signs off (Sizer). The
+design sized from hand calculations and single-device runs (fc_ota hand sizing) is kept in
+design/fc_ota_hand.sizes.tcl and builds with `make SIZES=design/fc_ota_hand.sizes.tcl`.
 
 | port | direction | function |
 |---|---|---|
@@ -21,11 +22,13 @@ beside the hand design (Sizer), and the signed-off block is still the hand one. 
 
 ## Commands
 
-    make          # write the netlist and benches, lay out fc_ota and run the sign-off
-    make test     # the tcltest suite, the mirror study, then the whole build and `signoff run signoff/fc_ota.toml`
-    bin/arlen size spec/mems_readout.spec   # size from a spec file, print the steps, write build/sizing/mems_readout.tcl
+    make          # size from spec/mems_readout.spec, write the netlist and benches, lay out fc_ota and run the sign-off
+    make test     # the tcltest suite, the sizer, the mirror study, then the whole build and `signoff run signoff/fc_ota.toml`
+    bin/arlen size spec/mems_readout.spec   # size from a spec file, print the steps, write design/fc_ota.sizes.tcl
+    bin/arlen write                         # write views/fc_ota.spice and benches/*.sp from design/fc_ota.sizes.tcl
 
-`make test` is the project's test command, and .ci/run calls it. After the sign-off it checks that
+`make test` is the project's test command, and .ci/run calls it. It sizes the default spec before the
+sign-off, and a test holds design/fc_ota.sizes.tcl equal to what the sizer writes. After the sign-off it checks that
 doc/signoff_figures.md and the figures in signoff/pending are what `make figures` makes of that run.
 Signed-off figures are copied, never retyped. A pending row carries its figure in one phrase,
 "greatest figure VALUE UNIT at POINT (copied by make figures ...)", which `make figures` rewrites from
@@ -37,11 +40,13 @@ stands in signoff/pending. `tclsh tests/all.tcl noise -match noise-I1` runs one 
 
 | target | result |
 |---|---|
+| `make size` | `bin/arlen size spec/mems_readout.spec`: design/fc_ota.sizes.tcl, with the steps in build/sizing/mems_readout.tcl |
+| `make write` | `bin/arlen write`: views/fc_ota.spice and benches/*.sp from the sizes file |
 | `make netlist` | views/fc_ota.spice from the sizes file |
 | `make benches` | benches/*.sp from benches/templates |
 | `make gds` | build/gds/fc_ota.gds from layout/fc_ota.tcl in Magic |
 | `make signoff` | `signoff run signoff/fc_ota.toml` |
-| `make sizer` | `bin/arlen sizer`: doc/sizer.md, the sizing of spec/mems_readout.spec step by step against the hand design, with the current model checked on the hand design's operating point at tt 27 C, ss -20 C and ff 85 C |
+| `make sizer` | `bin/arlen sizer`: doc/sizer.md, the sizing of spec/mems_readout.spec step by step, its predictions against the signed-off figures and the hand design, with the current model checked on the operating points of both designs at tt 27 C, ss -20 C and ff 85 C |
 | `make char` | `bin/arlen char` and `bin/arlen report`: the tables under char/sg13g2 and doc/characterisation.md |
 | `make core` | `bin/arlen core`: doc/equation_core.md from the equation core, with the core's predicted input noise of fc_ota against the noise bench on its schematic at tt 27 C, ss 85 C and ff -20 C |
 | `make compare` | the single-device noise comparison that chose the input type |
@@ -77,7 +82,7 @@ under KLU, and the swing bench stays on Sparse, because under KLU some of its le
 operating point. Those three skip the first plain Newton pass (`noopiter`), which fails on the
 extracted netlist. The servo benches (ac, cmrr, psrr) carry no nodeset, which made the operating
 point singular under KLU. The swing bench bisects each 60 dB edge on its 20 mV grid in at most 13
-levels instead of running all 51. The studies of design/*.sh run on KLU as well. On the schematic KLU
+levels instead of running all 51. The studies of design/*.sh run on KLU as well, on the design that SIZES names, except `make share`, whose ac runs stay on Sparse: under KLU one of its samples on the sizer's design ended in a false operating point. On the schematic KLU
 passes through a singular matrix at 10 of the 15 points of `make mirror` and ends where Sparse ends
 (margins within 0.1 mV), so the sizer's operating-point check, whose runner refuses that warning,
 stays on Sparse. The hand sizing note (Solver and time steps) compares a whole sign-off run
@@ -101,24 +106,24 @@ fault runs its points one after another.
 | swing levels between the bisected ones | the swing bench takes the gain to fall monotonically away from vcm on each side, which held on all 15 curves of the full 51-level grid in the last run before bisection (hand sizing note, Solver and time steps); a dip below 60 dB inside the output range would not be seen |
 | density and fill rules | fc_ota is not a finished tile, so its configuration does not ask signoff for them |
 | gain across the output range in the dc_gain row | the ac bench reads dc_gain with OUT at vcm; the swing bench reads the open-loop gain over the output range for the rows output_low and output_high |
-| `make window`, `make points`, `make crossings`, `make loopbreak`, `make mc`, `make share`, `make core`, `make cascode` and the full `make char` | design studies outside CI. CI regenerates doc/sizer.md with its operating-point check, runs the cascode check at tt and 27 C (tests/sizer.test), and runs the window, points, crossings and loop-break scripts on a stand-in ngspice (tests/study.test, tests/loopbreak.test), the parser of `make mc` on written values, the bias core's share against its hand figure over 100 samples (tests/share.test), the core's noise check, one characterisation bin again, the compare deck and `make mirror` in full |
+| `make window`, `make points`, `make crossings`, `make loopbreak`, `make mc`, `make share`, `make core`, `make cascode` and the full `make char` | design studies outside CI. CI regenerates doc/sizer.md with its operating-point check, runs the cascode check at tt and 27 C and the second spec's design on its schematic benches at tt and 27 C (tests/sizer.test), and runs the window, points, crossings and loop-break scripts on a stand-in ngspice (tests/study.test, tests/loopbreak.test), the parser of `make mc` on written values, the bias core's share against its hand figure over 100 samples (tests/share.test), the core's noise check, one characterisation bin again, the compare deck and `make mirror` in full |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| bin | `arlen`, the command line (`arlen size`, `arlen sizer`, `arlen char`, `arlen report`, `arlen core`) |
+| bin | `arlen`, the command line (`arlen size`, `arlen write`, `arlen sizer`, `arlen char`, `arlen report`, `arlen core`) |
 | spec | spec files of the sizer, one `key value unit` line each; mems_readout.spec is the default |
-| lib/arlen | sizes file reader, circuit topology, ngspice runner, table look-ups (by gm/ID or current density, between drain voltages), equation core (noise.tcl), its noise check against the schematic (noise_check.tcl) and its note, input-type comparison, study summaries, the swing bench's edge finder (swing.tcl), the sign-off figures copier (figures.tcl), the mismatch summary (mc.tcl), the loop-break check (loopbreak.tcl), the mismatch share study (share.tcl), the comparison of two sign-off runs (runs.tcl), the spec file reader (spec.tcl), the first half of the sizer (sizer.tcl) and its steps and note (sizer_report.tcl) |
+| lib/arlen | sizes file reader, circuit topology, ngspice runner, table look-ups (by gm/ID or current density, between drain voltages), equation core (noise.tcl), its noise check against the schematic (noise_check.tcl) and its note, input-type comparison, study summaries, the swing bench's edge finder (swing.tcl), the sign-off figures copier (figures.tcl), the mismatch summary (mc.tcl), the loop-break check (loopbreak.tcl), the mismatch share study (share.tcl), the comparison of two sign-off runs (runs.tcl), the spec file reader (spec.tcl), the first half of the sizer (sizer.tcl), its second half with the sizes file (sizer_design.tcl) and its steps and note (sizer_report.tcl) |
 | lib/arlen/char | characterisation decks, noise fits, the kit file and the characterisation note |
 | char/sg13g2 | gm/ID tables (VDS from 0.05 to 0.6 V), KF tables up to each device's peak gm/ID, and rppd tables (generated by `make char`, committed) |
 | lib/arlen/write | netlist and bench writers |
-| design | sizes file, input-type deck, studies (window, operating points, crossings, mirror, loop break, mismatch draws and shares), the low-voltage mirror attempts and their records (design/mirror) |
+| design | sizes file (written by the sizer), the hand design's sizes file, input-type deck, studies (window, operating points, crossings, mirror, loop break, mismatch draws and shares), the low-voltage mirror attempts and their records (design/mirror) |
 | views | netlist (generated) |
 | benches | ngspice decks (generated) and their templates |
 | layout | Magic Tcl layout script and its helper library |
 | signoff | sign-off configuration, locked limits, pending list |
-| doc | design notes, the characterisation, equation-core and sign-off figures notes (generated) and the review table; doc/templates holds the notes' templates |
+| doc | design notes, the characterisation, equation-core, sizer and sign-off figures notes (generated), the hand design's sign-off figures as the run of commit 166a002 left them (doc/signoff_figures_hand.md) and the review table; doc/templates holds the notes' templates |
 | tests | tcltest files; tests/cases holds inputs written here, tests/fixtures files from elsewhere (the document's KF tables); tests/cases/tables_rhigh holds rhigh figures from tests/cases/rhigh.tcl for the sizer's budget stop, tests/faults the planted bugs, tests/misses the failing cases that stay listed |
 
 The specification in signoff/fc_ota.limits.toml is a locked copy and is never edited here.

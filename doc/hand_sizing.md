@@ -1,8 +1,11 @@
 # fc_ota hand sizing
 
 The first fc_ota is sized from hand calculations and single-device runs, so that every writer and
-the sign-off flow work from design/fc_ota.sizes.tcl before the characterisation, the equation core
-and the sizer exist. It is variant N of the high-swing folded cascode: an NMOS input pair, PMOS
+the sign-off flow work from one sizes file before the characterisation, the equation core and the
+sizer exist. Since the sizer writes design/fc_ota.sizes.tcl, the hand design is kept in
+design/fc_ota_hand.sizes.tcl and still builds with `make SIZES=design/fc_ota_hand.sizes.tcl`. Every
+figure of this note was made on the hand design; a study named here runs it again with the same
+`SIZES=design/fc_ota_hand.sizes.tcl`. It is variant N of the high-swing folded cascode: an NMOS input pair, PMOS
 folding sources with PMOS cascodes, and a low-voltage NMOS cascode mirror with a cascode bias of its
 own, biased from an rppd beta multiplier inside the block.
 

@@ -5,39 +5,39 @@ Rows of the specification after RC extraction, worst over the corners and temper
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| open-loop DC gain, CL = 5 pF | at least 60 | 71.299 | dB | ss_rlow temp=85 | 71.299 | 77.535 | met |
-| open-loop unity-gain bandwidth, CL = 5 pF | at least 1000000 | 1.1589e+06 | Hz | ss temp=85 | 1.1589e+06 | 1.4407e+06 | met |
-| phase margin of the unity-gain loop, loop gain by a probe, CL = 5 pF | at least 60 | 67.724 | deg | ff temp=85 | 67.724 | 71.161 | met |
-| input-referred noise density at 1 kHz | at most 80 | 61.442 | nV/rtHz | ss temp=85 | 44.312 | 61.442 | met |
-| total supply current, bias included | at most 8 | 7.1955 | uA | ff temp=85 | 3.896 | 7.1955 | met |
-| layout area, bounding box (0.02 mm2) | at most 20000 | 16681 | um2 | the bounding box of fc_ota | 16681 | 16681 | met |
-| time after the end of a 10 us VDD ramp until the unity-gain buffer's output stays within 1 % of its input; a core that never starts fails the run | at most 100 | 15.078 | us | ff_rhigh temp=85 | 0.71324 | 15.078 | met |
-| input-referred noise density at 10 Hz, in the flicker region (reported) | no limit | 353.32 | nV/rtHz | tt temp=-20 | 328.91 | 460.47 | measured (stretch) |
-| input offset, three sigma about the mean, fixed-seed mismatch | at most 6 | 0.63229 | mV | tt, 3sigma of 40 samples | -0.98198 | 0.63229 | met (stretch) |
-| common-mode rejection at 1 kHz | at least 60 | 78.317 | dB | ff_rhigh temp=85 | 78.317 | 93.043 | met (stretch) |
-| rejection of the positive supply at 1 kHz | at least 60 | 98.642 | dB | ff_rhigh temp=85 | 98.642 | 114.83 | met (stretch) |
-| rejection of the ground supply at 1 kHz | at least 60 | 70.231 | dB | ff_rhigh temp=85 | 70.231 | 85.346 | met (stretch) |
-| output noise density at 1 kHz of the charge amplifier, 10 pF sensor, 1 pF cap_cmim feedback; bound: the input-noise row times the noise gain 1 + 10 pF / 1 pF | at most 880 | 1185.3 | nV/rtHz | ff temp=85 | 598.62 | 1185.3 | missed (stretch) |
-| slew rate of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.16142 | V/us | tt | 0.1283 | 0.20109 | measured (stretch) |
-| settling time to 1% of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 1.6438 | us | tt | 1.3596 | 2.0171 | measured (stretch) |
-| lower edge of the output range with open-loop DC gain of at least 60 dB, CL = 5 pF | at most 0.3 | 0.2632 | V | ss_rlow temp=85 | 0.1714 | 0.2632 | met |
-| upper edge of the output range with open-loop DC gain of at least 60 dB, CL = 5 pF | at least 0.85 | 0.8663 | V | ss_rlow temp=85 | 0.8663 | 0.9938 | met |
-| output range with open-loop DC gain of at least 60 dB (reported) | no limit | 0.8107 | V | tt temp=-20 | 0.6031 | 0.8224 | measured (stretch) |
-| open-loop DC gain under mismatch | at least 60 | 73.763 | dB | tt sample 1 | 73.763 | 74.972 | met |
-| unity-gain bandwidth under mismatch | at least 1000000 | 1.2383e+06 | Hz | tt sample 33 | 1.2383e+06 | 1.3278e+06 | met |
-| phase margin under mismatch | at least 60 | 69.05 | deg | tt sample 6 | 69.05 | 70.91 | met |
-| input noise at 1 kHz under mismatch | at most 80 | 54.316 | nV/rtHz | tt sample 1 | 51.293 | 54.316 | met |
-| supply current under mismatch | at most 8 | 5.3124 | uA | tt sample 29 | 5.0654 | 5.3124 | met |
-| open-loop DC gain under mismatch at ss_rlow and 85 C | at least 60 | 70.747 | dB | ss_rlow temp=85 sample 1 | 70.747 | 71.663 | met |
-| unity-gain bandwidth under mismatch at ss and -20 C | at least 1000000 | 1.1088e+06 | Hz | ss temp=-20 sample 33 | 1.1088e+06 | 1.2178e+06 | met |
-| phase margin under mismatch at ff and -20 C | at least 60 | 66.671 | deg | ff temp=-20 sample 6 | 66.671 | 69.181 | met |
-| input noise at 1 kHz under mismatch at ss and 85 C | at most 80 | 63.252 | nV/rtHz | ss temp=85 sample 1 | 60.55 | 63.252 | met |
-| supply current under mismatch at ff and 85 C | at most 8 | 7.3255 | uA | ff temp=85 sample 29 | 7.0372 | 7.3255 | met |
-| input offset of each mismatch sample, at most 6 mV either way (reported) | at least -6, at most 6 | -0.78808 | mV | tt sample 27 | -0.78808 | 0.35712 | met (stretch) |
-| 10-90 % rate of the rising edge of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.14156 | V/us | tt temp=-20 | 0.11281 | 0.23075 | measured (stretch) |
-| 10-90 % rate of the falling edge of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.21269 | V/us | tt temp=-20 | 0.17445 | 0.31245 | measured (stretch) |
-| settling time to 1 % after the rising edge of the unity-gain buffer, 0.2 V step (reported) | no limit | 1.8598 | us | tt temp=-20 | 1.2096 | 2.2791 | measured (stretch) |
-| settling time to 1 % after the falling edge of the unity-gain buffer, 0.2 V step (reported) | no limit | 1.3137 | us | tt temp=-20 | 0.69681 | 1.5736 | measured (stretch) |
+| open-loop DC gain, CL = 5 pF | at least 60 | 70.544 | dB | ss_rlow temp=85 | 70.544 | 76.552 | met |
+| open-loop unity-gain bandwidth, CL = 5 pF | at least 1000000 | 1.1544e+06 | Hz | ss temp=85 | 1.1544e+06 | 1.4434e+06 | met |
+| phase margin of the unity-gain loop, loop gain by a probe, CL = 5 pF | at least 60 | 68.047 | deg | ff temp=85 | 68.047 | 71.853 | met |
+| input-referred noise density at 1 kHz | at most 80 | 67.61 | nV/rtHz | ss temp=85 | 48.64 | 67.61 | met |
+| total supply current, bias included | at most 8 | 7.5957 | uA | ff temp=85 | 4.1717 | 7.5957 | met |
+| layout area, bounding box (0.02 mm2) | at most 20000 | 18939 | um2 | the bounding box of fc_ota | 18939 | 18939 | met |
+| time after the end of a 10 us VDD ramp until the unity-gain buffer's output stays within 1 % of its input; a core that never starts fails the run | at most 100 | 6.2733 | us | ff_rhigh temp=85 | 0 | 6.2733 | met |
+| input-referred noise density at 10 Hz, in the flicker region (reported) | no limit | 398.66 | nV/rtHz | tt temp=-20 | 373.27 | 526.73 | measured (stretch) |
+| input offset, three sigma about the mean, fixed-seed mismatch | at most 6 | 0.7763 | mV | tt, 3sigma of 40 samples | -1.1818 | 0.7763 | met (stretch) |
+| common-mode rejection at 1 kHz | at least 60 | 79.742 | dB | ss temp=27 | 79.742 | 93.815 | met (stretch) |
+| rejection of the positive supply at 1 kHz | at least 60 | 95.74 | dB | ff_rhigh temp=85 | 95.74 | 109.41 | met (stretch) |
+| rejection of the ground supply at 1 kHz | at least 60 | 70.147 | dB | ff temp=85 | 70.147 | 86.066 | met (stretch) |
+| output noise density at 1 kHz of the charge amplifier, 10 pF sensor, 1 pF cap_cmim feedback; bound: the input-noise row times the noise gain 1 + 10 pF / 1 pF | at most 880 | 1152.7 | nV/rtHz | ff temp=85 | 620.87 | 1152.7 | missed (stretch) |
+| slew rate of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.19747 | V/us | tt | 0.1594 | 0.24262 | measured (stretch) |
+| settling time to 1% of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 1.3842 | us | tt | 1.1596 | 1.6742 | measured (stretch) |
+| lower edge of the output range with open-loop DC gain of at least 60 dB, CL = 5 pF | at most 0.3 | 0.2787 | V | ss_rlow temp=85 | 0.1829 | 0.2787 | met |
+| upper edge of the output range with open-loop DC gain of at least 60 dB, CL = 5 pF | at least 0.85 | 0.8665 | V | ss_rlow temp=85 | 0.8665 | 0.9936 | met |
+| output range with open-loop DC gain of at least 60 dB (reported) | no limit | 0.7962 | V | tt temp=-20 | 0.5878 | 0.8107 | measured (stretch) |
+| open-loop DC gain under mismatch | at least 60 | 73.029 | dB | tt sample 30 | 73.029 | 74.005 | met |
+| unity-gain bandwidth under mismatch | at least 1000000 | 1.2358e+06 | Hz | tt sample 30 | 1.2358e+06 | 1.3344e+06 | met |
+| phase margin under mismatch | at least 60 | 69.585 | deg | tt sample 6 | 69.585 | 70.847 | met |
+| input noise at 1 kHz under mismatch | at most 80 | 59.332 | nV/rtHz | tt sample 30 | 56.601 | 59.332 | met |
+| supply current under mismatch | at most 8 | 5.6746 | uA | tt sample 28 | 5.3023 | 5.6746 | met |
+| open-loop DC gain under mismatch at ss_rlow and 85 C | at least 60 | 70.11 | dB | ss_rlow temp=85 sample 30 | 70.11 | 70.754 | met |
+| unity-gain bandwidth under mismatch at ss and -20 C | at least 1000000 | 1.1322e+06 | Hz | ss temp=-20 sample 30 | 1.1322e+06 | 1.2427e+06 | met |
+| phase margin under mismatch at ff and -20 C | at least 60 | 67.302 | deg | ff temp=-20 sample 21 | 67.302 | 69.103 | met |
+| input noise at 1 kHz under mismatch at ss and 85 C | at most 80 | 69.394 | nV/rtHz | ss temp=85 sample 30 | 66.872 | 69.394 | met |
+| supply current under mismatch at ff and 85 C | at most 8 | 7.7638 | uA | ff temp=85 sample 28 | 7.3586 | 7.7638 | met |
+| input offset of each mismatch sample, at most 6 mV either way (reported) | at least -6, at most 6 | -0.81004 | mV | tt sample 5 | -0.81004 | 0.47167 | met (stretch) |
+| 10-90 % rate of the rising edge of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.17216 | V/us | tt temp=-20 | 0.13927 | 0.27997 | measured (stretch) |
+| 10-90 % rate of the falling edge of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.25243 | V/us | tt temp=-20 | 0.20869 | 0.37461 | measured (stretch) |
+| settling time to 1 % after the rising edge of the unity-gain buffer, 0.2 V step (reported) | no limit | 1.5606 | us | tt temp=-20 | 1.0369 | 1.8857 | measured (stretch) |
+| settling time to 1 % after the falling edge of the unity-gain buffer, 0.2 V step (reported) | no limit | 1.1157 | us | tt temp=-20 | 0.58013 | 1.3315 | measured (stretch) |
 | time after the end of a 1 ms VDD ramp until the unity-gain buffer's output stays within 1 % of its input | at most 100 | 0 | us | tt temp=-20 | 0 | 0 | met |
-| time after VDD returns from a 20 us dip to 0.3 V until the buffer's output stays within 1 % of its input | at most 100 | 19.206 | us | ss temp=85 | 6.7095 | 19.206 | met |
-| time after the core is released from the off state, held through the operating point, until the buffer's output stays within 1 % of its input | at most 100 | 7.1718 | us | ff_rhigh temp=85 | 4.1588 | 7.1718 | met |
+| time after VDD returns from a 20 us dip to 0.3 V until the buffer's output stays within 1 % of its input | at most 100 | 14.263 | us | ss temp=85 | 3.3424 | 14.263 | met |
+| time after the core is released from the off state, held through the operating point, until the buffer's output stays within 1 % of its input | at most 100 | 5.6536 | us | ss_rlow temp=85 | 3.4092 | 5.6536 | met |

@@ -11,7 +11,9 @@ corner, and the second is free of mobility, so VDS8 rises with temperature as VD
 M10 are 32 um by 1 um (4 fingers) in weak inversion, MB6 is 1.6 um by 2 um, so that r is 16 at tt
 and 27 C. M8 and M9 are 4 um by 8 um. RB2 is 0.5 um by 720 um in 36 segments of 20 um.
 
-Variant: design/mirror/attempt4.tcl, which is now the design (design/fc_ota.sizes.tcl).
+Variant: design/mirror/attempt4.tcl, which became the hand design (now design/fc_ota_hand.sizes.tcl).
+The figures of this record were made on the hand design; `make mirror` now applies the variants to
+the sizer's design, and `make mirror SIZES=design/fc_ota_hand.sizes.tcl` makes them again.
 Runs: `make mirror`, and `signoff sim signoff/fc_ota.toml BENCH --schematic` with the variant
 applied to the sizes file, then `signoff run signoff/fc_ota.toml` on the extracted block.
 

@@ -143,7 +143,7 @@ steps (@KIT_POINTS@ points), and its least point is compared with the closed for
 ## Predicted against simulated noise
 
 The core's predicted input noise of the hand-sized fc_ota is compared with the noise bench on its
-schematic netlist. M1, M3 and M8 take their W and L from design/fc_ota.sizes.tcl, and their
+schematic netlist. M1, M3 and M8 take their W and L from design/fc_ota_hand.sizes.tcl, and their
 currents and drain voltages from the operating point of the same run, so gm/ID, KF_eq and
 gamma_eff of each device are read at its own current density. The run is the noise bench of
 benches/templates/noise.sp at vcm with the kit's corner sections, and `bin/arlen core` runs it
