@@ -165,7 +165,7 @@ at 96 segments made every run of the extracted block about ten times slower, so 
 All columns are on the schematic (`signoff sim signoff/fc_ota.toml swing --schematic`, the hand
 sizing at commit e255413 with the swing bench added, and the self-biased mirror at commit c404d2f). After extraction the hand sizing gave 0.3788 V
 and 0.7396 V at the same points (`signoff sim signoff/fc_ota.toml swing` at e255413); the figures of
-the present block after extraction are in the sign-off figures note.
+the hand design after extraction are in the Sign-off figures note as the run of commit 166a002 left it, which the hand design's sign-off figures keep.
 
 At tt and 27 C, tests/swing_hand.test compares the edges with the saturation edges from the
 operating point: the lower edge 0.209 V against VDS9 + VDSsat10 = 0.278 V, and the upper edge
@@ -256,7 +256,7 @@ some corners, and both fail a run that stops early.
 | start_up_release | 6.14 us | ff_rhigh, 85 C |
 
 The figures come from `signoff sim signoff/fc_ota.toml BENCH --schematic`, and after extraction from
-the sign-off figures note.
+the Sign-off figures note as the run of commit 166a002 left it, which the hand design's sign-off figures keep.
 
 ## Operating point
 
@@ -302,7 +302,7 @@ samples at the point where that row is worst: the gain at ss_rlow and 85 C, the 
 and -20 C, the supply current at ff and 85 C, and the noise at ss and 85 C. The bandwidth row is
 least at ss and 85 C after extraction, within 2 % of ss and -20 C, where its mismatch spread is the
 largest (see below), so its mismatch row runs at ss and -20 C. The figures after extraction are in
-the sign-off figures note.
+the Sign-off figures note as the run of commit 166a002 left it, which the hand design's sign-off figures keep.
 
 The bandwidth at ss and -20 C had the least margin. `make share` (design/share.sh) runs the ac bench
 there over 100 fixed seeds with mismatch on in one group of devices at a time (the kit's mm_ok
@@ -461,8 +461,8 @@ step at tt and 27 C and at ff_rhigh and 85 C, but the stand-in of benches-startu
 
 ## Figures
 
-The figures after RC extraction are in the sign-off figures note, which `make figures` copies from
-the spec table that `signoff run signoff/fc_ota.toml` leaves. Before extraction
+The hand design's figures after RC extraction are in the Sign-off figures note as the run of commit 166a002 left it, which the hand design's sign-off figures keep; `make figures` copies that note from
+the spec table that `signoff run signoff/fc_ota.toml` leaves, and it now holds the sizer's design. Before extraction
 (`signoff sim signoff/fc_ota.toml BENCH --schematic`) the worst points are 71.4 dB (ss_rlow, 85 C),
 1.195 MHz (ss, 85 C), 70.1 deg (ff, 85 C), 61.0 nV/rtHz (ss, 85 C), 7.22 uA (ff, 85 C), 0.262 V and
 0.866 V for the output edges (both ss_rlow, 85 C), and 12.9 us of start-up after the 10 us ramp
@@ -475,7 +475,7 @@ The unity-gain bandwidth and the upper output edge have the least margin among t
 trade against each other through VSD3. The lower output edge meets its row with the low-voltage
 mirror (see Output swing).
 
-The stretch row of the charge amplifier misses its bound after extraction (sign-off figures note). Its
+The stretch row of the charge amplifier misses its bound after extraction (Sign-off figures note). Its
 noise gain is not 11 but 1 + (10 pF + Cin) / 1 pF. On the schematic of the hand sizing at tt and
 27 C the output noise was 13.9 times the input noise, which puts Cin at about 2.9 pF, and an ngspice
 breakdown of the noise contributions in the chargeamp deck put the largest terms on the gate current

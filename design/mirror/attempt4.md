@@ -103,4 +103,5 @@ The worst points of all three rows are ss_rlow and 85 C.
 
 `signoff run signoff/fc_ota.toml` meets output_low at all 15 points on the extracted block, with
 its worst point at ss_rlow and 85 C as on the schematic, and every binding row with it. The figures
-are those of the Sign-off figures note, which `make figures` copies from that run.
+are those of the Sign-off figures note, which `make figures` copied from that run (commit 1f54640);
+the note now holds the sizer's design.
