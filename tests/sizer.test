@@ -515,6 +515,19 @@ test sizer-remedy-id1-cure {case C2: where the thermal part dominates, ID1 risin
         [expr {[dict get $after devices M11 w] > [dict get $state devices M11 w]}]
 } -result {id1 1 1 1}
 
+proc arlen::sizer::remedy_broken {state spec v} {
+    error "no such figure"
+}
+
+test sizer-remedy-error {a step that fails with an error of its own, not a rule's refusal, stops the remedies instead of counting as not kept} -body {
+    set spec [whiteSpec]
+    set state [designState]
+    dict set arlen::sizer::design_rules remedy_passes 1
+    set code [catch {arlen::sizer::remedies $state $spec [dict get [sized] chosen] broken} message]
+    dict set arlen::sizer::design_rules remedy_passes 20
+    list $code $message
+} -result {1 {no such figure}}
+
 test sizer-remedy-order {where the flicker part dominates the remedies start at ID8, and the first step kept lowers the worst noise} -body {
     set spec [arlen::spec::read $default]
     dict set spec input_noise 60

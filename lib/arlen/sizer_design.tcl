@@ -258,8 +258,7 @@ proc arlen::sizer::at_point {devices point ib vcm supply} {
     }
     set vds8 [expr {$imb * $r2 + [cascode_shift $type $mos $temp [vds cascode_check] [dict get $MB6 l] $d7 $d6]}]
 
-    # start-up pull-up: MS3 with VDD less vbi on its gate
-    set ist [dict get [held $other $mos $temp [expr {$supply - $vgsB1}] 0.6 [dict get $MS3 l] [dict get $MS3 w]] id]
+    set ist [start_current $devices $point $ib $supply]
 
     set m6 [weak_bias $other $mos $temp [vds cascode] [dict get $M5 l] [dict get $M5 w] $id8]
     set m10 [weak_bias $type $mos $temp [vds cascode] [dict get $M7 l] [dict get $M7 w] $id8]
@@ -550,7 +549,6 @@ proc arlen::sizer::follow {devices spec v vcm id8 l8} {
     # RB2: the fewest segments that hold VDS8 at least rb2_margin over VDSsat8 at every point,
     # from the resistance each point asks, then checked
     set segments 1
-    set asked {}
     foreach point [points] {
         lassign $point - mos res temp
         set at [at_point $devices $point [dict get $core $point] $vcm $supply]
@@ -574,12 +572,34 @@ proc arlen::sizer::follow {devices spec v vcm id8 l8} {
     # least at -20 C, where the bandwidth falls as M3 leaves saturation; the longest MB8 whose
     # predicted upper edge holds output_high with high_margin, which must leave VSD3 at least
     # vsd3_margin over VDSsat3 at every point
+    # the edge falls as MB8 lengthens, so the search walks the grid from MB8's present length
+    set lengths [mb8_lengths]
+    set holds {{devices l} {
+        upvar other other core core vcm vcm supply supply spec spec high high
+        dict set devices MB8 [arlen::sizer::mos $other [arlen::sizer::second mb8_w] $l "cascode bias diode"]
+        set high [arlen::sizer::extreme [arlen::sizer::each_point $devices $core $vcm $supply {dict get $at out_high}] least]
+        expr {[lindex $high 1] >= [dict get $spec output_high] + [arlen::sizer::second high_margin]}
+    }}
+    set i 0
+    foreach l $lengths {
+        if {$l > [dict get $devices MB8 l] + 1e-9} break
+        set i [lsearch -exact $lengths $l]
+    }
     set chosen {}
-    foreach l [mb8_lengths] {
-        dict set devices MB8 [mos $other [second mb8_w] $l "cascode bias diode, VSD3 = (VSG(MB8) - VSG5) / n"]
-        set high [extreme [each_point $devices $core $vcm $supply {dict get $at out_high}] least]
-        if {[lindex $high 1] < [dict get $spec output_high] + [second high_margin]} break
-        set chosen $l
+    if {[apply $holds $devices [lindex $lengths $i]]} {
+        set chosen [lindex $lengths $i]
+        while {$i + 1 < [llength $lengths] && [apply $holds $devices [lindex $lengths $i+1]]} {
+            incr i
+            set chosen [lindex $lengths $i]
+        }
+    } else {
+        while {$i > 0} {
+            incr i -1
+            if {[apply $holds $devices [lindex $lengths $i]]} {
+                set chosen [lindex $lengths $i]
+                break
+            }
+        }
     }
     if {$chosen eq ""} {
         fail [format "no MB8 of at least %g um holds the upper output edge %.3f V (%s) at %g V plus %g V" [lindex [mb8_lengths] 0] \
@@ -597,7 +617,11 @@ proc arlen::sizer::follow {devices spec v vcm id8 l8} {
     for {set count 1} {$count <= [second ms3_segments]} {incr count} {
         dict set devices MS3 [mos $other [second ms3_w] [expr {$count * [second ms3_segment]}] \
             "start-up pull-up on vbi, $count segments of [second ms3_segment] um under the start-up allowance"]
-        set greatest [greatest_start $devices $core $vcm $supply]
+        set starts {}
+        foreach point [points] {
+            dict set starts $point [start_current $devices $point [dict get $core $point] $supply]
+        }
+        set greatest [extreme $starts greatest]
         if {[lindex $greatest 1] <= $allowance} break
     }
     if {[lindex $greatest 1] > $allowance} {
@@ -648,8 +672,13 @@ proc arlen::sizer::least_vsd3 {devices core vcm supply} {
     extreme [each_point $devices $core $vcm $supply {expr {[dict get $at vsd3] - [dict get $at vsdsat3]}}] least
 }
 
-proc arlen::sizer::greatest_start {devices core vcm supply} {
-    extreme [each_point $devices $core $vcm $supply {dict get $at ist}] greatest
+# the start-up pull-up: MS3 with VDD less vbi on its gate
+proc arlen::sizer::start_current {devices point ib supply} {
+    lassign $point - mos - temp
+    set type [dict get $devices MB1 type]
+    set vgs [dict get [diode_vgs $type $mos $temp [dict get $devices MB1 l] [dict get $devices MB1 w] $ib] vgs_v]
+    set ms3 [dict get $devices MS3]
+    dict get [held [dict get $ms3 type] $mos $temp [expr {$supply - $vgs}] 0.6 [dict get $ms3 l] [dict get $ms3 w]] id
 }
 
 # the ID8 floor of a drawn design at one point: M3 against MB4 and M11 against MB1
@@ -700,12 +729,13 @@ proc arlen::sizer::remedies {state spec v {order {}}} {
         set names [expr {$order ne "" ? $order : $thermal > $flicker ? {gm3 id1 id8 w1} : {id8 w1}}]
         set kept 0
         foreach name $names {
-            if {[catch {remedy_$name $state $spec $v} candidate]} {
+            # a step that a rule refuses is not kept, with the rule's words; any other error stops
+            if {[refused {remedy_$name $state $spec $v} candidate]} {
                 lappend steps [dict create step $name kept 0 reason $candidate worst $worst]
                 continue
             }
             # the candidate with the devices that follow ID8 set again and ID8 over its floor
-            if {[catch {
+            if {[refused {
                 lassign [over_floor [dict get $candidate devices] [dict get $candidate n3] $spec $v [dict get $state vcm] [dict get $spec l8]] devices n3
                 dict set candidate devices $devices
                 dict set candidate n3 $n3
@@ -715,7 +745,7 @@ proc arlen::sizer::remedies {state spec v {order {}}} {
                 continue
             }
             set after [lindex [dict get $next worst_noise] 1]
-            if {[catch {
+            if {[refused {
                 check_window [dict get $next window] [expr {[dict get $spec step] + [dict get $spec window_margin]}]
                 design_budget $spec $next
             } reason]} {
@@ -733,6 +763,19 @@ proc arlen::sizer::remedies {state spec v {order {}}} {
         if {!$kept} break
     }
     list $state $steps
+}
+
+# 1 where the script stops on a refusal of the project's own (errorcode ARLEN), its message in
+# the named variable; 0 where it runs through; any other error goes on up
+proc arlen::sizer::refused {script name} {
+    upvar $name result
+    if {[catch {uplevel 1 $script} result options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "ARLEN"} {
+            return -options $options $result
+        }
+        return 1
+    }
+    return 0
 }
 
 # gm3 falls: M3 and M4 keep their current and lengthen their units' density by one step of gm/ID
