@@ -29,13 +29,44 @@ set files [lsort [glob -nocomplain -directory $here *.test]]
 if {[llength $argv] > 0 || [llength $options] > 0} {
     set files [lmap name $argv {file join $here $name.test}]
 }
+# the files run as many at a time as there are cores, each in its own tclsh, and their outputs are
+# printed in the order of the files
+proc collect {channel file} {
+    global outputs running
+    append outputs($file) [read $channel]
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        catch {close $channel}
+        incr running -1
+    }
+}
+
+if {[catch {exec nproc} workers] || ![string is integer -strict $workers] || $workers < 1} {
+    puts "all: nproc gave no worker count"
+    exit 1
+}
+# the longest files first, taking the size of a file for its length
+set queue [lsort -command {apply {{a b} {expr {[file size $b] - [file size $a]}}}} $files]
+set running 0
+while {[llength $queue] > 0 || $running > 0} {
+    while {$running < $workers && [llength $queue] > 0} {
+        set queue [lassign $queue file]
+        set outputs($file) ""
+        set channel [open |[list [info nameofexecutable] $file {*}$options 2>@1] r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list collect $channel $file]
+        incr running
+    }
+    vwait running
+}
+
 set passed 0
 set failed 0
 set skipped 0
 set failures {}
 set seenMisses {}
 foreach file $files {
-    set status [catch {exec [info nameofexecutable] $file {*}$options 2>@1} output]
+    set output [string trimright $outputs($file) \n]
     puts $output
     set failedHere {}
     foreach {- name} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {

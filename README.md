@@ -37,6 +37,8 @@ CI uses the committed tables and runs one KF bin, one gm/ID length and one rppd 
 must agree with the committed rows within 1 %. The full `make char` runs outside CI. A test named in
 tests/misses is a listed miss: it runs and is printed, but does not fail the suite, and it also
 stands in signoff/pending. `tclsh tests/all.tcl noise -match noise-I1` runs one case of one file.
+tests/all.tcl runs the files as many at a time as there are cores, the largest first, and prints
+their outputs in the order of the files.
 
 | target | result |
 |---|---|
