@@ -246,7 +246,8 @@ fc_ota hand sizing note, and the entries name its section.
        fallback far from vcm. ngspice refuses .noise under KLU.
      - high
      - KLU for every run (``[spice] options``), and the ac, cmrr and psrr benches without the
-       nodeset. The noise and charge-amplifier benches switch to Sparse in their control blocks
+       nodeset and with spice3 gmin stepping (``gminsteps=3``), since the default steppings failed
+       after about 30 s an operating point at ff_rhigh and 27 C. The noise and charge-amplifier benches switch to Sparse in their control blocks
        and skip the failing first Newton pass (noopiter), and the swing bench stays on Sparse with
        noopiter. The project's own runs of the block follow the same choice.
      - every row, point and sample of the sign-off under the new settings against the run before

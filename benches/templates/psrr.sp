@@ -13,6 +13,10 @@ Cservo inn cm 1e9
 * no nodeset on OUT: under KLU the hint made the operating point at ss and -20 C singular, nominally
 * and in mismatch samples, while every point and sample converges without it
 
+* spice3 gmin stepping, then source stepping: at ff_rhigh 27 C the dynamic and true gmin steppings
+* both fail, after about 30 s an operating point
+.option gminsteps=3
+
 .control
 set num_threads=1
 op

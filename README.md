@@ -83,7 +83,9 @@ charge-amplifier benches switch to Sparse in their control blocks, because ngspi
 under KLU, and the swing bench stays on Sparse, because under KLU some of its levels lost their
 operating point. Those three skip the first plain Newton pass (`noopiter`), which fails on the
 extracted netlist. The servo benches (ac, cmrr, psrr) carry no nodeset, which made the operating
-point singular under KLU. The swing bench bisects each 60 dB edge on its 20 mV grid in at most 13
+point singular under KLU, and take spice3 gmin stepping (`gminsteps=3`) before source stepping:
+at ff_rhigh and 27 C the default dynamic and true gmin steppings both failed after about 30 s an
+operating point. The swing bench bisects each 60 dB edge on its 20 mV grid in at most 13
 levels instead of running all 51. The studies of design/*.sh run on KLU as well, on the design that SIZES names, except `make share`, whose ac runs stay on Sparse: under KLU one of its samples on the sizer's design ended in a false operating point. On the schematic KLU
 passes through a singular matrix at 10 of the 15 points of `make mirror` and ends where Sparse ends
 (margins within 0.1 mV), so the sizer's operating-point check, whose runner refuses that warning,

@@ -393,7 +393,7 @@ Since commit 166a002 the sign-off runs on KLU, except the noise, charge-amplifie
 | bench | solver | first Newton pass | change |
 |---|---|---|---|
 | op, offset, stb | KLU | run | |
-| ac, cmrr, psrr | KLU | run | nodeset on OUT removed |
+| ac, cmrr, psrr | KLU | run | nodeset on OUT removed; spice3 gmin stepping (`gminsteps=3`) |
 | step, startup, startup_slow, startup_release | KLU | run | maximum steps kept (5 ns, 0.1, 0.2 and 0.1 us) |
 | noise | Sparse, set in the control block | skipped | nodeset kept, 10 Hz and 1 kHz in one noise run |
 | chargeamp | Sparse, set in the control block | skipped | |
@@ -458,6 +458,76 @@ allowed, so the bench keeps 5 ns. Single runs of the start-up deck on the extrac
 run of 18737da, with a 0.5 us maximum step, read the start-up time within 0.05 us of the 0.1 us
 step at tt and 27 C and at ff_rhigh and 85 C, but the stand-in of benches-startup-6, ringing with a
 4 us period, read its exit 1.7 us early, so the start-up benches keep 0.1 us and 0.2 us.
+
+### Gmin stepping of the servo benches
+
+The operating point of the ac, cmrr and psrr benches at ff_rhigh and 27 C failed its first
+Newton pass, then the dynamic and the true gmin stepping, and ended by source stepping: about
+30 s an operating point, and the ac command runs its own, so 52 s for ac, 91 s for cmrr and 122 s
+for psrr in the CI run of 9eef498, a tenth of the sign-off's simulation time. With `gminsteps=3`
+ngspice takes spice3 gmin stepping, which fails at once there, and then source stepping. A
+setting tried before, `gminsteps=0` (source stepping alone), left one ac deck of ss and -20 C
+running for over 10 minutes.
+
+The table sets every point and sample of two whole runs of `signoff run signoff/fc_ota.toml` side
+by side: the CI run of 9eef498 (before) and a run on 2026-12-26 of 9eef498 with `.option gminsteps=3` added to
+the three bench templates (after), the output of `tclsh lib/arlen/runs.tcl BEFORE/spec/values.csv
+AFTER/spec/values.csv`.
+
+| row | points | greatest change | at | before | after | allowed | verdict |
+|---|---|---|---|---|---|---|---|
+| dc_gain | 15 | 0.00531 dB | ff_rhigh temp=85 (layout) | 72.99422 | 72.99953 | 0.01 dB | held |
+| unity_gain_bw | 15 | 0.1508 % | ss_rlow temp=27 (layout) | 1405782.0 | 1407902.0 | 0.1 % | moved |
+| phase_margin | 15 | 0 deg | tt temp=-20 (layout) | 70.35547 | 70.35547 | 0.05 deg | held |
+| noise_1k | 15 | 0.0000 % | tt temp=-20 (layout) | 51.7571 | 51.7571 | 0.1 % | held |
+| supply_current | 15 | 0.0000 % | tt temp=-20 (layout) | 4.65053 | 4.65053 | 0.1 % | held |
+| area | 1 | 0 um2 | the bounding box of fc_ota (layout) | 18938.945 | 18938.945 | 0 um2 | held |
+| start_up | 15 | 0 us | tt temp=-20 (layout) | 0.0 | 0.0 | 1 us | held |
+| noise_10 | 15 | 0.0000 % | tt temp=-20 (layout) | 398.656 | 398.656 | 0.1 % | held |
+| offset_3sigma | 2 | 0 mV | tt, 3sigma of 40 samples (layout) | -1.1818124175985767 | -1.1818124175985767 | 2 mV | held |
+| cmrr_1k | 15 | 0.0555 dB | tt temp=85 (layout) | 93.8154 | 93.8709 | 0.1 dB | held |
+| psrr_1k | 15 | 0.433 dB | ss temp=27 (layout) | 102.941 | 102.508 | 0.1 dB | moved |
+| psrr_vss_1k | 15 | 0.0244 dB | ff_rhigh temp=-20 (layout) | 86.0656 | 86.0412 | 0.1 dB | held |
+| chargeamp_noise_1k | 15 | 0.0000 % | tt temp=-20 (layout) | 674.553 | 674.553 | 0.1 % | held |
+| slew_rate | 5 | 0.0000 % | tt (layout) | 0.197474 | 0.197474 | 1 % | held |
+| settling_1pct | 5 | 0.0000 % | tt (layout) | 1.3842 | 1.3842 | 1 % | held |
+| output_low | 15 | 0 V | tt temp=-20 (layout) | 0.1862 | 0.1862 | 0.002 V | held |
+| output_high | 15 | 0 V | tt temp=-20 (layout) | 0.9824 | 0.9824 | 0.002 V | held |
+| output_range | 15 | 0 V | tt temp=-20 (layout) | 0.7962 | 0.7962 | 0.002 V | held |
+| mc_dc_gain | 40 | 0.00349 dB | tt sample 22 (layout) | 74.00484 | 74.00135 | 0.01 dB | held |
+| mc_unity_gain_bw | 40 | 0.1493 % | tt sample 33 (layout) | 1263538.0 | 1265425.0 | 0.1 % | moved |
+| mc_phase_margin | 40 | 0 deg | tt sample 1 (layout) | 70.69883 | 70.69883 | 0.05 deg | held |
+| mc_noise_1k | 40 | 0.0000 % | tt sample 1 (layout) | 58.2523 | 58.2523 | 0.1 % | held |
+| mc_supply_current | 40 | 0.0000 % | tt sample 1 (layout) | 5.45899 | 5.45899 | 0.1 % | held |
+| mc_dc_gain_worst | 40 | 0.00351 dB | ss_rlow temp=85 sample 32 (layout) | 70.69165 | 70.68814 | 0.01 dB | held |
+| mc_unity_gain_bw_worst | 40 | 0.2932 % | ss temp=-20 sample 14 (layout) | 1207993.0 | 1204451.0 | 0.1 % | moved |
+| mc_phase_margin_worst | 40 | 0 deg | ff temp=-20 sample 1 (layout) | 68.94531 | 68.94531 | 0.05 deg | held |
+| mc_noise_1k_worst | 40 | 0.0000 % | ss temp=85 sample 1 (layout) | 68.4047 | 68.4047 | 0.1 % | held |
+| mc_supply_current_worst | 40 | 0.0000 % | ff temp=85 sample 1 (layout) | 7.51049 | 7.51049 | 0.1 % | held |
+| mc_offset | 40 | 0 mV | tt sample 1 (layout) | -0.452078 | -0.452078 | 2 mV | held |
+| slew_rise | 15 | 0.0000 % | tt temp=-20 (layout) | 0.172158 | 0.172158 | 1 % | held |
+| slew_fall | 15 | 0.0000 % | tt temp=-20 (layout) | 0.25243 | 0.25243 | 1 % | held |
+| settle_rise | 15 | 0.0000 % | tt temp=-20 (layout) | 1.56055 | 1.56055 | 1 % | held |
+| settle_fall | 15 | 0.0000 % | tt temp=-20 (layout) | 1.11567 | 1.11567 | 1 % | held |
+| start_up_ramp_1ms | 15 | 0 us | tt temp=-20 (layout) | 0.0 | 0.0 | 1 us | held |
+| start_up_dip | 15 | 0 us | tt temp=-20 (layout) | 5.65454 | 5.65454 | 1 us | held |
+| start_up_release | 15 | 0 us | tt temp=-20 (layout) | 3.71181 | 3.71181 | 1 us | held |
+
+Both runs ended in SIGNOFF PASS with spec 23 of 23 and faults 5 of 5. Only the servo benches
+changed, and every row of the other benches is equal. Three rows moved by more than runs.tcl
+allows. Each operating point, old and new, is converged only to ngspice's default reltol of
+1e-3, and these figures follow the operating point closely. The deck of each row's greatest
+change, run again with `reltol=1e-5` under both settings, gave one figure for both, and that
+figure lies at the new run's:
+
+| row | point | before | after | both at reltol 1e-5 |
+|---|---|---|---|---|
+| unity_gain_bw | ss_rlow temp=27 | 1405782.0 Hz | 1407902.0 Hz | 1407899 Hz |
+| mc_unity_gain_bw_worst | ss temp=-20 sample 30 | 1132225.0 Hz | 1129779.0 Hz | 1129779 Hz |
+| psrr_1k | ss temp=27 | 102.941 dB | 102.508 dB | 102.55 dB |
+
+The three servo benches took 374 core-seconds in the new run against 902 in the CI run of
+9eef498, read from the run folders' file times (the new run had 8 workers on 6 cores).
 
 ## Figures
 

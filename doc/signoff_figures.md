@@ -5,8 +5,8 @@ Rows of the specification after RC extraction, worst over the corners and temper
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| open-loop DC gain, CL = 5 pF | at least 60 | 70.544 | dB | ss_rlow temp=85 | 70.544 | 76.552 | met |
-| open-loop unity-gain bandwidth, CL = 5 pF | at least 1000000 | 1.1544e+06 | Hz | ss temp=85 | 1.1544e+06 | 1.4434e+06 | met |
+| open-loop DC gain, CL = 5 pF | at least 60 | 70.544 | dB | ss_rlow temp=85 | 70.544 | 76.549 | met |
+| open-loop unity-gain bandwidth, CL = 5 pF | at least 1000000 | 1.1552e+06 | Hz | ss temp=85 | 1.1552e+06 | 1.4448e+06 | met |
 | phase margin of the unity-gain loop, loop gain by a probe, CL = 5 pF | at least 60 | 68.047 | deg | ff temp=85 | 68.047 | 71.853 | met |
 | input-referred noise density at 1 kHz | at most 80 | 67.61 | nV/rtHz | ss temp=85 | 48.64 | 67.61 | met |
 | total supply current, bias included | at most 8 | 7.5957 | uA | ff temp=85 | 4.1717 | 7.5957 | met |
@@ -14,22 +14,22 @@ Rows of the specification after RC extraction, worst over the corners and temper
 | time after the end of a 10 us VDD ramp until the unity-gain buffer's output stays within 1 % of its input; a core that never starts fails the run | at most 100 | 6.2733 | us | ff_rhigh temp=85 | 0 | 6.2733 | met |
 | input-referred noise density at 10 Hz, in the flicker region (reported) | no limit | 398.66 | nV/rtHz | tt temp=-20 | 373.27 | 526.73 | measured (stretch) |
 | input offset, three sigma about the mean, fixed-seed mismatch | at most 6 | 0.7763 | mV | tt, 3sigma of 40 samples | -1.1818 | 0.7763 | met (stretch) |
-| common-mode rejection at 1 kHz | at least 60 | 79.742 | dB | ss temp=27 | 79.742 | 93.815 | met (stretch) |
-| rejection of the positive supply at 1 kHz | at least 60 | 95.74 | dB | ff_rhigh temp=85 | 95.74 | 109.41 | met (stretch) |
-| rejection of the ground supply at 1 kHz | at least 60 | 70.147 | dB | ff temp=85 | 70.147 | 86.066 | met (stretch) |
+| common-mode rejection at 1 kHz | at least 60 | 79.757 | dB | ss temp=27 | 79.757 | 93.871 | met (stretch) |
+| rejection of the positive supply at 1 kHz | at least 60 | 96.026 | dB | ff_rhigh temp=85 | 96.026 | 109.41 | met (stretch) |
+| rejection of the ground supply at 1 kHz | at least 60 | 70.15 | dB | ff temp=85 | 70.15 | 86.041 | met (stretch) |
 | output noise density at 1 kHz of the charge amplifier, 10 pF sensor, 1 pF cap_cmim feedback; bound: the input-noise row times the noise gain 1 + 10 pF / 1 pF | at most 880 | 1152.7 | nV/rtHz | ff temp=85 | 620.87 | 1152.7 | missed (stretch) |
 | slew rate of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 0.19747 | V/us | tt | 0.1594 | 0.24262 | measured (stretch) |
 | settling time to 1% of the unity-gain buffer, 0.2 V step, CL = 5 pF (reported) | no limit | 1.3842 | us | tt | 1.1596 | 1.6742 | measured (stretch) |
 | lower edge of the output range with open-loop DC gain of at least 60 dB, CL = 5 pF | at most 0.3 | 0.2787 | V | ss_rlow temp=85 | 0.1829 | 0.2787 | met |
 | upper edge of the output range with open-loop DC gain of at least 60 dB, CL = 5 pF | at least 0.85 | 0.8665 | V | ss_rlow temp=85 | 0.8665 | 0.9936 | met |
 | output range with open-loop DC gain of at least 60 dB (reported) | no limit | 0.7962 | V | tt temp=-20 | 0.5878 | 0.8107 | measured (stretch) |
-| open-loop DC gain under mismatch | at least 60 | 73.029 | dB | tt sample 30 | 73.029 | 74.005 | met |
-| unity-gain bandwidth under mismatch | at least 1000000 | 1.2358e+06 | Hz | tt sample 30 | 1.2358e+06 | 1.3344e+06 | met |
+| open-loop DC gain under mismatch | at least 60 | 73.031 | dB | tt sample 30 | 73.031 | 74.001 | met |
+| unity-gain bandwidth under mismatch | at least 1000000 | 1.2347e+06 | Hz | tt sample 30 | 1.2347e+06 | 1.3342e+06 | met |
 | phase margin under mismatch | at least 60 | 69.585 | deg | tt sample 6 | 69.585 | 70.847 | met |
 | input noise at 1 kHz under mismatch | at most 80 | 59.332 | nV/rtHz | tt sample 30 | 56.601 | 59.332 | met |
 | supply current under mismatch | at most 8 | 5.6746 | uA | tt sample 28 | 5.3023 | 5.6746 | met |
 | open-loop DC gain under mismatch at ss_rlow and 85 C | at least 60 | 70.11 | dB | ss_rlow temp=85 sample 30 | 70.11 | 70.754 | met |
-| unity-gain bandwidth under mismatch at ss and -20 C | at least 1000000 | 1.1322e+06 | Hz | ss temp=-20 sample 30 | 1.1322e+06 | 1.2427e+06 | met |
+| unity-gain bandwidth under mismatch at ss and -20 C | at least 1000000 | 1.1298e+06 | Hz | ss temp=-20 sample 30 | 1.1298e+06 | 1.2439e+06 | met |
 | phase margin under mismatch at ff and -20 C | at least 60 | 67.302 | deg | ff temp=-20 sample 21 | 67.302 | 69.103 | met |
 | input noise at 1 kHz under mismatch at ss and 85 C | at most 80 | 69.394 | nV/rtHz | ss temp=85 sample 30 | 66.872 | 69.394 | met |
 | supply current under mismatch at ff and 85 C | at most 8 | 7.7638 | uA | ff temp=85 sample 28 | 7.3586 | 7.7638 | met |

@@ -307,7 +307,7 @@ with .noise point by point belongs to `make sweep` (arlen:I4 in signoff/pending)
 
 | row | sized, predicted | sized, signed off | hand, predicted | hand, signed off |
 |---|---|---|---|---|
-| unity-gain bandwidth | 1.131e+06 Hz at ss 85 C | 1.1544e+06 Hz at ss temp=85 | 1.124e+06 Hz at ss -20 C | 1.1589e+06 Hz at ss temp=85 |
+| unity-gain bandwidth | 1.131e+06 Hz at ss 85 C | 1.1552e+06 Hz at ss temp=85 | 1.124e+06 Hz at ss -20 C | 1.1589e+06 Hz at ss temp=85 |
 | noise at 1 kHz | 68.39 nV/rtHz at ss 85 C | 67.61 nV/rtHz at ss temp=85 | 61.79 nV/rtHz at ss 85 C | 61.442 nV/rtHz at ss temp=85 |
 | noise at 10 Hz | 526.1 nV/rtHz at ss_rlow 85 C | 398.66 nV/rtHz at tt temp=-20 | 457.3 nV/rtHz at ss_rlow 85 C | 353.32 nV/rtHz at tt temp=-20 |
 | supply current | 7.211 uA at ss_rlow 85 C | 7.5957 uA at ff temp=85 | 6.803 uA at ss_rlow 85 C | 7.1955 uA at ff temp=85 |
