@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The findings R1 to R10 come from the review of the design plan, R12 to R15 from the review
-of the first block, and R16 and R19 from the review of the sign-off's run time. The cases C1 to
+of the first block, R16 and R19 from the review of the sign-off's run time, and R20 to R24 from
+the review of the characterisation along the length of a bin. The cases C1 to
 C3 come from a second reading of the plan and the specification, and C4 from a probe of the
 output range of the schematic.
 Each finding whose part exists was checked with the shortest simulation that would show it. A
@@ -253,3 +254,50 @@ fc_ota hand sizing note, and the entries name its section.
      - every row, point and sample of the sign-off under the new settings against the run before
        (hand sizing note, Solver and time steps); the op check of each servo bench voids a run whose
        OUT is more than 50 mV from vcm
+   * - R20
+     - The open bin's ends would be 5 and 10 um, with its sample at 10 um, so its spread would read
+       1 by construction and every length above 10 um would be refused, though the core reads M3 at
+       20 um and the I3 sweeps go to about 36 um at 10 Hz.
+     - high
+     - Series stacks of 10 um devices, drawn as the netlist draws them, at 20 um and 60 um extend
+       the open bin; the look-up along L reads them in log of the drawn L and refuses a length past
+       60 um with the figure (characterisation note, Along the length of a bin).
+     - tests/char.test: char-along-second-simulation (a 20 um stack of 5 um width within 20 % in
+       power of the look-up, 1.0015); tests/tables.test: tables-along-beyond,
+       tables-along-committed; char-regenerate-end runs the 20 um stack again in CI
+   * - R21
+     - A closed bin's end just under its upper edge leaves lengths in [end, 2.0) and [end, 5.0)
+       outside the fitted ends, though the core evaluates 1.99875 and 1.99989 um.
+     - medium
+     - A closed bin's upper end is the next bin's lower edge itself, one device serving both bins.
+     - tests/tables.test: tables-along-edge (exactly 2.0 and 1.99989 um), tables-along-between
+   * - R22
+     - A 0.13 um end device cannot reach 22 S/A: sg13_lv_pmos at ff and 85 C peaks at 21.76 S/A
+       (W 38.7 um) and 20.14 S/A (W 0.474 um), the measure falls out of its interval and the fit
+       stops on a missing VGS.
+     - medium
+     - A fixed gm/ID is fitted only where it lies at most at 95 % of the device's own peak, and a
+       point not reached is recorded with the peak, never filled; the look-up blends only within the
+       densities common to its two devices. 13 rows are recorded so, all at 0.13 um and 85 C
+       (characterisation note, Along the length of a bin).
+     - tests/char.test: char-end-missing-point (sg13_lv_pmos, 0.13 um, ff 85 C), char-end-left-out,
+       char-reached-garbled; tests/tables.test: tables-along-common, tables-along-unfilled
+   * - R23
+     - An edge test of 2 % cannot tell the fix from the old step, which is 1.8 to 1.9 % at 5 um at
+       1 kHz, and in R17's case the least point of the predicted curve is the step itself.
+     - medium
+     - The predicted curve reads KF_eq along L, and its two sides at each bin edge agree to 0.1 %
+       at 10 Hz and 1 kHz, at tt, ff and ss; the bin form's step stays over 1 % there (equation-core
+       note, The curve along the length of a bin).
+     - tests/core_report.test: noise-along-edges, noise-along-r17 (the least point along L away from
+       every edge, the bin form's within one grid step of 5 um)
+   * - R24
+     - The 1.5 rule on the table does not judge what the closed form does with it: a bin reading
+       1.15 times low at 1.99 um moves the hand pair's closed-form winner out of its bin.
+     - medium
+     - The closed form keeps one KF_eq a bin and is also solved with every bin's lower-end and
+       upper-end values, for the hand pair and the sizer's pair at 10 Hz and 1 kHz; a case whose
+       winner or set of stationary points changes is listed with both lengths (equation-core note,
+       The closed form at the bin ends).
+     - tests/core_report.test: noise-ends-closed-form, a listed miss (the hand pair's upper ends),
+       and noise-end-change; signoff/pending: arlen:core:ends-hand

@@ -32,11 +32,15 @@ proc committedRows {table filters} {
     return $result
 }
 
+# with the bin, every end device of its width bin runs again, and the 20 um stack is compared
 proc regenerated {} {
     global runs lbin wbin
     if {![info exists ::regenerated]} {
-        set outputs [arlen::ngspice::run [arlen::char::bin_jobs $runs nmos tt 27 $lbin $wbin]]
+        set jobs [arlen::char::bin_jobs $runs nmos tt 27 $lbin $wbin]
+        lappend jobs {*}[arlen::char::end_jobs $runs nmos tt 27 $wbin]
+        set outputs [arlen::ngspice::run $jobs]
         set ::regenerated [arlen::char::bin_rows $runs $outputs nmos tt 27 $lbin $wbin]
+        lappend ::regenerated [arlen::char::end_rows $runs $outputs nmos tt 27 $wbin]
     }
     return $::regenerated
 }
@@ -55,6 +59,109 @@ test char-regenerate-bin {one bin at one corner, run again, matches the committe
     }
     list [llength $fresh] [llength $committed] $bad
 } -result {7 7 {}}
+
+test char-regenerate-end {the 20 um stack of the same width bin, run again, matches the committed end rows within 1 %} -body {
+    set fresh {}
+    foreach row [lindex [regenerated] 2] {
+        if {[lindex $row 3] == 20} {
+            lappend fresh $row
+        }
+    }
+    set committed [committedRows {kf_end nmos} {0 tt 1 27 2 15-100 3 20}]
+    set bad {}
+    foreach new $fresh old $committed {
+        foreach column {vgs_v id_a gm_s kf_eq_v2f gamma_eff corner_hz id_wl_a peak_s_per_a} {
+            set index [arlen::tables::index kf_end $column]
+            if {![near [lindex $new $index] [lindex $old $index] $tolerance]} {
+                lappend bad "[lindex $new 15] $column [lindex $new $index] against [lindex $old $index]"
+            }
+        }
+    }
+    list [llength $fresh] [llength $committed] [lsort -unique [lmap row $fresh {lindex $row 6}]] $bad
+} -result {7 7 2 {}}
+
+test char-end-missing-point {sg13_lv_pmos of 0.13 um at ff 85 C records 22 S/A as missing with its peak, and the fit goes on} -body {
+    set folder [file join $runs end_pmos_ff_85]
+    set outputs [arlen::ngspice::run [list $folder [arlen::char::noise_deck pmos ff 85 0.474 0.13 1 1]]]
+    set points [arlen::char::noise_points $folder [dict get $outputs $folder] pmos 85 0.474 0.13 1]
+    set missing {}
+    set fitted {}
+    dict for {point fit} $points {
+        if {[dict get $fit missing]} {
+            lappend missing $point [expr {[dict get $fit peak] > 19.5 && [dict get $fit peak] < 20.9}]
+        } else {
+            lappend fitted $point
+        }
+    }
+    list $missing $fitted
+} -result {{22 1} {8 15 p90 p95 p98 p100}}
+
+test char-end-left-out {a target that the deck left out though the device reaches it fails} -body {
+    set text "gmid_peak = 30\nreach_8 = 0\nreach_15 = 0\nreach_22 = 0\n"
+    foreach point {p90 p95 p98 p100} {
+        append text "vgs_$point = 0.3\ngm_$point = 1e-6\nid_$point = 4e-8\n"
+    }
+    arlen::char::noise_points [file join $runs none] $text nmos 27 1 1 1
+} -returnCodes error -match glob -result {char: *none/deck.sp: gm/ID 8 left out though the peak is 30}
+
+test char-reached-garbled {a reach flag that is missing or neither 0 nor 1 fails} -body {
+    list [catch {arlen::char::reached "reach_8 = 1\nreach_15 = 1\n" deck.sp} first] $first \
+        [catch {arlen::char::reached "reach_8 = 1\nreach_15 = 0.5\nreach_22 = 0\n" deck.sp} second] $second
+} -result {1 {deck.sp: no value for reach_22} 1 {char: deck.sp: reach_15 is 0.5, neither 0 nor 1}}
+
+test char-end-lengths {the end devices: every finite bin edge once, and the stacks of 10 um segments} -body {
+    arlen::char::end_lengths
+} -result {0.13 1 2 1 5 1 20 2 60 6}
+
+test char-end-deck {an end deck guards each fixed target by its reach flag, and a stack draws its segments in series} -body {
+    set single [arlen::char::noise_deck nmos tt 27 5 0.13 1 1]
+    set stack [arlen::char::noise_deck nmos tt 27 5 20 1 2]
+    list [regexp {let reach_22 = gmid_peak \* 0.95 ge 22} $single] [regexp {if reach_22\nmeas dc vgs_22} $single] \
+        [regexp {xm1 d g n1 0 sg13_lv_nmos w=5u l=10u} $stack] [regexp {xm2 n1 g 0 0 sg13_lv_nmos w=5u l=10u} $stack] \
+        [expr {[string first "vgs_p100" $single] < [string first "vgs_8" $single]}]
+} -result {1 1 1 1 1}
+
+# second simulation along L: single devices of W 5 um at tt 27 C and 15 S/A, at the first bin's
+# lower end, inside that bin, and a 20 um stack, against the look-up along L at their own density;
+# the bin's own value is held against the run at 0.13 um too
+proc alongRuns {} {
+    global runs
+    if {![info exists ::alongRuns]} {
+        set jobs {}
+        foreach {name l segments} {short 0.13 1 middle 1.5 1 stack 20 2} {
+            lappend jobs [file join $runs along_$name] [arlen::char::noise_deck nmos tt 27 5 $l 1 $segments]
+        }
+        set outputs [arlen::ngspice::run $jobs]
+        set ::alongRuns {}
+        foreach {name l segments} {short 0.13 1 middle 1.5 1 stack 20 2} {
+            set folder [file join $runs along_$name]
+            set fit [dict get [arlen::char::noise_points $folder [dict get $outputs $folder] nmos 27 5 $l 1] 15]
+            set gm [dict get $fit gm]
+            set simulated [expr {[arlen::char::density_at [dict get $fit frequencies] [dict get $fit spectrum] 100] / ($gm * $gm)}]
+            dict set ::alongRuns $name [dict create l $l gm $gm density [dict get $fit density] simulated $simulated]
+        }
+    }
+    return $::alongRuns
+}
+
+proc alongRatio {name form} {
+    set run [dict get [alongRuns] $name]
+    set look [arlen::tables::kf nmos tt 27 [dict get $run l] 5 [dict get $run density] density $form]
+    set predicted [arlen::char::predict [dict get $look kf] [dict get $look gamma] [dict get $run gm] 27 5 [dict get $run l] 100]
+    expr {$predicted / [dict get $run simulated]}
+}
+
+test char-along-second-simulation {the look-up along L predicts .noise at 100 Hz at 0.13 um, 1.5 um and a 20 um stack within 20 % in power} -body {
+    lmap name {short middle stack} {
+        set ratio [alongRatio $name along]
+        list $name [expr {abs($ratio - 1) <= 0.2}]
+    }
+} -result {{short 1} {middle 1} {stack 1}}
+
+test char-bin-short-end {the bin value of 0.13 to 2 um predicts the run at 0.13 um within a factor of 1.5 in power} -body {
+    set ratio [alongRatio short bin]
+    expr {$ratio <= 1.5 && $ratio >= 1 / 1.5 ? "within" : [format "ratio %.3f" $ratio]}
+} -result within
 
 # second simulation: the fit of the sample device predicts another device of the same bin
 test char-second-simulation {the fitted KF predicts .noise at 100 Hz of another W/L in the bin within 20 %, weak-inversion points too} -body {
@@ -446,5 +553,46 @@ test report-unknown-figure {a template figure that the report does not fill fail
 } -body {
     arlen::char::report $template [file join $root design fc_ota_hand.sizes.tcl]
 } -returnCodes error -match glob -result {char: *template.md: no figure for @UNKNOWN@}
+
+test char-end-spread {every bin's value lies within a factor of 1.5 in power of its end devices, read at their own density} -body {
+    set misses {}
+    foreach entry [arlen::char::spreads] {
+        lassign $entry type lengthName widthName spread
+        if {[arlen::char::beyond [lindex [dict get $spread worst] 0] 1.5]} {
+            lappend misses "$type $lengthName $widthName"
+        }
+    }
+    set misses
+} -result {}
+
+test char-end-spread-pending {signoff/pending holds the rows arlen:char:ends-* that the committed tables give, and no others} -body {
+    set channel [open [file join $root signoff pending] r]
+    set text [read $channel]
+    close $channel
+    set committed [lsearch -all -inline [split $text \n] arlen:char:ends-*]
+    expr {$committed eq [arlen::char::spread_pending [arlen::char::spreads]]}
+} -result 1
+
+test report-worst-ratio {the greatest departure from 1 either way, unequal values in both orders} -body {
+    set rows {{2.0 a} {0.45 b} {1.2 c}}
+    list [lindex [arlen::char::worst_ratio $rows] 1] [lindex [arlen::char::worst_ratio [lreverse $rows]] 1] \
+        [lindex [arlen::char::worst_ratio {{0.6 a} {1.7 b}}] 1] [lindex [arlen::char::worst_ratio {{1.7 b} {0.6 a}}] 1]
+} -result {b b b b}
+
+test report-beyond {a ratio just past the factor either way is beyond it, one just inside is not} -body {
+    list [arlen::char::beyond 1.5001 1.5] [arlen::char::beyond [expr {1 / 1.5001}] 1.5] \
+        [arlen::char::beyond 1.4999 1.5] [arlen::char::beyond [expr {1 / 1.4999}] 1.5]
+} -result {1 1 0 0}
+
+test report-worst-ratio-garbled {no ratios, a ratio that is text and a ratio of zero fail} -body {
+    list [catch {arlen::char::worst_ratio {}} first] $first [catch {arlen::char::worst_ratio {{1.1 a} {x b}}} second] $second \
+        [catch {arlen::char::worst_ratio {{0 a}}} third] $third
+} -result {1 {char: no ratios to pick from} 1 {char: a ratio of 'x'} 1 {char: a ratio of '0'}}
+
+test report-with-pending {the ends rows replace the old ones in the place of the first, or go last when there were none} -body {
+    set old "a  one\narlen:char:ends-x  old\nb  two\narlen:char:ends-y  old\n"
+    list [arlen::char::with_pending $old {{arlen:char:ends-z  new}}] [arlen::char::with_pending "a  one\n" {{arlen:char:ends-z  new}}] \
+        [arlen::char::with_pending $old {}]
+} -result [list "a  one\narlen:char:ends-z  new\nb  two\n" "a  one\narlen:char:ends-z  new\n" "a  one\nb  two\n"]
 
 cleanupTests

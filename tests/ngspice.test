@@ -80,6 +80,16 @@ test ngspice-check {an error line in the output fails} -body {
     arlen::ngspice::check build/run/x "half = 1\nError: no such vector onoise_spectrum\n"
 } -returnCodes error -result {ngspice: build/run/x/deck.sp: Error: no such vector onoise_spectrum}
 
+test ngspice-check-gmin-rescued {a failed gmin stepping that source stepping then completes passes, for each kind of stepping} -body {
+    list [arlen::ngspice::check build/run/x "Note: Starting spice3 gmin stepping\nWarning: spice3 gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\ngain_db = 70\n"] \
+        [arlen::ngspice::check build/run/x "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nNote: Source stepping completed\n"]
+} -result {{} {}}
+
+test ngspice-check-gmin-alone {a failed gmin stepping with no completed source stepping after it fails, and so does a failed source stepping} -body {
+    list [catch {arlen::ngspice::check build/run/x "Note: Source stepping completed\nWarning: spice3 gmin stepping failed\ngain_db = 70\n"} first] $first \
+        [catch {arlen::ngspice::check build/run/x "Warning: spice3 gmin stepping failed\nWarning: source stepping failed\n"} second] $second
+} -result {1 {ngspice: build/run/x/deck.sp: Warning: spice3 gmin stepping failed, and no source stepping completed after it} 1 {ngspice: build/run/x/deck.sp: Warning: source stepping failed}}
+
 test ngspice-columns {a wrdata file reads by column name} -body {
     dict get [arlen::ngspice::columns [file join $noise garbled.txt] frequency] frequency
 } -returnCodes error -match glob -result {*garbled.txt line 3: garbled value 'nan'}

@@ -288,9 +288,9 @@ test noise-kit-grid {second calculation: Eq. (8) frozen at L1 has its least valu
     near [gridMinimum fc [dict get $result form] [expr {$l1 / 2}] [expr {$l1 * 2}]] $l1 0.005
 } -result 1
 
-test noise-kit-terms {the flicker terms of the predicted curve, written with gm from the tables, equal Eq. (8) written with effective mobilities} -body {
+test noise-kit-terms {the flicker terms of the predicted curve in the bin form, written with gm from the tables, equal Eq. (8) written with effective mobilities} -body {
     set result [arlen::noise::optimum $kit]
-    set terms [dict get [arlen::noise::predicted $kit [dict get $result l1]] terms]
+    set terms [dict get [arlen::noise::predicted $kit [dict get $result l1] bin] terms]
     set flicker 0.0
     foreach name {m1 m3 m8} {
         set flicker [expr {$flicker + [dict get $terms $name flicker]}]

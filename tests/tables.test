@@ -292,7 +292,7 @@ test tables-committed {every committed table reads, with its generator line nami
     set bad {}
     foreach path [glob -directory $committed *.tsv] {
         set name [file rootname [file tail $path]]
-        set kind [expr {[string match kf_check_* $name] ? "kf_check" : [lindex [split $name _] 0]}]
+        set kind [expr {[string match kf_check_* $name] ? "kf_check" : [string match kf_end_* $name] ? "kf_end" : [lindex [split $name _] 0]}]
         arlen::tables::read $path $kind
         set channel [open $path r]
         gets $channel first
@@ -302,7 +302,7 @@ test tables-committed {every committed table reads, with its generator line nami
         }
     }
     list [llength [glob -directory $committed *.tsv]] $bad
-} -result {23 {}}
+} -result {25 {}}
 
 test tables-committed-lookup {a look-up in the committed tables lands on the gm/ID asked for} -setup {
     useTables $committed
@@ -322,5 +322,100 @@ test tables-committed-pair {the committed KF tables give KF_eq at the hand-sized
         [expr {[dict get $cold kf] > 1e-24 && [dict get $cold kf] < 1e-23}] \
         [near [dict get $density gmid] 27.4 0.02] [dict get $typical l_bin] [dict get $typical w_bin]
 } -result {1 1 1 5-inf 15-100}
+
+# made-up tables along L (tests/cases/tables_along): W bin 1.5-4.5 um at tt 27 C, samples at 0.51,
+# 3.16 and 10 um, end devices at 0.13, 2 and 5 um and stacks of 20 and 60 um, each at 8, 15 and
+# 22 S/A with densities 1e-6, 1e-7 and 1e-8 A; the 2 um device does not reach 22 S/A (peak 21)
+set along [file join $root tests cases tables_along]
+
+test tables-along-between {between two fitted lengths KF and gamma blend in log L, by density and by gm/ID} -setup {
+    useTables $along
+} -body {
+    set weight [expr {log(1.0 / 0.51) / log(2.0 / 0.51)}]
+    set byDensity [arlen::tables::kf nmos tt 27 1.0 2.6 1e-7 density along]
+    set byGmid [arlen::tables::kf nmos tt 27 1.0 2.6 15 gmid along]
+    list [near [dict get $byDensity kf] [expr {1.5e-24 + $weight * 1e-24}]] \
+        [near [dict get $byDensity gamma] [expr {0.7 + $weight * 0.1}]] \
+        [near [dict get $byGmid kf] [dict get $byDensity kf]] [dict get $byDensity lengths]
+} -result {1 1 1 {0.51 2}}
+
+test tables-along-stacks {between the two stacks of the open bin, in log L and in log density} -setup {
+    useTables $along
+} -body {
+    set look [arlen::tables::kf nmos tt 27 40 2.6 [expr {sqrt(1e-7 * 1e-6)}] density along]
+    set weight [expr {log(40.0 / 20) / log(60.0 / 20)}]
+    list [near [dict get $look kf] [expr {6.5e-24 + $weight * 1e-24}]] [dict get $look lengths]
+} -result {1 {20 60}}
+
+test tables-along-edge {exactly 2.0 um reads the shared end device, 1.99989 um all but the same} -setup {
+    useTables $along
+} -body {
+    set on [arlen::tables::kf nmos tt 27 2.0 2.6 1e-7 density along]
+    set under [arlen::tables::kf nmos tt 27 1.99989 2.6 1e-7 density along]
+    list [near [dict get $on kf] 2.5e-24] [dict get $on lengths] [dict get $on l_bin] \
+        [dict get $under l_bin] [near [dict get $under kf] 2.5e-24 1e-4] [near [dict get $under kf] 2.5e-24]
+} -result {1 {2 2} 2-5 0.13-2 1 0}
+
+test tables-along-beyond {a length just past the longest stack is refused with the figure, one just under it is read} -setup {
+    useTables $along
+} -body {
+    list [catch {arlen::tables::kf nmos tt 27 60.01 2.6 1e-7 density along} message] $message \
+        [dict get [arlen::tables::kf nmos tt 27 59.99 2.6 1e-7 density along] lengths]
+} -result {1 {tables: L 60.01 um beyond the longest fitted length 60 um at nmos tt 27 C, L bin 5-inf um, W 1.5-4.5 um} {20 60}}
+
+test tables-along-common {a density or gm/ID outside the range common to the two devices is refused, one just inside is read} -setup {
+    useTables $along
+} -body {
+    list [catch {arlen::tables::kf nmos tt 27 1.0 2.6 0.999e-7 density along} low] $low \
+        [catch {arlen::tables::kf nmos tt 27 1.0 2.6 22 gmid along} high] $high \
+        [near [dict get [arlen::tables::kf nmos tt 27 1.0 2.6 1.0001e-7 density along] density] 1.0001e-7] \
+        [dict get [arlen::tables::kf nmos tt 27 0.3 2.6 22 gmid along] lengths]
+} -result {1 {tables: ID/(W/L) 0.999e-7 A outside the range 1e-7 to 1e-6 A common to L 0.51 and 2 um at nmos tt 27 C, L bin 0.13-2 um, W 1.5-4.5 um} 1 {tables: gm/ID 22 S/A outside the range 8 to 15 S/A common to L 0.51 and 2 um at nmos tt 27 C, L bin 0.13-2 um, W 1.5-4.5 um} 1 {0.13 0.51}}
+
+test tables-along-ends {the forms lower and upper read a bin's end devices alone, the longest stack for the open bin} -setup {
+    useTables $along
+} -body {
+    lmap {l form} {8 lower 8 upper 3 lower 3 upper 1 upper} {
+        set look [arlen::tables::kf nmos tt 27 $l 2.6 1e-7 density $form]
+        list [dict get $look l] [expr {round([dict get $look kf] / 1e-26) / 100.0}]
+    }
+} -result {{5 4.0} {60 7.0} {2 2.5} {5 4.0} {2 2.5}}
+
+test tables-along-form {a KF look-up of another form fails} -setup {
+    useTables $along
+} -body {
+    arlen::tables::kf nmos tt 27 1 2.6 15 gmid middle
+} -returnCodes error -result {tables: a KF look-up of form 'middle' (bin, along, lower or upper)}
+
+test tables-along-missing-row {an end table without one of its rows fails with the row named} -setup {
+    useTables [file join $root tests cases tables_along_missing]
+} -body {
+    arlen::tables::kf nmos tt 27 8 2.6 1e-7 density along
+} -returnCodes error -match glob -result {tables: *tables_along_missing/kf_end_nmos.tsv has no row at tt 27 C, W 1.5-4.5 um, L 5 um, point 15}
+
+test tables-along-garbled {an end table with a garbled KF fails with its line} -setup {
+    useTables [file join $root tests cases tables_along_garbled]
+} -body {
+    arlen::tables::kf nmos tt 27 8 2.6 1e-7 density along
+} -returnCodes error -match glob -result {tables: *tables_along_garbled/kf_end_nmos.tsv line 14: kf_eq_v2f is '6e-2x'}
+
+test tables-along-unfilled {a row of a point not reached that holds figures fails with its line} -setup {
+    useTables [file join $root tests cases tables_along_unfilled]
+} -body {
+    arlen::tables::kf nmos tt 27 8 2.6 1e-7 density along
+} -returnCodes error -match glob -result {tables: *tables_along_unfilled/kf_end_nmos.tsv line 9: vgs_v is '0.3' in a row of a point not reached}
+
+test tables-along-committed {the committed tables read along L at the hand pair's density from 0.13 to 60 um, and refuse 61 um} -setup {
+    useTables $committed
+} -body {
+    set bad {}
+    foreach l {0.13 0.3 1.99989 2 4 5 8 10 20 40 60} {
+        set look [arlen::tables::kf nmos tt 27 $l 80 1e-7 density along]
+        if {!([dict get $look kf] > 1e-24 && [dict get $look kf] < 2e-23)} {
+            lappend bad $l
+        }
+    }
+    list $bad [catch {arlen::tables::kf nmos tt 27 61 80 1e-7 density along} message] $message
+} -result {{} 1 {tables: L 61 um beyond the longest fitted length 60 um at nmos tt 27 C, L bin 5-inf um, W 15-100 um}}
 
 cleanupTests

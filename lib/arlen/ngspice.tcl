@@ -113,12 +113,27 @@ proc arlen::ngspice::collect {channel folder} {
     incr pending -1
 }
 
-# an ngspice error, an aborted analysis or a failed measurement fails the run
+# an ngspice error, an aborted analysis or a failed measurement fails the run. A failed gmin
+# stepping passes only where source stepping then completes the operating point
 proc arlen::ngspice::check {folder text} {
+    set awaiting {}
     foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*warning: (dynamic |true |spice3 )?gmin stepping failed\s*$} $line]} {
+            if {$awaiting eq ""} {
+                set awaiting $line
+            }
+            continue
+        }
+        if {[regexp -nocase {^\s*note: source stepping completed\s*$} $line]} {
+            set awaiting {}
+            continue
+        }
         if {[regexp -nocase {^\s*error|\merror:|aborted|failed!?\s*$|timestep too small|singular matrix} $line]} {
             fail "ngspice: [file join $folder deck.sp]: $line"
         }
+    }
+    if {$awaiting ne ""} {
+        fail "ngspice: [file join $folder deck.sp]: $awaiting, and no source stepping completed after it"
     }
 }
 

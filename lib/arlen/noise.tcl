@@ -434,13 +434,27 @@ proc arlen::noise::mobility {type gmid density} {
     expr {$gmid * $gmid * $density / (2 * [cox])}
 }
 
+# the KF form of a model's look-ups (arlen::tables::kf): bin, the default, or lower or upper for the
+# closed form at the bin ends, or along
+proc arlen::noise::kf_form {params} {
+    if {![dict exists $params kf_form]} {
+        return bin
+    }
+    set form [dict get $params kf_form]
+    if {$form ni {bin along lower upper}} {
+        fail "KF form '$form' (bin, along, lower or upper)"
+    }
+    return $form
+}
+
 # a device held at its gm/ID; a length above the model range is a series stack as in the netlist,
-# looked up at its segment length, since ID/(W/L) at one gm/ID hardly moves with L beyond a few um
-proc arlen::noise::device {type corner temp vds l gmid id} {
+# looked up at its segment length, since ID/(W/L) at one gm/ID hardly moves with L beyond a few um;
+# its KF in the form given
+proc arlen::noise::device {type corner temp vds l gmid id {form bin}} {
     set point [arlen::tables::gmid $type $corner $temp $vds [expr {$l / [segments $l]}] $gmid]
     set density [dict get $point id_wl_a]
     set w [expr {$id * $l / $density}]
-    set fit [arlen::tables::kf $type $corner $temp $l $w $gmid]
+    set fit [arlen::tables::kf $type $corner $temp $l $w $gmid gmid $form]
     dict create type $type l $l w $w id $id gmid $gmid gm [expr {$gmid * $id}] \
         mu [mobility $type $gmid $density] kf [dict get $fit kf] gamma [dict get $fit gamma]
 }
@@ -459,7 +473,7 @@ proc arlen::noise::kit_folded {params m3 m8 bin l} {
     lassign [values $params {input corner temp vds1 w1 id1 id3 id8 l3 l8 f}] input corner temp vds1 w1 id1 id3 id8 l3 l8 f
     set m1 [input_device $input $corner $temp $vds1 $l $w1 $id1]
     set lower [lindex [edges $bin] 0]
-    set fit [arlen::tables::kf $input $corner $temp $lower $w1 [dict get $m1 density] density]
+    set fit [arlen::tables::kf $input $corner $temp $lower $w1 [dict get $m1 density] density [kf_form $params]]
     dict create kf1 [dict get $fit kf] kf3 [dict get $m3 kf] kf8 [dict get $m8 kf] \
         mu31 [expr {[dict get $m3 mu] / [dict get $m1 mu]}] mu81 [expr {[dict get $m8 mu] / [dict get $m1 mu]}] \
         id31 [expr {$id3 / $id1}] id81 [expr {$id8 / $id1}] l3 $l3 l8 $l8 \
@@ -474,10 +488,13 @@ proc arlen::noise::kit_model {params m3 m8 what bin l} {
     }
 }
 
-proc arlen::noise::kit_devices {params} {
+proc arlen::noise::kit_devices {params {form {}}} {
     set type [kit_check $params]
+    if {$form eq ""} {
+        set form [kf_form $params]
+    }
     lassign [values $params {corner temp vds3 l3 gmid3 id3 vds8 l8 gmid8 id8}] corner temp vds3 l3 gmid3 id3 vds8 l8 gmid8 id8
-    list [device [other $type] $corner $temp $vds3 $l3 $gmid3 $id3] [device $type $corner $temp $vds8 $l8 $gmid8 $id8]
+    list [device [other $type] $corner $temp $vds3 $l3 $gmid3 $id3 $form] [device $type $corner $temp $vds8 $l8 $gmid8 $id8 $form]
 }
 
 proc arlen::noise::optimum {params} {
@@ -504,20 +521,24 @@ proc arlen::noise::density {device temp f} {
 }
 
 # the predicted input noise of the pair at one L1 and fixed W1, term by term; M3 and M8 are
-# referred by (gm / gm1)^2, and each half of the circuit counts once
-proc arlen::noise::predicted {params l1} {
+# referred by (gm / gm1)^2, and each half of the circuit counts once. KF_eq and gamma_eff are read
+# along L (form along), so the curve has no step at a bin edge, or in the bin form (form bin)
+proc arlen::noise::predicted {params l1 {form along}} {
     set type [kit_check $params]
     positive [dict create l1 $l1] l1
-    lassign [kit_devices $params] m3 m8
+    if {$form ni {along bin}} {
+        fail "a predicted curve of KF form '$form' (along or bin)"
+    }
+    lassign [kit_devices $params $form] m3 m8
     lassign [values $params {corner temp vds1 w1 id1 f}] corner temp vds1 w1 id1 f
-    sum_terms [fixed_device $type $corner $temp $vds1 $l1 $w1 $id1] $m3 $m8 $temp $f
+    sum_terms [fixed_device $type $corner $temp $vds1 $l1 $w1 $id1 $form] $m3 $m8 $temp $f
 }
 
 # a device of a drawn design: its W, L, current and VDS fix its density, and gm/ID, KF_eq and
 # gamma_eff are all read at that density
-proc arlen::noise::fixed_device {type corner temp vds l w id} {
+proc arlen::noise::fixed_device {type corner temp vds l w id {form bin}} {
     set device [input_device $type $corner $temp $vds $l $w $id]
-    set fit [arlen::tables::kf $type $corner $temp $l $w [dict get $device density] density]
+    set fit [arlen::tables::kf $type $corner $temp $l $w [dict get $device density] density $form]
     dict set device kf [dict get $fit kf]
     dict set device gamma [dict get $fit gamma]
     return $device
@@ -553,10 +574,10 @@ proc arlen::noise::sum_terms {m1 m3 m8 temp f} {
     dict create v2 $total terms $terms m1 $m1 m3 $m3 m8 $m8
 }
 
-proc arlen::noise::curve {params lengths} {
+proc arlen::noise::curve {params lengths {form along}} {
     set result {}
     foreach l $lengths {
-        lappend result $l [dict get [predicted $params $l] v2]
+        lappend result $l [dict get [predicted $params $l $form] v2]
     }
     return $result
 }

@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] noise_check.tcl]
 source [file join [file dirname [file normalize [info script]]] markdown.tcl]
+source [file join [file dirname [file normalize [info script]]] sizer.tcl]
 
 namespace eval arlen::noise {
     # the document's cases; every case shares mun_mup, cox and f with the two-stage case
@@ -25,8 +26,13 @@ namespace eval arlen::noise {
         l3 20 gmid3 15.2 id3 2.2e-6 vds3 0.4 l8 8 gmid8 14 id8 0.7e-6 vds8 0.2
     }
 
-    # predicted curve: first and last L1 in um and the relative step of its geometric grid
+    # predicted curve: first and last L1 in um and the relative step of its geometric grid, and
+    # every how many grid points the note prints it
     variable sweep {from 1 to 30 step 0.02}
+    variable every 8
+
+    # R17's case: the hand pair at ff, 27 C and 1 kHz
+    variable r17 {corner ff temp 27 f 1000}
 }
 
 proc arlen::noise::figure {value {digits 3}} {
@@ -248,10 +254,7 @@ proc arlen::noise::kit_figures {} {
         set settled " after [dict get $result winner passes] passes"
     }
 
-    set lengths {}
-    for {set l [dict get $sweep from]} {$l <= [dict get $sweep to] * (1 + 1e-9)} {set l [expr {$l * (1 + [dict get $sweep step])}]} {
-        lappend lengths $l
-    }
+    set lengths [grid]
     lassign [least [curve $kit $lengths]] best bestV2
     set there [predicted $kit $best]
 
@@ -327,6 +330,136 @@ proc arlen::noise::kit_figures {} {
         @KIT_COMPARE@ $compare @KIT_WHY@ $why @FIT_LOW@ [figure $low] @FIT_HIGH@ [figure $high]
 }
 
+# the least point of a curve, and its bin edge when it lies within one grid step of one
+proc arlen::noise::least_point {pairs step} {
+    lassign [least $pairs] l v2
+    set edge -
+    foreach name [dict get [arlen::tables::kf_bins nmos] lengths] {
+        set upper [lindex [edges $name] 1]
+        if {$upper < Inf && abs(log($l / $upper)) <= log(1 + $step) * (1 + 1e-9)} {
+            set edge $upper
+        }
+    }
+    list $l $v2 $edge
+}
+
+# the predicted curve of the hand design's pair read along L and in the bin form, every few grid
+# points and each curve's least point, and the least points of R17's case (ff, 27 C, 1 kHz)
+proc arlen::noise::along_figures {} {
+    variable kit
+    variable sweep
+    variable every
+    variable r17
+    set lengths [grid]
+    set along [curve $kit $lengths along]
+    set bin [curve $kit $lengths bin]
+    set rows {}
+    set index 0
+    foreach {l a} $along {- b} $bin {
+        if {$index % $every == 0 || $index == [llength $lengths] - 1} {
+            lappend rows [list [figure $l 4] [figure [expr {sqrt($a) * 1e9}] 5] [figure [expr {sqrt($b) * 1e9}] 5] \
+                [format %.4f [expr {$b / $a}]]]
+        }
+        incr index
+    }
+    set curves [arlen::markdown {{L1 (um)} {along L (nV/rtHz)} {bin form (nV/rtHz)} {bin / along in power}} $rows]
+    set step [dict get $sweep step]
+    set rows {}
+    foreach {name params} [list "hand pair, [dict get $kit corner] [dict get $kit temp] C, [dict get $kit f] Hz" $kit \
+            "R17: hand pair, [dict get $r17 corner] [dict get $r17 temp] C, [dict get $r17 f] Hz" [dict merge $kit $r17]] {
+        foreach form {along bin} {
+            lassign [least_point [curve $params $lengths $form] $step] l v2 edge
+            lappend rows [list $name $form [figure $l 4] [figure [expr {sqrt($v2) * 1e9}] 5] \
+                [expr {$edge eq "-" ? "-" : "within one step of $edge um"}]]
+        }
+    }
+    list @ALONG_EVERY@ $every @ALONG_CURVES@ $curves \
+        @ALONG_LEAST@ [arlen::markdown {case {KF form} {least L1 (um)} {noise (nV/rtHz)} {bin edge}} $rows]
+}
+
+proc arlen::noise::grid {} {
+    variable sweep
+    set lengths {}
+    for {set l [dict get $sweep from]} {$l <= [dict get $sweep to] * (1 + 1e-9)} {set l [expr {$l * (1 + [dict get $sweep step])}]} {
+        lappend lengths $l
+    }
+    return $lengths
+}
+
+# the closed form of one pair solved with each bin's value and with each bin's two end values; the
+# stationary points as bin:L1, and the winner
+proc arlen::noise::end_solutions {params} {
+    set result {}
+    foreach form {bin lower upper} {
+        set solved [optimum [dict replace $params kf_form $form]]
+        set points {}
+        foreach entry [concat [list [dict get $solved winner]] [dict get $solved notes]] {
+            if {[dict get $entry kind] eq "stationary"} {
+                lappend points [list [dict get $entry bin] [dict get $entry l]]
+            }
+        }
+        dict set result $form [dict create kind [dict get $solved result] bin [dict get $solved bin] \
+            l1 [dict get $solved l1] points [lsort -index 0 $points]]
+    }
+    return $result
+}
+
+# a change against the bin form: the winner's kind or bin, or the bins that hold a stationary point
+proc arlen::noise::end_change {base other} {
+    set changes {}
+    if {[dict get $base kind] ne [dict get $other kind] || [dict get $base bin] ne [dict get $other bin]} {
+        lappend changes winner
+    }
+    if {[lmap p [dict get $base points] {lindex $p 0}] ne [lmap p [dict get $other points] {lindex $p 0}]} {
+        lappend changes "stationary set"
+    }
+    return $changes
+}
+
+proc arlen::noise::points_text {points} {
+    if {[llength $points] == 0} {
+        return none
+    }
+    join [lmap p $points {format "%s um in %s" [figure [lindex $p 1] 4] [bin_name [lindex $p 0]]}] ", "
+}
+
+# the closed form at the bin ends (R24) for the hand design's pair and the sizer's pair, at 10 Hz
+# and the spec's noise frequency; the cases that change, with both lengths
+proc arlen::noise::end_figures {spec} {
+    variable kit
+    set sized [dict get [arlen::sizer::size [arlen::spec::read $spec]] chosen params]
+    set frequency [dict get [arlen::spec::read $spec] noise_frequency]
+    set rows {}
+    set changed {}
+    foreach {name params} [list "hand pair, [dict get $kit corner] [dict get $kit temp] C" $kit \
+            "sizer's pair, [dict get $sized corner] [dict get $sized temp] C" $sized] {
+        foreach f [list 10 $frequency] {
+            set solutions [end_solutions [dict replace $params f $f]]
+            set base [dict get $solutions bin]
+            foreach form {bin lower upper} {
+                set one [dict get $solutions $form]
+                set change [expr {$form eq "bin" ? "" : [end_change $base $one]}]
+                lappend rows [list $name [figure $f 4] $form "[dict get $one kind] [figure [dict get $one l1] 4] um in [bin_name [dict get $one bin]]" \
+                    [points_text [dict get $one points]] [expr {$change eq "" ? "-" : [join $change ", "]}]]
+                if {$change ne ""} {
+                    lappend changed [list $name $f $form [dict get $base l1] [dict get $one l1] $change]
+                }
+            }
+        }
+    }
+    set text [expr {[llength $changed] == 0 ? "No case changes its winner or its set of stationary points." : ""}]
+    if {[llength $changed]} {
+        set parts [lmap c $changed {
+            lassign $c name f form l1 l2 change
+            format "%s at %s Hz with the %s ends (%s: %s um with the bins' values, %s um with the ends)" \
+                $name [figure $f 4] $form [join $change " and "] [figure $l1 4] [figure $l2 4]
+        }]
+        set text "Listed, with both lengths: [join $parts {; }]."
+    }
+    list @ENDS_TABLE@ [arlen::markdown {pair {f (Hz)} {KF form} winner {stationary points} {change against the bins' values}} $rows] \
+        @ENDS_CHANGED@ $text @SIZED_W1@ [figure [dict get $sized w1] 4]
+}
+
 # the hand design's predicted noise against the noise bench on its schematic, and the fits at
 # the pair's own bias
 proc arlen::noise::check_figures {sizes base} {
@@ -362,8 +495,11 @@ proc arlen::noise::check_figures {sizes base} {
 }
 
 # the note: the template with every figure computed by the core
-proc arlen::noise::report {template fixture {sizes {}} {base {}}} {
+proc arlen::noise::report {template fixture {sizes {}} {base {}} {spec {}}} {
     variable root
+    if {$spec eq ""} {
+        set spec [file join $root spec mems_readout.spec]
+    }
     if {$sizes eq ""} {
         set sizes [file join $root design fc_ota_hand.sizes.tcl]
     }
@@ -386,6 +522,8 @@ proc arlen::noise::report {template fixture {sizes {}} {base {}}} {
         {*}[relation_figures $table] \
         {*}[c3_figures $table] \
         {*}[kit_figures] \
+        {*}[along_figures] \
+        {*}[end_figures $spec] \
         {*}[check_figures $sizes $base]]
     if {[catch {arlen::fill $template $map} text]} {
         fail $text

@@ -486,7 +486,7 @@ proc arlen::sizer::variant {spec type sheets} {
         dict set noiseLow $point [dict get [point_noise $devices $point 10] v2]
     }
     dict create type $type gm1 $gm1 reference $reference least [list $leastPoint $leastGm] scale $scale \
-        gmid1 $gmid1 peak1 $peak1 density1 $density1 id1 $id1 w1 $w1 l1 $l1 optimum $optimum \
+        gmid1 $gmid1 peak1 $peak1 density1 $density1 id1 $id1 w1 $w1 l1 $l1 optimum $optimum params $params \
         n1 $n1 n3 $n3 ib $ib ratios $ratios devices $devices floors $floors floor_margin $worstFloor \
         window $window window_min [expr {[dict get $spec step] + [dict get $spec window_margin]}] \
         branches $branches totals $totals total [list $totalPoint $total] \

@@ -6,9 +6,12 @@ namespace eval arlen::tables {
         gmid {corner temp_c vds_v l_um vgs_v gmid_s_per_a id_wl_a gds_id_per_v vdsat_v cgg_wl_ff_per_um2 ft_hz}
         kf {corner temp_c l_bin_um w_bin_um origin l_um w_um ng gmid_s_per_a vgs_v id_a gm_s kf_eq_v2f gamma_eff corner_hz id_wl_a point}
         kf_check {corner temp_c l_bin_um w_bin_um l_um w_um gmid_s_per_a point id_wl_a gm_s svg_sim_v2_per_hz svg_pred_v2_per_hz ratio verdict}
+        kf_end {corner temp_c w_bin_um l_um w_um ng segments gmid_s_per_a vgs_v id_a gm_s kf_eq_v2f gamma_eff corner_hz id_wl_a point peak_s_per_a fit}
         rppd {corner temp_c rsh_ohm_per_sq heads_ohm}
     }
-    variable words {corner l_bin_um w_bin_um origin verdict point}
+    variable words {corner l_bin_um w_bin_um origin verdict point fit}
+    # columns that a row of fit 'missing' leaves as '-': the point was not reached, never filled
+    variable unfitted {vgs_v id_a gm_s kf_eq_v2f gamma_eff corner_hz id_wl_a}
     variable logarithmic {gmid_s_per_a id_wl_a gds_id_per_v cgg_wl_ff_per_um2 ft_hz}
 }
 
@@ -30,6 +33,7 @@ proc arlen::tables::path {kind args} {
 proc arlen::tables::read {path kind} {
     variable columns
     variable words
+    variable unfitted
     if {![file readable $path]} {
         fail "$path not found"
     }
@@ -56,15 +60,28 @@ proc arlen::tables::read {path kind} {
         lappend order $index
     }
     set rows {}
+    set fitColumn [lsearch -exact $header fit]
     foreach line [lrange $lines $number end] {
         incr number
         if {[llength $line] != [llength $header]} {
             fail "$path line $number: unparsed row '$line'"
         }
+        set missing 0
+        if {$fitColumn >= 0} {
+            set fit [lindex $line $fitColumn]
+            if {$fit ni {fitted missing}} {
+                fail "$path line $number: fit is '$fit' (fitted or missing)"
+            }
+            set missing [expr {$fit eq "missing"}]
+        }
         set row {}
         foreach index $order name [dict get $columns $kind] {
             set value [lindex $line $index]
-            if {$name ni $words && (![string is double -strict $value] || [string match -nocase *n* $value])} {
+            if {$missing && $name in $unfitted} {
+                if {$value ne "-"} {
+                    fail "$path line $number: $name is '$value' in a row of a point not reached"
+                }
+            } elseif {$name ni $words && (![string is double -strict $value] || [string match -nocase *n* $value])} {
                 fail "$path line $number: $name is '$value'"
             }
             lappend row $value
@@ -303,43 +320,62 @@ proc arlen::tables::kf_bins {type} {
 
 # KF_eq and gamma_eff of one bin at a gm/ID (gmid) or a current density ID/(W/L) (density). The
 # bin's rows are ordered by density, along which gm/ID must fall; between two rows the blend is
-# in log density, and a gm/ID is placed on that axis linearly between its two rows
-proc arlen::tables::kf {type corner temp l w target {how gmid}} {
+# in log density, and a gm/ID is placed on that axis linearly between its two rows. The form bin
+# reads the bin's sample, as the document's tables hold one value a bin; along reads between the
+# bin's fitted lengths in log L (kf_along); lower and upper read the bin's end devices alone
+proc arlen::tables::kf {type corner temp l w target {how gmid} {form bin}} {
     if {$how ni {gmid density}} {
         fail "a KF look-up by '$how' (gmid or density)"
     }
     if {![string is double -strict $target] || !($target > 0)} {
         fail "a KF look-up at '$target', which is not a positive number"
     }
-    set table [load kf $type]
-    set rows {}
+    if {$form ni {bin along lower upper}} {
+        fail "a KF look-up of form '$form' (bin, along, lower or upper)"
+    }
     set bins [kf_bins $type]
     set lengthBin [bin [dict get $bins lengths] $l "L"]
     set widthBin [bin [dict get $bins widths] $w "W"]
-    foreach row [dict get $table rows] {
+    if {$form eq "along"} {
+        return [kf_along $type $corner $temp $l $lengthBin $widthBin $target $how]
+    }
+    if {$form ne "bin"} {
+        return [kf_end $type $corner $temp $lengthBin $widthBin $target $how $form]
+    }
+    set rows {}
+    set origin {}
+    foreach row [dict get [load kf $type] rows] {
         lassign $row rowCorner rowTemp rowL rowW
         if {$rowCorner eq $corner && $rowTemp == $temp && $rowL eq $lengthBin && $rowW eq $widthBin} {
-            lappend rows $row
+            lappend rows [kf_tuple kf $row]
+            set origin [lindex $row [index kf origin]]
         }
     }
     if {[llength $rows] == 0} {
         fail "no $type KF rows at $corner $temp C for L $lengthBin um, W $widthBin um"
     }
-    set g [index kf gmid_s_per_a]
-    set d [index kf id_wl_a]
-    set rows [lsort -real -index $d $rows]
-    set where "$type $corner $temp C, L $lengthBin um, W $widthBin um"
+    set result [kf_on_rows $rows $target $how "$type $corner $temp C, L $lengthBin um, W $widthBin um"]
+    dict set result l_bin $lengthBin
+    dict set result w_bin $widthBin
+    dict set result origin $origin
+    return $result
+}
+
+# one fit row as gm/ID, density, KF_eq and gamma_eff
+proc arlen::tables::kf_tuple {kind row} {
+    lmap name {gmid_s_per_a id_wl_a kf_eq_v2f gamma_eff} {lindex $row [index $kind $name]}
+}
+
+# one device's fit rows (tuples of kf_tuple) at a gm/ID or density: the rows ordered by density,
+# gm/ID falling, and the blend in log density between the two rows around the target
+proc arlen::tables::kf_on_rows {rows target how where} {
+    set rows [lsort -real -index 1 $rows]
     for {set i 1} {$i < [llength $rows]} {incr i} {
-        if {!([lindex $rows $i $d] > [lindex $rows $i-1 $d] && [lindex $rows $i $g] < [lindex $rows $i-1 $g])} {
-            fail "the $where KF rows at ID/(W/L) [lindex $rows $i-1 $d] and [lindex $rows $i $d] A do not fall in gm/ID"
+        if {!([lindex $rows $i 1] > [lindex $rows $i-1 1] && [lindex $rows $i 0] < [lindex $rows $i-1 0])} {
+            fail "the $where KF rows at ID/(W/L) [lindex $rows $i-1 1] and [lindex $rows $i 1] A do not fall in gm/ID"
         }
     }
-    set column [expr {$how eq "gmid" ? $g : $d}]
-    set low [lindex $rows end $column]
-    set high [lindex $rows 0 $column]
-    if {$how eq "density"} {
-        lassign [list $high $low] low high
-    }
+    lassign [kf_range $rows $how] low high
     if {$target < $low * (1 - 1e-9) || $target > $high * (1 + 1e-9)} {
         set name [dict get {gmid {gm/ID} density ID/(W/L)} $how]
         set unit [dict get {gmid S/A density A} $how]
@@ -349,24 +385,186 @@ proc arlen::tables::kf {type corner temp l w target {how gmid}} {
     set b $a
     foreach next [lrange $rows 1 end] {
         set b $next
-        if {($how eq "gmid" && $target >= [lindex $b $g]) || ($how eq "density" && $target <= [lindex $b $d])} break
+        if {($how eq "gmid" && $target >= [lindex $b 0]) || ($how eq "density" && $target <= [lindex $b 1])} break
         set a $b
     }
     if {$a eq $b} {
         set weight 0.0
     } elseif {$how eq "density"} {
-        set weight [expr {(log($target) - log([lindex $a $d])) / (log([lindex $b $d]) - log([lindex $a $d]))}]
+        set weight [expr {(log($target) - log([lindex $a 1])) / (log([lindex $b 1]) - log([lindex $a 1]))}]
     } else {
-        set weight [expr {([lindex $a $g] - $target) / double([lindex $a $g] - [lindex $b $g])}]
+        set weight [expr {([lindex $a 0] - $target) / double([lindex $a 0] - [lindex $b 0])}]
     }
     set weight [expr {min(1.0, max(0.0, $weight))}]
-    set k [index kf kf_eq_v2f]
-    set y [index kf gamma_eff]
-    dict create kf [blend kf [lindex $a $k] [lindex $b $k] $weight] \
-        gamma [blend gamma [lindex $a $y] [lindex $b $y] $weight] \
-        gmid [blend gmid [lindex $a $g] [lindex $b $g] $weight] \
-        density [blend id_wl_a [lindex $a $d] [lindex $b $d] $weight] \
-        l_bin $lengthBin w_bin $widthBin origin [lindex $a [index kf origin]]
+    dict create kf [blend kf [lindex $a 2] [lindex $b 2] $weight] \
+        gamma [blend gamma [lindex $a 3] [lindex $b 3] $weight] \
+        gmid [blend gmid [lindex $a 0] [lindex $b 0] $weight] \
+        density [blend id_wl_a [lindex $a 1] [lindex $b 1] $weight]
+}
+
+# the least and greatest gm/ID or density of a device's rows
+proc arlen::tables::kf_range {rows how} {
+    set column [expr {$how eq "gmid" ? 0 : 1}]
+    set values [lsort -real [lmap row $rows {lindex $row $column}]]
+    list [lindex $values 0] [lindex $values end]
+}
+
+# every fitted length of one bin at one corner, temperature and width bin, shortest first, each with
+# its fit rows: the bin's sample and the end devices from the lower edge up to the upper edge itself,
+# or every stack above the lower edge of the open bin; a point an end device did not reach has no row
+proc arlen::tables::kf_lengths {type corner temp lengthBin widthBin} {
+    variable cache
+    set key kf_lengths_${type}_${corner}_${temp}_${lengthBin}_$widthBin
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
+    lassign [split $lengthBin -] lower upper
+    set devices {}
+    foreach row [dict get [load kf $type] rows] {
+        lassign $row rowCorner rowTemp rowL rowW
+        if {$rowCorner eq $corner && $rowTemp == $temp && $rowL eq $lengthBin && $rowW eq $widthBin} {
+            dict lappend devices [lindex $row [index kf l_um]] [kf_tuple kf $row]
+        }
+    }
+    if {[dict size $devices] != 1} {
+        fail "the $type KF table holds [dict size $devices] sample lengths at $corner $temp C for L $lengthBin um, W $widthBin um"
+    }
+    set found 0
+    foreach row [ends $type] {
+        lassign $row rowCorner rowTemp rowW rowL
+        if {$rowCorner ne $corner || $rowTemp != $temp || $rowW ne $widthBin} continue
+        set found 1
+        if {$rowL < $lower * (1 - 1e-9) || ($upper ne "inf" && $rowL > $upper * (1 + 1e-9))} continue
+        if {![dict exists $devices $rowL]} {
+            dict set devices $rowL {}
+        }
+        if {[lindex $row [index kf_end fit]] eq "fitted"} {
+            dict lappend devices $rowL [kf_tuple kf_end $row]
+        }
+    }
+    if {!$found} {
+        fail "no $type end devices at $corner $temp C for W $widthBin um"
+    }
+    set result {}
+    foreach l [lsort -real [dict keys $devices]] {
+        if {[llength [dict get $devices $l]] < 2} {
+            fail "the $type end device of L $l um at $corner $temp C, W $widthBin um holds fewer than two fitted points"
+        }
+        lappend result $l [dict get $devices $l]
+    }
+    dict set cache $key $result
+    return $result
+}
+
+# the end table's rows, checked whole: every corner, temperature, width bin and length that it names
+# holds a row at every point that it names
+proc arlen::tables::ends {type} {
+    variable cache
+    set key ends_$type
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
+    set path [path kf_end $type]
+    set table [load kf_end $type]
+    set groups {}
+    set points {}
+    set seen {}
+    foreach row [dict get $table rows] {
+        lassign $row corner temp w l
+        set point [lindex $row [index kf_end point]]
+        set group [list $corner $temp $w $l]
+        if {$group ni $groups} {
+            lappend groups $group
+        }
+        if {$point ni $points} {
+            lappend points $point
+        }
+        if {[dict exists $seen [list {*}$group $point]]} {
+            fail "$path holds two rows at $corner $temp C, W $w um, L $l um, point $point"
+        }
+        dict set seen [list {*}$group $point] 1
+    }
+    set kinds {}
+    foreach group $groups {
+        lassign $group corner temp w l
+        dict set kinds corners $corner 1
+        dict set kinds temps $temp 1
+        dict set kinds widths $w 1
+        dict set kinds lengths $l 1
+    }
+    foreach corner [dict keys [dict get $kinds corners]] {
+        foreach temp [dict keys [dict get $kinds temps]] {
+            foreach w [dict keys [dict get $kinds widths]] {
+                foreach l [dict keys [dict get $kinds lengths]] {
+                    foreach point $points {
+                        if {![dict exists $seen [list $corner $temp $w $l $point]]} {
+                            fail "$path has no row at $corner $temp C, W $w um, L $l um, point $point"
+                        }
+                    }
+                }
+            }
+        }
+    }
+    dict set cache $key [dict get $table rows]
+    return [dict get $table rows]
+}
+
+# KF_eq and gamma_eff between the two fitted lengths of the bin around l, in log L, each device read
+# at the target and the target held within the range common to both; a length past the longest
+# fitted one is refused
+proc arlen::tables::kf_along {type corner temp l lengthBin widthBin target how} {
+    set devices [kf_lengths $type $corner $temp $lengthBin $widthBin]
+    set lengths [dict keys $devices]
+    set where "$type $corner $temp C, L bin $lengthBin um, W $widthBin um"
+    if {$l > [lindex $lengths end] * (1 + 1e-9)} {
+        fail "L $l um beyond the longest fitted length [lindex $lengths end] um at $where"
+    }
+    if {$l < [lindex $lengths 0] * (1 - 1e-9)} {
+        fail "L $l um below the shortest fitted length [lindex $lengths 0] um at $where"
+    }
+    lassign [around $lengths $l] below above
+    set low -Inf
+    set high Inf
+    foreach length [lsort -unique -real [list $below $above]] {
+        lassign [kf_range [dict get $devices $length] $how] a b
+        set low [expr {max($low, $a)}]
+        set high [expr {min($high, $b)}]
+    }
+    if {$target < $low * (1 - 1e-9) || $target > $high * (1 + 1e-9)} {
+        set name [dict get {gmid {gm/ID} density ID/(W/L)} $how]
+        set unit [dict get {gmid S/A density A} $how]
+        fail "$name $target $unit outside the range $low to $high $unit common to L $below and $above um at $where"
+    }
+    set first [kf_on_rows [dict get $devices $below] $target $how "$where, L $below um"]
+    if {$above == $below} {
+        set result $first
+        set weight 0.0
+    } else {
+        set second [kf_on_rows [dict get $devices $above] $target $how "$where, L $above um"]
+        set weight [expr {(log($l) - log($below)) / (log($above) - log($below))}]
+        set result {}
+        foreach {name column} {kf kf gamma gamma gmid gmid density id_wl_a} {
+            dict set result $name [blend $column [dict get $first $name] [dict get $second $name] $weight]
+        }
+    }
+    dict set result l_bin $lengthBin
+    dict set result w_bin $widthBin
+    dict set result lengths [list $below $above]
+    dict set result weight $weight
+    return $result
+}
+
+# KF_eq and gamma_eff of one bin's end device alone: the lower end, or the upper end (the longest
+# stack of the open bin)
+proc arlen::tables::kf_end {type corner temp lengthBin widthBin target how end} {
+    set devices [kf_lengths $type $corner $temp $lengthBin $widthBin]
+    set lengths [dict keys $devices]
+    set l [expr {$end eq "lower" ? [lindex $lengths 0] : [lindex $lengths end]}]
+    set result [kf_on_rows [dict get $devices $l] $target $how "$type $corner $temp C, L $l um ($end end of $lengthBin um), W $widthBin um"]
+    dict set result l_bin $lengthBin
+    dict set result w_bin $widthBin
+    dict set result l $l
+    return $result
 }
 
 proc arlen::tables::cox {type} {

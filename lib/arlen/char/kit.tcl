@@ -35,6 +35,10 @@ namespace eval arlen::char {
         check_frequency 100
         check_tolerance 0.2
         white_share 0.1
+        reach 0.95
+        stack_segments {2 6}
+        end_spread 1.5
+        report_point 15
     }
 
     # one Cox for the fit and the equation core, 3.9 eps0 over the 2.2404 nm oxide of sg13_lv_nmos.
@@ -58,6 +62,41 @@ proc arlen::char::points {} {
         lappend names p[expr {round($fraction * 100)}]
     }
     return $names
+}
+
+# an end device's fit points: its own pNN first, then the gm/ID targets rising, so a target that
+# the device does not reach leaves out only the last noise runs of the deck
+proc arlen::char::end_points {} {
+    variable noise
+    set names {}
+    foreach fraction [dict get $noise peak_fractions] {
+        lappend names p[expr {round($fraction * 100)}]
+    }
+    concat $names [lsort -real [dict get $noise targets]]
+}
+
+# the fitted lengths beyond the samples, each with its segments: every finite edge of a length bin,
+# one device serving the bins on both sides, and the stacks of the longest model length that extend
+# the open bin
+proc arlen::char::end_lengths {} {
+    variable kit
+    variable noise
+    set lengths {}
+    foreach bin [dict get $noise length_bins] {
+        foreach edge [lrange $bin 0 1] {
+            if {$edge ne "inf" && $edge ni $lengths} {
+                lappend lengths $edge
+            }
+        }
+    }
+    set result {}
+    foreach l [lsort -real $lengths] {
+        lappend result $l 1
+    }
+    foreach count [dict get $noise stack_segments] {
+        lappend result [number [expr {$count * [dict get $kit lmax]}]] $count
+    }
+    return $result
 }
 
 # the gm/ID a point asks for, given the deck's own peak

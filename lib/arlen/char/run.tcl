@@ -69,12 +69,47 @@ proc arlen::char::gmid_rows {folder corner temp {lengths {}}} {
     return $rows
 }
 
-# noise rows of one device: the figures at each fit point and the fit of each spectrum
-proc arlen::char::noise_points {folder output type temp w l} {
-    set values [arlen::ngspice::values $output [noise_names] [file join $folder deck.sp]]
+# the fixed gm/ID targets that an end device's deck reached (1) or left out (0), from its reach_NN lines
+proc arlen::char::reached {output where} {
+    variable noise
+    set lines {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*reach_} $line]} {
+            lappend lines $line
+        }
+    }
+    set names [lmap target [dict get $noise targets] {format reach_%s $target}]
+    set values [arlen::ngspice::values [join $lines \n] $names $where]
+    set result {}
+    foreach target [dict get $noise targets] {
+        set flag [dict get $values reach_$target]
+        if {$flag != 0 && $flag != 1} {
+            fail "char: $where: reach_$target is $flag, neither 0 nor 1"
+        }
+        dict set result $target [expr {int($flag)}]
+    }
+    return $result
+}
+
+# noise rows of one device: the figures at each fit point and the fit of each spectrum; an end
+# device (end 1) records a target it does not reach as missing, with its peak
+proc arlen::char::noise_points {folder output type temp w l {end 0}} {
+    set where [file join $folder deck.sp]
+    set reached {}
+    if {$end} {
+        set reached [reached $output $where]
+    }
+    set values [arlen::ngspice::values $output [noise_names $reached] $where]
     set peak [dict get $values gmid_peak]
     set points {}
     foreach point [points] {
+        if {[dict exists $reached $point] && ![dict get $reached $point]} {
+            if {$point <= [dict get $arlen::char::noise reach] * $peak} {
+                fail "char: $where: gm/ID $point left out though the peak is $peak"
+            }
+            dict set points $point [dict create missing 1 gmid $point peak $peak]
+            continue
+        }
         set gm [dict get $values gm_$point]
         set id [dict get $values id_$point]
         set target [point_gmid $point $peak]
@@ -90,6 +125,8 @@ proc arlen::char::noise_points {folder output type temp w l} {
         dict set fit vgs [dict get $values vgs_$point]
         dict set fit frequencies $frequencies
         dict set fit spectrum $density
+        dict set fit peak $peak
+        dict set fit missing 0
         dict set points $point $fit
     }
     return $points
@@ -140,6 +177,41 @@ proc arlen::char::bin_rows {base outputs type corner temp lbin wbin} {
     return [list $rows $checkRows]
 }
 
+# the end devices of one width bin: every end length at the bin's sample width
+proc arlen::char::end_folder {base type corner temp l wbin} {
+    file join $base kfend_${type}_${corner}_[arlen::tables::tag $temp]_L${l}_W[bin_name $wbin]
+}
+
+proc arlen::char::end_jobs {base type corner temp wbin} {
+    set w [sample $wbin]
+    set jobs {}
+    foreach {l segments} [end_lengths] {
+        lappend jobs [end_folder $base $type $corner $temp $l $wbin] [noise_deck $type $corner $temp $w $l 1 $segments]
+    }
+    return $jobs
+}
+
+proc arlen::char::end_rows {base outputs type corner temp wbin} {
+    set w [sample $wbin]
+    set rows {}
+    foreach {l segments} [end_lengths] {
+        set folder [end_folder $base $type $corner $temp $l $wbin]
+        set points [noise_points $folder [dict get $outputs $folder] $type $temp $w $l 1]
+        foreach point [points] {
+            set fit [dict get $points $point]
+            set head [list $corner $temp [bin_name $wbin] $l $w [fingers $w] $segments]
+            if {[dict get $fit missing]} {
+                lappend rows [concat $head [list $point - - - - - - -] [list $point [number [dict get $fit peak]] missing]]
+                continue
+            }
+            lappend rows [concat $head [list [dict get $fit gmid] [number [dict get $fit vgs]] [number [dict get $fit id]] \
+                [number [dict get $fit gm]] [number [dict get $fit kf]] [number [dict get $fit gamma]] \
+                [number [dict get $fit corner]] [dict get $fit density] $point [number [dict get $fit peak]] fitted]]
+        }
+    }
+    return $rows
+}
+
 proc arlen::char::resistor_rows {folder output corner temp} {
     variable resistor
     set values [arlen::ngspice::values $output {r_1 r_2} [file join $folder deck.sp]]
@@ -185,6 +257,9 @@ proc arlen::char::make {out base {workers {}}} {
                         lappend jobs {*}[bin_jobs $base $type $corner $temp $lbin $wbin]
                     }
                 }
+                foreach wbin [dict get $noise width_bins] {
+                    lappend jobs {*}[end_jobs $base $type $corner $temp $wbin]
+                }
             }
         }
     }
@@ -200,6 +275,7 @@ proc arlen::char::make {out base {workers {}}} {
     foreach type {nmos pmos} {
         set kfRows {}
         set checkRows {}
+        set endRows {}
         foreach corner [dict get $kit corners] {
             foreach temp [dict get $kit temperatures] {
                 set name gmid_${type}_${corner}_[arlen::tables::tag $temp]
@@ -212,10 +288,15 @@ proc arlen::char::make {out base {workers {}}} {
                         lappend checkRows {*}$checks
                     }
                 }
+                foreach wbin [dict get $noise width_bins] {
+                    lappend endRows {*}[end_rows $base $outputs $type $corner $temp $wbin]
+                }
             }
         }
         write_table [file join $out kf_$type.tsv] kf $kfRows [linsert $notes 0 device [model $type]]
         write_table [file join $out kf_check_$type.tsv] kf_check $checkRows [linsert $notes 0 device [model $type]]
+        write_table [file join $out kf_end_$type.tsv] kf_end $endRows [linsert $notes 0 device [model $type] \
+            reach [dict get $noise reach] segment_um [dict get $kit lmax]]
     }
     set rows {}
     foreach corner [dict get $kit resistor_corners] {

@@ -2,7 +2,7 @@
 # Device characterisation
 
 ARLEN characterises sg13_lv_nmos, sg13_lv_pmos and rppd itself, and the equation core and the sizer
-read only these tables. `make char` runs `bin/arlen char`, 567 single-device ngspice decks with the kit's models
+read only these tables. `make char` runs `bin/arlen char`, 1017 single-device ngspice decks with the kit's models
 (cornerMOSlv.lib at tt, ss and ff, cornerRES.lib at res_typ, res_bcs and res_wcs, each at -20, 27
 and 85 C) on nproc workers, one folder and one thread a deck, and writes the tables under
 char/sg13g2. `bin/arlen report` then writes this note from the tables, so every figure below comes
@@ -13,6 +13,7 @@ from that run.
 | gmid_TYPE_CORNER_TEMP.tsv | gm/ID sweep of one type at one corner and temperature |
 | kf_TYPE.tsv | KF_eq and gamma_eff per bin, corner, temperature and fit point, with gm/ID and ID/(W/L) |
 | kf_check_TYPE.tsv | prediction of a second device in each bin against its own .noise run |
+| kf_end_TYPE.tsv | KF_eq and gamma_eff of the end devices of every length bin, at each width bin's sample width |
 | rppd.tsv | rppd sheet resistance and head resistance |
 
 ## gm/ID tables
@@ -82,6 +83,66 @@ bin's rows are ordered by density, along which gm/ID falls, and the look-up blen
 rows in log density, a gm/ID being placed on that axis linearly between its two rows. It accepts
 every point from 8 S/A up to the highest fitted point (p100) and refuses beyond with the figure
 named.
+
+### Along the length of a bin
+
+Within a bin KF_eq still moves with length, so every bin is also fitted at its length ends, at the
+bin's sample width and the same nine corner and temperature points: 0.13, 2, 5, 20 (2 segments), 60 (6 segments) um. A closed
+bin's upper end is the next bin's lower edge itself, one device serving both bins, so every length
+of a bin lies between fitted devices. The open bin is extended by series stacks of 10 um devices,
+drawn as the netlist draws them, and a length beyond the longest stack is refused. A stack's gm/ID
+is the slope of ln ID over 20 mV of the sweep, and its gm at each point the gain of its own noise
+run. An end device is fitted at a fixed gm/ID only where that lies at most at 95 % of its own
+peak, and a point it does not reach is recorded with the peak, never filled: sg13_lv_nmos leaves out 2 rows, at ff 85 C, L 0.13 um, with peaks from 22.645 to 23.009 S/A; sg13_lv_pmos leaves out 11 rows, at tt 85 C, L 0.13 um, ss 85 C, L 0.13 um, ff 85 C, L 0.13 um, with peaks from 20.136 to 23.156 S/A.
+
+The look-up along L (`arlen::tables::kf`, form along) reads KF_eq and gamma_eff of the two fitted
+lengths around L, each at the same density or gm/ID, and blends them in log L; a target outside the
+range common to the two devices is refused. The equation core's predicted curve reads it, so the
+curve has no step at a bin edge. The closed form keeps one value a bin, as the document does.
+
+Each fitted row of an end device is held against the bin's value read at the row's own ID/(W/L),
+as end over bin. The table gives KF_eq of the lower end, the sample and the upper end at tt 27 C and
+15 S/A, and the greatest ratio either way over every corner, temperature, fit point and
+end device, with where it occurs. A row outside the sample's fitted range of density has no bin
+value and is counted apart.
+
+| device | L bin (um) | W bin (um) | lower end (L um) | sample (L um) | upper end (L um) | greatest end / bin | compared | outside the sample's range |
+|---|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | 0.13-2 | 0.15-1.5 | 1.5681e-24 (0.13) | 2.9564e-24 (0.51) | 3.4253e-24 (2) | 0.479 (ss -20 C, L 0.13 um, 8) | 107 | 18 |
+| sg13_lv_nmos | 0.13-2 | 1.5-4.5 | 1.6188e-24 (0.13) | 3.0578e-24 (0.51) | 3.5525e-24 (2) | 0.452 (tt -20 C, L 0.13 um, p98) | 107 | 18 |
+| sg13_lv_nmos | 0.13-2 | 4.5-15 | 1.6311e-24 (0.13) | 3.0729e-24 (0.51) | 3.5731e-24 (2) | 0.454 (tt -20 C, L 0.13 um, p98) | 108 | 18 |
+| sg13_lv_nmos | 0.13-2 | 15-100 | 1.6321e-24 (0.13) | 3.0738e-24 (0.51) | 3.5747e-24 (2) | 0.455 (tt -20 C, L 0.13 um, p98) | 108 | 18 |
+| sg13_lv_nmos | 0.13-2 | 100-inf | 1.6323e-24 (0.13) | 3.074e-24 (0.51) | 3.575e-24 (2) | 0.456 (tt -20 C, L 0.13 um, p98) | 108 | 18 |
+| sg13_lv_nmos | 2-5 | 0.15-1.5 | 3.4253e-24 (2) | 3.4937e-24 (3.16) | 3.5404e-24 (5) | 0.949 (ss -20 C, L 2 um, p100) | 110 | 16 |
+| sg13_lv_nmos | 2-5 | 1.5-4.5 | 3.5525e-24 (2) | 3.6261e-24 (3.16) | 3.6768e-24 (5) | 0.942 (ss -20 C, L 2 um, p98) | 109 | 17 |
+| sg13_lv_nmos | 2-5 | 4.5-15 | 3.5731e-24 (2) | 3.648e-24 (3.16) | 3.6998e-24 (5) | 0.944 (ss -20 C, L 2 um, p98) | 108 | 18 |
+| sg13_lv_nmos | 2-5 | 15-100 | 3.5747e-24 (2) | 3.6497e-24 (3.16) | 3.7017e-24 (5) | 0.944 (ss -20 C, L 2 um, p98) | 109 | 17 |
+| sg13_lv_nmos | 2-5 | 100-inf | 3.575e-24 (2) | 3.65e-24 (3.16) | 3.702e-24 (5) | 0.944 (ss -20 C, L 2 um, p98) | 109 | 17 |
+| sg13_lv_nmos | 5-inf | 0.15-1.5 | 3.5404e-24 (5) | 3.5852e-24 (10) | 3.6361e-24 (60) | 2.410 (ss -20 C, L 60 um, p100) | 160 | 29 |
+| sg13_lv_nmos | 5-inf | 1.5-4.5 | 3.6768e-24 (5) | 3.7264e-24 (10) | 3.7683e-24 (60) | 2.308 (ss -20 C, L 60 um, p100) | 163 | 26 |
+| sg13_lv_nmos | 5-inf | 4.5-15 | 3.6998e-24 (5) | 3.7507e-24 (10) | 3.7999e-24 (60) | 1.790 (ff -20 C, L 60 um, p100) | 159 | 30 |
+| sg13_lv_nmos | 5-inf | 15-100 | 3.7017e-24 (5) | 3.7527e-24 (10) | 3.8034e-24 (60) | 2.068 (ss 27 C, L 60 um, p100) | 153 | 36 |
+| sg13_lv_nmos | 5-inf | 100-inf | 3.702e-24 (5) | 3.7531e-24 (10) | 3.8041e-24 (60) | 2.068 (tt -20 C, L 60 um, p100) | 156 | 33 |
+| sg13_lv_pmos | 0.13-2 | 0.15-1.5 | 9.9508e-24 (0.13) | 9.3896e-24 (0.51) | 9.7987e-24 (2) | 1.221 (ff -20 C, L 0.13 um, p100) | 105 | 18 |
+| sg13_lv_pmos | 0.13-2 | 1.5-4.5 | 9.3579e-24 (0.13) | 8.8599e-24 (0.51) | 9.2639e-24 (2) | 1.225 (ff -20 C, L 0.13 um, p100) | 102 | 22 |
+| sg13_lv_pmos | 0.13-2 | 4.5-15 | 9.2711e-24 (0.13) | 8.7859e-24 (0.51) | 9.1895e-24 (2) | 1.226 (ff -20 C, L 0.13 um, p100) | 100 | 24 |
+| sg13_lv_pmos | 0.13-2 | 15-100 | 9.265e-24 (0.13) | 8.7808e-24 (0.51) | 9.1845e-24 (2) | 1.226 (ff -20 C, L 0.13 um, p100) | 100 | 24 |
+| sg13_lv_pmos | 0.13-2 | 100-inf | 9.2639e-24 (0.13) | 8.7799e-24 (0.51) | 9.1835e-24 (2) | 1.226 (ff -20 C, L 0.13 um, p100) | 100 | 24 |
+| sg13_lv_pmos | 2-5 | 0.15-1.5 | 9.7987e-24 (2) | 9.8668e-24 (3.16) | 9.9146e-24 (5) | 0.988 (ff -20 C, L 2 um, 22) | 110 | 16 |
+| sg13_lv_pmos | 2-5 | 1.5-4.5 | 9.2639e-24 (2) | 9.3332e-24 (3.16) | 9.3824e-24 (5) | 0.987 (ff -20 C, L 2 um, 22) | 110 | 16 |
+| sg13_lv_pmos | 2-5 | 4.5-15 | 9.1895e-24 (2) | 9.2592e-24 (3.16) | 9.3087e-24 (5) | 0.987 (ff -20 C, L 2 um, 22) | 113 | 13 |
+| sg13_lv_pmos | 2-5 | 15-100 | 9.1845e-24 (2) | 9.2541e-24 (3.16) | 9.3037e-24 (5) | 0.986 (ff -20 C, L 2 um, 22) | 114 | 12 |
+| sg13_lv_pmos | 2-5 | 100-inf | 9.1835e-24 (2) | 9.2532e-24 (3.16) | 9.3028e-24 (5) | 0.986 (ff -20 C, L 2 um, 22) | 113 | 13 |
+| sg13_lv_pmos | 5-inf | 0.15-1.5 | 9.9146e-24 (5) | 9.9621e-24 (10) | 1.0516e-23 (60) | 2.656 (ff -20 C, L 60 um, p98) | 147 | 42 |
+| sg13_lv_pmos | 5-inf | 1.5-4.5 | 9.3824e-24 (5) | 9.4319e-24 (10) | 9.956e-24 (60) | 2.690 (tt -20 C, L 60 um, p90) | 144 | 45 |
+| sg13_lv_pmos | 5-inf | 4.5-15 | 9.3087e-24 (5) | 9.3585e-24 (10) | 9.8802e-24 (60) | 2.930 (ff -20 C, L 60 um, p95) | 145 | 44 |
+| sg13_lv_pmos | 5-inf | 15-100 | 9.3037e-24 (5) | 9.3536e-24 (10) | 9.875e-24 (60) | 2.784 (ff -20 C, L 60 um, p95) | 145 | 44 |
+| sg13_lv_pmos | 5-inf | 100-inf | 9.3028e-24 (5) | 9.3526e-24 (10) | 9.874e-24 (60) | 3.209 (ff -20 C, L 60 um, p95) | 145 | 44 |
+
+A bin whose value misses one of its end devices by more than a factor of 1.5 in power is
+a listed miss in signoff/pending: arlen:char:ends-nmos-0.13-2, arlen:char:ends-nmos-5-inf, arlen:char:ends-pmos-5-inf. The document's bins are not changed. In the open
+bin every such miss lies at the longest stack near the peak of gm/ID; with the 60 um stack
+left out, the greatest ratio is 1.228 (ss -20 C, L 20 um, p100) for sg13_lv_nmos and 1.192 (ff -20 C, L 20 um, p100) for sg13_lv_pmos.
 
 ### At the working bias of the input pair
 

@@ -145,8 +145,8 @@ the bin where the tables refuse that one. In weak inversion mu1 grows about as L
 pass only halves the distance to the solution. Where two passes move L1 the same way and the second
 moves it less, the next pass is taken at the secant of the last two in log L, the fixed point of a
 closed form that goes as a power of L1, and a point there that the tables refuse is replaced by
-the plain pass. A length above 10 um is a series stack as in the netlist and is looked up at
-its segment length.
+the plain pass. A length above 10 um is a series stack as in the netlist; its gm/ID and
+density are looked up at its segment length, and its KF_eq and gamma_eff at its drawn length.
 
 The example runs at tt, 27 C and f = 10 Hz with Cox = 1.5413e-2 F/m2. M1 has the
 width of fc_ota's input pair and half the current of its tail of 15 units. M3 and M8 carry their
@@ -176,30 +176,102 @@ input by 2 (gm / gm1)^2.
 
 | device | flicker (V2/Hz) | thermal (V2/Hz) | share of v2 |
 |---|---|---|---|
-| M1 | 1.51e-13 | 4.36e-16 | 0.499 |
-| M3 | 3.26e-14 | 7.16e-16 | 0.110 |
-| M8 | 1.18e-13 | 1.14e-16 | 0.390 |
-| sum | 3.01e-13 | 1.27e-15 | 1.000 |
+| M1 | 1.98e-13 | 4.36e-16 | 0.567 |
+| M3 | 3.36e-14 | 6.99e-16 | 0.098 |
+| M8 | 1.18e-13 | 1.14e-16 | 0.335 |
+| sum | 3.5e-13 | 1.25e-15 | 1.000 |
 
 The predicted curve is evaluated from 1 to 30 um on a geometric grid of 2 %
 steps (172 points), and its least point is compared with the closed form.
 
 | quantity | closed form | curve minimum | ratio |
 |---|---|---|---|
-| L1 (um) | 2 | 9.01 | 0.222 |
-| v2 (V2/Hz) | 3.03e-13 | 2.48e-13 | 1.2194 |
-| noise (nV/rtHz) | 550 | 498 | 1.1042 |
-| gm/ID of M1 (S/A) | 30.6 | 27.2 | 1.128 |
-| mu1 (cm2/Vs) | 11.4 | 40.4 | 0.283 |
+| L1 (um) | 2 | 8.66 | 0.231 |
+| v2 (V2/Hz) | 3.51e-13 | 2.48e-13 | 1.4125 |
+| noise (nV/rtHz) | 592 | 498 | 1.1885 |
+| gm/ID of M1 (S/A) | 30.6 | 27.3 | 1.123 |
+| mu1 (cm2/Vs) | 11.4 | 39.2 | 0.291 |
 
 The closed form lands below the curve's minimum. Each pass holds mu1 and KF1 at their values at the current L1, while in weak and moderate inversion the effective mobility of M1 grows with L1, which the derivative behind Eq. (9) does not see.
+
+### The curve along the length of a bin
+
+The predicted curve reads KF_eq and gamma_eff of every device along L (characterisation note,
+section "Along the length of a bin"): between the two fitted lengths of the bin around each
+length, in log L, at the device's own density. In the bin form, as the closed form reads them, the
+value steps at each bin edge, and the steps put false minima on the curve. The table gives the
+curve of the example both ways at every 8th point of the grid, as input noise.
+
+| L1 (um) | along L (nV/rtHz) | bin form (nV/rtHz) | bin / along in power |
+|---|---|---|---|
+| 1 | 700.79 | 665.81 | 0.9027 |
+| 1.172 | 671.53 | 632.91 | 0.8883 |
+| 1.373 | 645.22 | 604.43 | 0.8776 |
+| 1.608 | 621.52 | 579.51 | 0.8694 |
+| 1.885 | 599.85 | 557.5 | 0.8638 |
+| 2.208 | 579.57 | 585.65 | 1.0211 |
+| 2.587 | 560.82 | 563.57 | 1.0098 |
+| 3.031 | 545.19 | 545.3 | 1.0004 |
+| 3.551 | 531.61 | 529.92 | 0.9936 |
+| 4.161 | 520.4 | 517.44 | 0.9887 |
+| 4.875 | 511.8 | 507.95 | 0.9850 |
+| 5.712 | 505.03 | 507.38 | 1.0093 |
+| 6.693 | 501 | 502.15 | 1.0046 |
+| 7.842 | 498.82 | 499.07 | 1.0010 |
+| 9.188 | 498.55 | 498.15 | 0.9984 |
+| 10.77 | 501.13 | 500.15 | 0.9961 |
+| 12.61 | 505.79 | 504.38 | 0.9944 |
+| 14.78 | 512.3 | 510.7 | 0.9938 |
+| 17.32 | 520.53 | 518.91 | 0.9938 |
+| 20.29 | 531.18 | 529.63 | 0.9942 |
+| 23.77 | 545.07 | 543.63 | 0.9947 |
+| 27.85 | 561.05 | 559.69 | 0.9952 |
+| 29.55 | 567.59 | 566.28 | 0.9954 |
+
+The least point of each curve, for the example and for the hand pair at ff, 27 C and 1 kHz (R17 of
+the review table, where the bin form's least point is the step at 5 um):
+
+| case | KF form | least L1 (um) | noise (nV/rtHz) | bin edge |
+|---|---|---|---|---|
+| hand pair, tt 27 C, 10 Hz | along | 8.658 | 498.42 | - |
+| hand pair, tt 27 C, 10 Hz | bin | 9.008 | 498.15 | - |
+| R17: hand pair, ff 27 C, 1000 Hz | along | 6.062 | 61.537 | - |
+| R17: hand pair, ff 27 C, 1000 Hz | bin | 4.973 | 61.569 | within one step of 5 um |
+
+### The closed form at the bin ends
+
+The closed form keeps one KF_eq a bin, as the document does. A bin's value is not its value at
+either end (characterisation note, section "Along the length of a bin"), so the closed form is
+also solved with every bin's lower-end value and with every bin's upper-end value, the longest
+stack standing for the open bin's upper end. The cases are the example above and the sizer's pair
+(W1 = 58.47 um, its currents and gm/ID at its worst noise point, from `bin/arlen size` on
+spec/mems_readout.spec), each at 10 Hz and at the spec's noise frequency. The closed form holds
+flicker noise alone, so both frequencies give one answer.
+
+| pair | f (Hz) | KF form | winner | stationary points | change against the bins' values |
+|---|---|---|---|---|---|
+| hand pair, tt 27 C | 10 | bin | stationary 1.999 um in 0.13 to 2 | 1.999 um in 0.13 to 2, 2.726 um in 2 to 5 | - |
+| hand pair, tt 27 C | 10 | lower | stationary 0.9453 um in 0.13 to 2 | 0.9453 um in 0.13 to 2, 2.626 um in 2 to 5 | - |
+| hand pair, tt 27 C | 10 | upper | stationary 2.758 um in 2 to 5 | 2.758 um in 2 to 5 | winner, stationary set |
+| hand pair, tt 27 C | 1000 | bin | stationary 1.999 um in 0.13 to 2 | 1.999 um in 0.13 to 2, 2.726 um in 2 to 5 | - |
+| hand pair, tt 27 C | 1000 | lower | stationary 0.9453 um in 0.13 to 2 | 0.9453 um in 0.13 to 2, 2.626 um in 2 to 5 | - |
+| hand pair, tt 27 C | 1000 | upper | stationary 2.758 um in 2 to 5 | 2.758 um in 2 to 5 | winner, stationary set |
+| sizer's pair, ss 85 C | 10 | bin | stationary 7.306 um in from 5 | 7.306 um in from 5 | - |
+| sizer's pair, ss 85 C | 10 | lower | stationary 7.166 um in from 5 | 7.166 um in from 5 | - |
+| sizer's pair, ss 85 C | 10 | upper | stationary 7.668 um in from 5 | 7.668 um in from 5 | - |
+| sizer's pair, ss 85 C | 1000 | bin | stationary 7.306 um in from 5 | 7.306 um in from 5 | - |
+| sizer's pair, ss 85 C | 1000 | lower | stationary 7.166 um in from 5 | 7.166 um in from 5 | - |
+| sizer's pair, ss 85 C | 1000 | upper | stationary 7.668 um in from 5 | 7.668 um in from 5 | - |
+
+Listed, with both lengths: hand pair, tt 27 C at 10 Hz with the upper ends (winner and stationary set: 1.999 um with the bins' values, 2.758 um with the ends); hand pair, tt 27 C at 1000 Hz with the upper ends (winner and stationary set: 1.999 um with the bins' values, 2.758 um with the ends).
 
 ## Predicted against simulated noise
 
 The core's predicted input noise of the hand-sized fc_ota is compared with the noise bench on its
 schematic netlist. M1, M3 and M8 take their W and L from design/fc_ota_hand.sizes.tcl, and their
 currents and drain voltages from the operating point of the same run, so gm/ID, KF_eq and
-gamma_eff of each device are read at its own current density. The run is the noise bench of
+gamma_eff of each device are read at its own current density, KF_eq and gamma_eff in the bin form,
+as the sizer reads them. The run is the noise bench of
 benches/templates/noise.sp at vcm with the kit's corner sections, and `bin/arlen core` runs it
 at each point. The pair's drain sits near 0.7 V, above the highest drain voltage of the gm/ID
 tables (0.6 V), and is read at 0.6 V. The predicted density holds the terms of M1, M3 and M8 only.

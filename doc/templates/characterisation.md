@@ -13,6 +13,7 @@ from that run.
 | gmid_TYPE_CORNER_TEMP.tsv | gm/ID sweep of one type at one corner and temperature |
 | kf_TYPE.tsv | KF_eq and gamma_eff per bin, corner, temperature and fit point, with gm/ID and ID/(W/L) |
 | kf_check_TYPE.tsv | prediction of a second device in each bin against its own .noise run |
+| kf_end_TYPE.tsv | KF_eq and gamma_eff of the end devices of every length bin, at each width bin's sample width |
 | rppd.tsv | rppd sheet resistance and head resistance |
 
 ## gm/ID tables
@@ -73,6 +74,35 @@ bin's rows are ordered by density, along which gm/ID falls, and the look-up blen
 rows in log density, a gm/ID being placed on that axis linearly between its two rows. It accepts
 every point from 8 S/A up to the highest fitted point (p100) and refuses beyond with the figure
 named.
+
+### Along the length of a bin
+
+Within a bin KF_eq still moves with length, so every bin is also fitted at its length ends, at the
+bin's sample width and the same nine corner and temperature points: @END_LENGTHS@ um. A closed
+bin's upper end is the next bin's lower edge itself, one device serving both bins, so every length
+of a bin lies between fitted devices. The open bin is extended by series stacks of 10 um devices,
+drawn as the netlist draws them, and a length beyond the longest stack is refused. A stack's gm/ID
+is the slope of ln ID over 20 mV of the sweep, and its gm at each point the gain of its own noise
+run. An end device is fitted at a fixed gm/ID only where that lies at most at @REACH@ % of its own
+peak, and a point it does not reach is recorded with the peak, never filled: @MISSING_POINTS@.
+
+The look-up along L (`arlen::tables::kf`, form along) reads KF_eq and gamma_eff of the two fitted
+lengths around L, each at the same density or gm/ID, and blends them in log L; a target outside the
+range common to the two devices is refused. The equation core's predicted curve reads it, so the
+curve has no step at a bin edge. The closed form keeps one value a bin, as the document does.
+
+Each fitted row of an end device is held against the bin's value read at the row's own ID/(W/L),
+as end over bin. The table gives KF_eq of the lower end, the sample and the upper end at tt 27 C and
+@REPORT_POINT@ S/A, and the greatest ratio either way over every corner, temperature, fit point and
+end device, with where it occurs. A row outside the sample's fitted range of density has no bin
+value and is counted apart.
+
+@SPREAD@
+
+A bin whose value misses one of its end devices by more than a factor of @SPREAD_FACTOR@ in power is
+a listed miss in signoff/pending: @SPREAD_MISSES@. The document's bins are not changed. In the open
+bin every such miss lies at the longest stack near the peak of gm/ID; with the @LONGEST@ um stack
+left out, the greatest ratio is @WITHOUT_LONGEST@.
 
 ### At the working bias of the input pair
 

@@ -112,8 +112,8 @@ the bin where the tables refuse that one. In weak inversion mu1 grows about as L
 pass only halves the distance to the solution. Where two passes move L1 the same way and the second
 moves it less, the next pass is taken at the secant of the last two in log L, the fixed point of a
 closed form that goes as a power of L1, and a point there that the tables refuse is replaced by
-the plain pass. A length above @SEGMENT@ um is a series stack as in the netlist and is looked up at
-its segment length.
+the plain pass. A length above @SEGMENT@ um is a series stack as in the netlist; its gm/ID and
+density are looked up at its segment length, and its KF_eq and gamma_eff at its drawn length.
 
 The example runs at @KIT_CORNER@, @KIT_TEMP@ C and f = @KIT_F@ Hz with Cox = @KIT_COX@ F/m2. M1 has the
 width of fc_ota's input pair and half the current of its tail of 15 units. M3 and M8 carry their
@@ -140,12 +140,42 @@ steps (@KIT_POINTS@ points), and its least point is compared with the closed for
 
 @KIT_WHY@
 
+### The curve along the length of a bin
+
+The predicted curve reads KF_eq and gamma_eff of every device along L (characterisation note,
+section "Along the length of a bin"): between the two fitted lengths of the bin around each
+length, in log L, at the device's own density. In the bin form, as the closed form reads them, the
+value steps at each bin edge, and the steps put false minima on the curve. The table gives the
+curve of the example both ways at every @ALONG_EVERY@th point of the grid, as input noise.
+
+@ALONG_CURVES@
+
+The least point of each curve, for the example and for the hand pair at ff, 27 C and 1 kHz (R17 of
+the review table, where the bin form's least point is the step at 5 um):
+
+@ALONG_LEAST@
+
+### The closed form at the bin ends
+
+The closed form keeps one KF_eq a bin, as the document does. A bin's value is not its value at
+either end (characterisation note, section "Along the length of a bin"), so the closed form is
+also solved with every bin's lower-end value and with every bin's upper-end value, the longest
+stack standing for the open bin's upper end. The cases are the example above and the sizer's pair
+(W1 = @SIZED_W1@ um, its currents and gm/ID at its worst noise point, from `bin/arlen size` on
+spec/mems_readout.spec), each at 10 Hz and at the spec's noise frequency. The closed form holds
+flicker noise alone, so both frequencies give one answer.
+
+@ENDS_TABLE@
+
+@ENDS_CHANGED@
+
 ## Predicted against simulated noise
 
 The core's predicted input noise of the hand-sized fc_ota is compared with the noise bench on its
 schematic netlist. M1, M3 and M8 take their W and L from design/fc_ota_hand.sizes.tcl, and their
 currents and drain voltages from the operating point of the same run, so gm/ID, KF_eq and
-gamma_eff of each device are read at its own current density. The run is the noise bench of
+gamma_eff of each device are read at its own current density, KF_eq and gamma_eff in the bin form,
+as the sizer reads them. The run is the noise bench of
 benches/templates/noise.sp at vcm with the kit's corner sections, and `bin/arlen core` runs it
 at each point. The pair's drain sits near 0.7 V, above the highest drain voltage of the gm/ID
 tables (0.6 V), and is read at 0.6 V. The predicted density holds the terms of M1, M3 and M8 only.
