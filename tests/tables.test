@@ -323,6 +323,27 @@ test tables-committed-pair {the committed KF tables give KF_eq at the hand-sized
         [near [dict get $density gmid] 27.4 0.02] [dict get $typical l_bin] [dict get $typical w_bin]
 } -result {1 1 1 5-inf 15-100}
 
+test tables-vgs-between {a VGS between two rows blends linearly in VGS and in log for the log columns, against a hand blend} -setup {
+    useTables $cases
+} -body {
+    set point [arlen::tables::vgs nmos tt 27 0.4 1 0.15]
+    list [near [dict get $point id_wl_a] [expr {sqrt(1e-8 * 1e-7)}]] [near [dict get $point gmid_s_per_a] [expr {sqrt(30.0 * 25)}]] \
+        [near [dict get $point vdsat_v] 0.13]
+} -result {1 1 1}
+
+test tables-vgs-outside {a VGS just past either end of the sweep is refused with the range} -setup {
+    useTables $cases
+} -body {
+    list [catch {arlen::tables::vgs nmos tt 27 0.4 1 0.4001} high] $high [catch {arlen::tables::vgs nmos tt 27 0.4 1 -0.0001} low] $low \
+        [near [dict get [arlen::tables::vgs nmos tt 27 0.4 1 0.3999] vgs_v] 0.3999]
+} -result {1 {tables: VGS 0.4001 V outside the table at L 1 um, nmos tt 27 C, VDS 0.4 V (0 to 0.4 V)} 1 {tables: VGS -0.0001 V outside the table at L 1 um, nmos tt 27 C, VDS 0.4 V (0 to 0.4 V)} 1}
+
+test tables-vgs-garbled {a VGS that is text or nan is refused} -setup {
+    useTables $cases
+} -body {
+    list [catch {arlen::tables::vgs nmos tt 27 0.4 1 abc} text] $text [catch {arlen::tables::vgs nmos tt 27 0.4 1 nan} nan] $nan
+} -result {1 {tables: VGS 'abc' is not a number} 1 {tables: VGS 'nan' is not a number}}
+
 # made-up tables along L (tests/cases/tables_along): W bin 1.5-4.5 um at tt 27 C, samples at 0.51,
 # 3.16 and 10 um, end devices at 0.13, 2 and 5 um and stacks of 20 and 60 um, each at 8, 15 and
 # 22 S/A with densities 1e-6, 1e-7 and 1e-8 A; the 2 um device does not reach 22 S/A (peak 21)

@@ -434,15 +434,15 @@ proc arlen::noise::mobility {type gmid density} {
     expr {$gmid * $gmid * $density / (2 * [cox])}
 }
 
-# the KF form of a model's look-ups (arlen::tables::kf): bin, the default, or lower or upper for the
-# closed form at the bin ends, or along
+# the KF form of the closed form's look-ups (arlen::tables::kf): bin, the default, or lower or upper
+# for the closed form at the bin ends
 proc arlen::noise::kf_form {params} {
     if {![dict exists $params kf_form]} {
         return bin
     }
     set form [dict get $params kf_form]
-    if {$form ni {bin along lower upper}} {
-        fail "KF form '$form' (bin, along, lower or upper)"
+    if {$form ni {bin lower upper}} {
+        fail "a closed form of KF form '$form' (bin, lower or upper)"
     }
     return $form
 }

@@ -104,7 +104,8 @@ Each fitted row of an end device is held against the bin's value read at the row
 as end over bin. The table gives KF_eq of the lower end, the sample and the upper end at tt 27 C and
 15 S/A, and the greatest ratio either way over every corner, temperature, fit point and
 end device, with where it occurs. A row outside the sample's fitted range of density has no bin
-value and is counted apart.
+value and is counted apart. `bin/arlen report` makes the table from the committed tables, and
+`make char` runs the end devices again.
 
 | device | L bin (um) | W bin (um) | lower end (L um) | sample (L um) | upper end (L um) | greatest end / bin | compared | outside the sample's range |
 |---|---|---|---|---|---|---|---|---|

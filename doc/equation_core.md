@@ -200,7 +200,8 @@ The predicted curve reads KF_eq and gamma_eff of every device along L (character
 section "Along the length of a bin"): between the two fitted lengths of the bin around each
 length, in log L, at the device's own density. In the bin form, as the closed form reads them, the
 value steps at each bin edge, and the steps put false minima on the curve. The table gives the
-curve of the example both ways at every 8th point of the grid, as input noise.
+curve of the example both ways at every 8th point of the grid, as input noise, from
+`bin/arlen core`.
 
 | L1 (um) | along L (nV/rtHz) | bin form (nV/rtHz) | bin / along in power |
 |---|---|---|---|
@@ -245,8 +246,8 @@ either end (characterisation note, section "Along the length of a bin"), so the 
 also solved with every bin's lower-end value and with every bin's upper-end value, the longest
 stack standing for the open bin's upper end. The cases are the example above and the sizer's pair
 (W1 = 58.47 um, its currents and gm/ID at its worst noise point, from `bin/arlen size` on
-spec/mems_readout.spec), each at 10 Hz and at the spec's noise frequency. The closed form holds
-flicker noise alone, so both frequencies give one answer.
+spec/mems_readout.spec), each at 10 Hz and at the spec's noise frequency, from `bin/arlen core`.
+The closed form holds flicker noise alone, so both frequencies give one answer.
 
 | pair | f (Hz) | KF form | winner | stationary points | change against the bins' values |
 |---|---|---|---|---|---|

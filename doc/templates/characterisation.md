@@ -95,7 +95,8 @@ Each fitted row of an end device is held against the bin's value read at the row
 as end over bin. The table gives KF_eq of the lower end, the sample and the upper end at tt 27 C and
 @REPORT_POINT@ S/A, and the greatest ratio either way over every corner, temperature, fit point and
 end device, with where it occurs. A row outside the sample's fitted range of density has no bin
-value and is counted apart.
+value and is counted apart. `bin/arlen report` makes the table from the committed tables, and
+`make char` runs the end devices again.
 
 @SPREAD@
 
