@@ -104,6 +104,14 @@ test char-end-left-out {a target that the deck left out though the device reache
     arlen::char::noise_points [file join $runs none] $text nmos 27 1 1 1
 } -returnCodes error -match glob -result {char: *none/deck.sp: gm/ID 8 left out though the peak is 30}
 
+test char-reaches {22 S/A lies within reach of a peak just over 22 / 0.95 S/A, and out of reach of one just under it} -body {
+    list [arlen::char::reaches 22 [expr {22 / 0.95 * 1.0001}]] [arlen::char::reaches 22 [expr {22 / 0.95 * 0.9999}]]
+} -result {1 0}
+
+test char-end-spread-no-bin {the spread of a bin that the tables do not hold fails} -body {
+    arlen::char::end_spread nmos 0.13-2 1-2
+} -returnCodes error -result {char: no nmos sample rows for L 0.13-2 um, W 1-2 um}
+
 test char-reached-garbled {a reach flag that is missing or neither 0 nor 1 fails} -body {
     list [catch {arlen::char::reached "reach_8 = 1\nreach_15 = 1\n" deck.sp} first] $first \
         [catch {arlen::char::reached "reach_8 = 1\nreach_15 = 0.5\nreach_22 = 0\n" deck.sp} second] $second

@@ -331,10 +331,10 @@ proc arlen::noise::kit_figures {} {
 }
 
 # the least point of a curve, and its bin edge when it lies within one grid step of one
-proc arlen::noise::least_point {pairs step} {
+proc arlen::noise::least_point {pairs step type} {
     lassign [least $pairs] l v2
     set edge -
-    foreach name [dict get [arlen::tables::kf_bins nmos] lengths] {
+    foreach name [dict get [arlen::tables::kf_bins $type] lengths] {
         set upper [lindex [edges $name] 1]
         if {$upper < Inf && abs(log($l / $upper)) <= log(1 + $step) * (1 + 1e-9)} {
             set edge $upper
@@ -368,7 +368,7 @@ proc arlen::noise::along_figures {} {
     foreach {name params} [list "hand pair, [dict get $kit corner] [dict get $kit temp] C, [dict get $kit f] Hz" $kit \
             "R17: hand pair, [dict get $r17 corner] [dict get $r17 temp] C, [dict get $r17 f] Hz" [dict merge $kit $r17]] {
         foreach form {along bin} {
-            lassign [least_point [curve $params $lengths $form] $step] l v2 edge
+            lassign [least_point [curve $params $lengths $form] $step [input $params]] l v2 edge
             lappend rows [list $name $form [figure $l 4] [figure [expr {sqrt($v2) * 1e9}] 5] \
                 [expr {$edge eq "-" ? "-" : "within one step of $edge um"}]]
         }

@@ -91,6 +91,13 @@ proc arlen::char::reached {output where} {
     return $result
 }
 
+# a fixed gm/ID lies within an end device's reach: at most the reach fraction of its peak, as the
+# deck's reach_NN flag reads it
+proc arlen::char::reaches {target peak} {
+    variable noise
+    expr {$target <= [dict get $noise reach] * $peak}
+}
+
 # noise rows of one device: the figures at each fit point and the fit of each spectrum; an end
 # device (end 1) records a target it does not reach as missing, with its peak
 proc arlen::char::noise_points {folder output type temp w l {end 0}} {
@@ -104,7 +111,7 @@ proc arlen::char::noise_points {folder output type temp w l {end 0}} {
     set points {}
     foreach point [points] {
         if {[dict exists $reached $point] && ![dict get $reached $point]} {
-            if {$point <= [dict get $arlen::char::noise reach] * $peak} {
+            if {[reaches $point $peak]} {
                 fail "char: $where: gm/ID $point left out though the peak is $peak"
             }
             dict set points $point [dict create missing 1 gmid $point peak $peak]

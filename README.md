@@ -99,6 +99,8 @@ under these settings with one under the settings before, figure by figure.
 |---|---|---|
 | 8 cores | 5d24f2a | 9 min 25 s |
 | 2 cores (`taskset -c 0,1`) | e0c9e8f | 24 min 19 s |
+| 2 cores, the sizer's design, before `gminsteps=3` | 9eef498 | 27 min 58 s and 30 min 35 s |
+| 2 cores, the sizer's design | 0aac73c | 22 min 14 s |
 | 8 cores, before these settings | 18737da | 50 min 22 s |
 
 e0c9e8f has the benches and sign-off configuration of 5d24f2a, which added tests of the comparison
