@@ -263,7 +263,8 @@ fc_ota hand sizing note, and the entries name its section.
        the open bin; the look-up along L reads them in log of the drawn L and refuses a length past
        60 um with the figure (characterisation note, Along the length of a bin).
      - tests/char.test: char-along-second-simulation (a 20 um stack of 5 um width within 20 % in
-       power of the look-up, 1.0015); tests/tables.test: tables-along-beyond,
+       power of the look-up, 1.0015), char-stack-against-single (the stack's method on two 5 um
+       segments against one 10 um device); tests/tables.test: tables-along-beyond,
        tables-along-committed; char-regenerate-end runs the 20 um stack again in CI
    * - R21
      - A closed bin's end just under its upper edge leaves lengths in [end, 2.0) and [end, 5.0)

@@ -129,6 +129,25 @@ test char-end-deck {an end deck guards each fixed target by its reach flag, and 
         [expr {[string first "vgs_p100" $single] < [string first "vgs_8" $single]}]
 } -result {1 1 1 1 1}
 
+# the stack's own method against the single device's: a stack of two 5 um segments reads gm/ID from
+# the slope of its sweep and gm from the gain of its noise run, the 10 um device from PSP's gm
+test char-stack-against-single {a stack of two 5 um segments against one 10 um device at 8, 15 and 22 S/A: density within 5 %, KF_eq within 10 %} -body {
+    set jobs [list [file join $runs stack_two] [arlen::char::noise_deck nmos tt 27 5 10 1 2] \
+        [file join $runs stack_one] [arlen::char::noise_deck nmos tt 27 5 10 1 1]]
+    set outputs [arlen::ngspice::run $jobs]
+    set two [arlen::char::noise_points [file join $runs stack_two] [dict get $outputs [file join $runs stack_two]] nmos 27 5 10 1]
+    set one [arlen::char::noise_points [file join $runs stack_one] [dict get $outputs [file join $runs stack_one]] nmos 27 5 10 1]
+    set bad {}
+    foreach point {8 15 22} {
+        foreach {name tolerance} {density 0.05 kf 0.1} {
+            if {![near [dict get $two $point $name] [dict get $one $point $name] $tolerance]} {
+                lappend bad "$point $name [dict get $two $point $name] against [dict get $one $point $name]"
+            }
+        }
+    }
+    set bad
+} -result {}
+
 # second simulation along L: single devices of W 5 um at tt 27 C and 15 S/A, at the first bin's
 # lower end, inside that bin, and a 20 um stack, against the look-up along L at their own density;
 # the bin's own value is held against the run at 0.13 um too
