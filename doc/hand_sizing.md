@@ -517,14 +517,15 @@ Both runs ended in SIGNOFF PASS with spec 23 of 23 and faults 5 of 5. Only the s
 changed, and every row of the other benches is equal. Three rows moved by more than runs.tcl
 allows. Each operating point, old and new, is converged only to ngspice's default reltol of
 1e-3, and these figures follow the operating point closely. The deck of each row's greatest
-change, run again with `reltol=1e-5` under both settings, gave one figure for both, and that
-figure lies at the new run's:
+change, and the deck of the mismatch row's worst figure, run again with `reltol=1e-5` under both
+settings, gave one figure for both, and that figure lies at the new run's:
 
-| row | point | before | after | both at reltol 1e-5 |
-|---|---|---|---|---|
-| unity_gain_bw | ss_rlow temp=27 | 1405782.0 Hz | 1407902.0 Hz | 1407899 Hz |
-| mc_unity_gain_bw_worst | ss temp=-20 sample 30 | 1132225.0 Hz | 1129779.0 Hz | 1129779 Hz |
-| psrr_1k | ss temp=27 | 102.941 dB | 102.508 dB | 102.55 dB |
+| row | point | deck | before | after | both at reltol 1e-5 |
+|---|---|---|---|---|---|
+| unity_gain_bw | ss_rlow temp=27 | greatest change | 1405782.0 Hz | 1407902.0 Hz | 1407899 Hz |
+| mc_unity_gain_bw_worst | ss temp=-20 sample 14 | greatest change | 1207993.0 Hz | 1204451.0 Hz | 1204450 Hz |
+| mc_unity_gain_bw_worst | ss temp=-20 sample 30 | worst figure of the row | 1132225.0 Hz | 1129779.0 Hz | 1129779 Hz |
+| psrr_1k | ss temp=27 | greatest change | 102.941 dB | 102.508 dB | 102.55 dB |
 
 The three servo benches took 374 core-seconds in the new run against 902 in the CI run of
 9eef498, read from the run folders' file times (the new run had 8 workers on 6 cores).
