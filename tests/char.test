@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib arlen char run.tcl]
 source [file join $root lib arlen char report.tcl]
+set tablesRoot $arlen::tables::root
 set noise [file join $root tests cases noise]
 set runs [file join $root build run test_char]
 
@@ -107,6 +108,30 @@ test char-end-left-out {a target that the deck left out though the device reache
 test char-reaches {22 S/A lies within reach of a peak just over 22 / 0.95 S/A, and out of reach of one just under it} -body {
     list [arlen::char::reaches 22 [expr {22 / 0.95 * 1.0001}]] [arlen::char::reaches 22 [expr {22 / 0.95 * 0.9999}]]
 } -result {1 0}
+
+# made-up tables (tests/cases/tables_along): the bin 2 to 5 um against its ends at 2 and 5 um, at
+# 1e-6 and 1e-7 A inside the sample's range; the 22 S/A rows of 5 um lie at 1e-8 A, also inside
+test char-end-spread-hand {the spread of a made-up bin: end over bin at each end row's density, the greatest either way} -setup {
+    set arlen::tables::root [file join $root tests cases tables_along]
+    set arlen::tables::cache {}
+} -body {
+    set spread [arlen::char::end_spread nmos 2-5 1.5-4.5]
+    list [lrange [dict get $spread worst] 1 end] [format %.4f [lindex [dict get $spread worst] 0]] \
+        [dict get $spread compared] [dict get $spread outside]
+} -cleanup {
+    set arlen::tables::root $tablesRoot
+    set arlen::tables::cache {}
+} -result {{tt 27 5 22} 1.5000 5 0}
+
+test char-end-spread-refused {a look-up refused for another reason than its range fails the spread, not counted apart} -setup {
+    set arlen::tables::root [file join $root tests cases tables_spread_order]
+    set arlen::tables::cache {}
+} -body {
+    arlen::char::end_spread nmos 2-5 1.5-4.5
+} -cleanup {
+    set arlen::tables::root $tablesRoot
+    set arlen::tables::cache {}
+} -returnCodes error -match glob -result {tables: the nmos tt 27 C, L 2-5 um, W 1.5-4.5 um KF rows at ID/(W/L) * do not fall in gm/ID}
 
 test char-end-spread-no-bin {the spread of a bin that the tables do not hold fails} -body {
     arlen::char::end_spread nmos 0.13-2 1-2

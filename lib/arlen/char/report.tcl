@@ -281,8 +281,8 @@ proc arlen::char::beyond {ratio factor} {
 # the spread of one bin along its length. Every fitted row of an end device of the bin (its lower
 # end, its upper end and, for the open bin, every stack) is held against the bin's value read at
 # the row's own ID/(W/L) in the bin form; a row outside the sample's fitted range has no bin value
-# and is counted apart. KF_eq of the lower end, sample and upper end are given at tt 27 C and the
-# report point
+# and is counted apart, and any other refusal of the look-up fails. KF_eq of the lower end, sample
+# and upper end are given at tt 27 C and the report point
 proc arlen::char::end_spread {type lengthName widthName {skip {}}} {
     variable noise
     set samples [kf_rows $type [list l_bin_um $lengthName w_bin_um $widthName]]
@@ -306,7 +306,10 @@ proc arlen::char::end_spread {type lengthName widthName {skip {}}} {
             lappend lengths $l
         }
         if {[lindex $row $f] ne "fitted" || $l in $skip} continue
-        if {[catch {arlen::tables::kf $type $corner $temp $lower $w [lindex $row $d] density bin} look]} {
+        if {[catch {arlen::tables::kf $type $corner $temp $lower $w [lindex $row $d] density bin} look options]} {
+            if {[lindex [dict get $options -errorcode] 1] ne "TABLES" || ![string match "*outside the fitted range*" $look]} {
+                return -options $options $look
+            }
             incr outside
             continue
         }
