@@ -67,12 +67,7 @@ proc arlen::char::points {} {
 # an end device's fit points: its own pNN first, then the gm/ID targets rising, so a target that
 # the device does not reach leaves out only the last noise runs of the deck
 proc arlen::char::end_points {} {
-    variable noise
-    set names {}
-    foreach fraction [dict get $noise peak_fractions] {
-        lappend names p[expr {round($fraction * 100)}]
-    }
-    concat $names [lsort -real [dict get $noise targets]]
+    concat [lsearch -all -inline -glob [points] p*] [lsort -real [lsearch -all -inline -not -glob [points] p*]]
 }
 
 # the fitted lengths beyond the samples, each with its segments: every finite edge of a length bin,
