@@ -4,8 +4,8 @@ Design review findings
 The findings R1 to R10 come from the review of the design plan, R12 to R15 from the review
 of the first block, R16 and R19 from the review of the sign-off's run time, and R20 to R24 from
 the review of the characterisation along the length of a bin. The cases C1 to
-C3 come from a second reading of the plan and the specification, and C4 from a probe of the
-output range of the schematic.
+C3 come from a second reading of the plan and the specification, C4 from a probe of the
+output range of the schematic, and C5 from a reading of the sign-off figures note.
 Each finding whose part exists was checked with the shortest simulation that would show it. A
 finding whose part is not built yet was not checked, and its "covered by" entry says "not built
 yet" with the key under which the part stands in signoff/pending. "Covered by" names the test or run
@@ -167,6 +167,12 @@ fc_ota hand sizing note, and the entries name its section.
      - rows output_low and output_high of signoff/fc_ota.toml (swing bench); ``make mirror`` in
        ``make test``; tests/swing.test (edge finder on stand-in curves), tests/swing_hand.test
        (edges and mirror margins at tt and 27 C against hand estimates)
+   * - C5
+     - The 3-sigma offset row judged only the band's upper end, so a band of -8 to -2 mV would pass
+       and the figures note printed that end as its worst.
+     - medium
+     - The locked row holds min = -6.
+     - offset_3sigma in ``signoff run``
    * - R13
      - The cascode bias of the low-voltage mirror, a diode MB6 at r times the current density of M7
        over a resistor, gives VDS8 = I R + UT ln r, not I R + n UT ln r, because MB6 and M7 share

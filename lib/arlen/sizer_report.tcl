@@ -300,7 +300,13 @@ proc arlen::sizer::signed_figures {path} {
     if {$start < 0} {
         fail "$path holds no table of rows"
     }
-    set rows [arlen::figures::table [string range $text $start end]]
+    # the table ends at its first blank line, so a sentence may follow it
+    set lines {}
+    foreach line [split [string range $text $start end] \n] {
+        if {[string trim $line] eq ""} break
+        lappend lines $line
+    }
+    set rows [arlen::figures::table [join $lines \n]]
     set result {}
     foreach {key prefix sense} $signedRows {
         set found [lsearch -all -inline -glob -index 0 $rows "$prefix*"]

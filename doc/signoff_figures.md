@@ -13,7 +13,7 @@ Rows of the specification after RC extraction, worst over the corners and temper
 | layout area, bounding box (0.02 mm2) | at most 20000 | 18939 | um2 | the bounding box of fc_ota | 18939 | 18939 | met |
 | time after the end of a 10 us VDD ramp until the unity-gain buffer's output stays within 1 % of its input; a core that never starts fails the run | at most 100 | 6.2733 | us | ff_rhigh temp=85 | 0 | 6.2733 | met |
 | input-referred noise density at 10 Hz, in the flicker region (reported) | no limit | 398.66 | nV/rtHz | tt temp=-20 | 373.27 | 526.73 | measured (stretch) |
-| input offset, three sigma about the mean, fixed-seed mismatch | at most 6 | 0.7763 | mV | tt, 3sigma of 40 samples | -1.1818 | 0.7763 | met (stretch) |
+| input offset, mean minus and plus three sigma, fixed-seed mismatch | at least -6, at most 6 | -1.1818 | mV | tt, 3sigma of 40 samples | -1.1818 | 0.7763 | met (stretch) |
 | common-mode rejection at 1 kHz | at least 60 | 79.757 | dB | ss temp=27 | 79.757 | 93.871 | met (stretch) |
 | rejection of the positive supply at 1 kHz | at least 60 | 96.026 | dB | ff_rhigh temp=85 | 96.026 | 109.41 | met (stretch) |
 | rejection of the ground supply at 1 kHz | at least 60 | 70.15 | dB | ff temp=85 | 70.15 | 86.041 | met (stretch) |

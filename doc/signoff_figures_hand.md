@@ -41,3 +41,5 @@ Rows of the specification after RC extraction, worst over the corners and temper
 | time after the end of a 1 ms VDD ramp until the unity-gain buffer's output stays within 1 % of its input | at most 100 | 0 | us | tt temp=-20 | 0 | 0 | met |
 | time after VDD returns from a 20 us dip to 0.3 V until the buffer's output stays within 1 % of its input | at most 100 | 19.206 | us | ss temp=85 | 6.7095 | 19.206 | met |
 | time after the core is released from the off state, held through the operating point, until the buffer's output stays within 1 % of its input | at most 100 | 7.1718 | us | ff_rhigh temp=85 | 4.1588 | 7.1718 | met |
+
+The limit of the offset row of this run was an upper one alone, so its worst figure, 0.63229 mV, is the upper end of the band from the mean minus to the mean plus three sigma, and the lower end is -0.98198 mV.
